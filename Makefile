@@ -1,0 +1,44 @@
+# vanquad build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+DESIGNS := design/iq_downconverter.toml design/variants.toml
+CONFIG := signoff/iq_downconverter.toml
+
+.PHONY: all venv views netlists pictures signoff test clean
+
+all: signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Draw every cell into build/
+views: venv
+	rm -rf build/gds build/netlists
+	for design in $(DESIGNS); do \
+		$(PY) -m vanquad.views $$design --gds build/gds --netlists build/netlists || exit 1; \
+	done
+
+# Refresh the committed netlists from the build
+netlists: views
+	rm -f netlists/*.spice
+	cp build/netlists/*.spice netlists/
+
+pictures: views
+	$(PY) -m vanquad.picture build/gds/diff_pair.gds build/gds/switching_quad.gds \
+		build/gds/diff_pair_pmos.gds --out doc/pictures
+
+signoff: views
+	signoff run $(CONFIG)
+
+test: venv
+	$(PY) -m pytest
+
+clean:
+	rm -rf build

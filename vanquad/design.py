@@ -1,0 +1,33 @@
+"""Design file reader"""
+
+import tomllib
+from pathlib import Path
+
+from vanquad import kit
+from vanquad.primitives import KINDS, DesignError
+
+
+def load(path):
+    """Read a design file and return its primitives by cell name."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: design file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise DesignError(f"{path}: not valid TOML ({problem})") from None
+
+    kit.pdk_root(data.get("kit", ""))
+    cells = data.get("cell")
+    if not isinstance(cells, dict) or not cells:
+        raise DesignError(f"{path}: no [cell.NAME] tables")
+
+    primitives = {}
+    for name, params in cells.items():
+        if not isinstance(params, dict):
+            raise DesignError(f"{path}: cell.{name} must be a table")
+        kind = params.get("kind")
+        if kind not in KINDS:
+            raise DesignError(f"{path}: [cell.{name}] kind {kind!r} is not one of {', '.join(sorted(KINDS))}")
+        primitives[name] = KINDS[kind](name, params, source=str(path))
+    return primitives

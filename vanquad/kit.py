@@ -1,0 +1,139 @@
+"""SG13G2 kit access"""
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = "ihp-sg13g2"
+LIBRARY = "SG13_dev"
+DBU = 0.001
+GRID = 0.005
+
+
+class KitError(RuntimeError):
+    pass
+
+
+# GDS layer and datatype of every layer the generators draw
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+# Rule values from the kit's DRC deck, in um
+RULES = {
+    "activ_space": 0.21,
+    "gate_space": 0.18,
+    "gate_activ_space": 0.07,
+    "gate_endcap": 0.18,
+    "cont_size": 0.16,
+    "cont_space": 0.18,
+    "cont_activ_enclosure": 0.07,
+    "cont_gate_enclosure": 0.07,
+    "cont_gate_activ_space": 0.14,
+    "metal1_width": 0.16,
+    "metal1_space": 0.18,
+    "metal1_wide_space": 0.22,
+    "metal1_cont_endcap": 0.05,
+    "metal_width": 0.20,
+    "metal_space": 0.21,
+    "metal_wide_space": 0.24,
+    "via_size": 0.19,
+    "via_space": 0.22,
+    "via_enclosure": 0.01,
+    "via_endcap": 0.05,
+    "psd_activ_enclosure": 0.03,
+    "psd_nactiv_space": 0.18,
+    "nwell_ntap_enclosure": 0.24,
+    "nwell_pactiv_enclosure": 0.31,
+    "nwell_nactiv_space": 0.31,
+}
+
+_library = None
+
+
+def pdk_root(name=KIT):
+    """Return the kit folder, checking PDK_ROOT and the kit name."""
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported; vanquad draws for {KIT} only")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError(f"PDK_ROOT is not set; point it at the folder that holds {KIT}")
+    kit = Path(root) / KIT
+    if not (kit / "libs.tech" / "klayout").is_dir():
+        raise KitError(f"{kit} holds no libs.tech/klayout; PDK_ROOT does not point at an installed {KIT}")
+    return kit
+
+
+def library(name=KIT):
+    """Load the SG13_dev PCell library once and return it."""
+    global _library
+    kit = pdk_root(name)
+    if _library is not None:
+        return _library
+
+    python = kit / "libs.tech" / "klayout" / "python"
+    for path in (python / "pycell4klayout-api" / "source" / "python", python):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+
+    # Import registers the library with KLayout as a side effect
+    import sg13g2_pycell_lib  # noqa: F401
+
+    _library = db.Library.library_by_name(LIBRARY)
+    if _library is None:
+        raise KitError(f"the kit's PCell library {LIBRARY} did not register")
+    return _library
+
+
+def new_layout(name=KIT):
+    library(name)
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def um(value):
+    """Convert um to database units, insisting on the manufacturing grid."""
+    units = round(value / DBU)
+    step = round(GRID / DBU)
+    if abs(units * DBU - value) > 1e-6 or units % step:
+        raise ValueError(f"{value} um is off the {GRID} um grid")
+    return units
+
+
+def snap(value):
+    """Round um down to the manufacturing grid, in database units."""
+    step = round(GRID / DBU)
+    return int(round(value / DBU)) // step * step
+
+
+def pcell(layout, name, params):
+    cell = layout.create_cell(name, LIBRARY, params)
+    if cell is None:
+        raise KitError(f"the PCell {name} of {LIBRARY} could not be created with {params}")
+    return cell

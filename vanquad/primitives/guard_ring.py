@@ -1,0 +1,125 @@
+"""Guard ring"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from vanquad import kit, layout, spice
+from vanquad.primitives.base import Primitive
+
+WIDTH = 0.36
+CLEARANCE = 0.42
+
+
+@dataclass
+class Ring:
+    """A closed tap ring drawn around a box, in database units."""
+
+    tie: str
+    inner: db.Box
+
+    @property
+    def width(self):
+        return kit.um(WIDTH)
+
+    @property
+    def outer(self):
+        return self.inner.enlarged(self.width, self.width)
+
+    def sides(self):
+        inner, outer = self.inner, self.outer
+        return {
+            "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+            "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+        }
+
+    def draw(self, cell):
+        inner, outer = self.inner, self.outer
+        ring = db.Region(outer) - db.Region(inner)
+        for name in ("Activ", "Metal1"):
+            cell.shapes(kit.layer(cell.layout(), name)).insert(ring)
+
+        # Implant or well for the tap type
+        if self.tie == "ptap":
+            margin = kit.um(kit.RULES["psd_activ_enclosure"])
+            implant = db.Region(outer.enlarged(margin, margin)) - db.Region(inner.enlarged(-margin, -margin))
+            cell.shapes(kit.layer(cell.layout(), "pSD")).insert(implant)
+        elif self.tie == "ntap":
+            margin = kit.um(kit.RULES["nwell_ntap_enclosure"])
+            cell.shapes(kit.layer(cell.layout(), "NWell")).insert(outer.enlarged(margin, margin))
+        else:
+            raise ValueError(f"guard ring tie must be ptap or ntap, not {self.tie!r}")
+
+        self.contacts(cell)
+        return outer
+
+    def contacts(self, cell):
+        size = kit.um(kit.RULES["cont_size"])
+        pitch = size + kit.um(kit.RULES["cont_space"])
+        half = self.width // 2
+        inner, outer = self.inner, self.outer
+
+        # Place rows along the top and bottom, columns between them
+        margin = (self.width - size) // 2
+        for y in (outer.bottom + half, inner.top + half):
+            self._line(cell, outer.left + margin, outer.right - margin, y, pitch, size, True)
+        gap = kit.um(kit.RULES["cont_space"]) - margin
+        for x in (outer.left + half, inner.right + half):
+            self._line(cell, inner.bottom + gap, inner.top - gap, x, pitch, size, False)
+
+    @staticmethod
+    def _line(cell, start, stop, across, pitch, size, horizontal):
+        count = (stop - start - size) // pitch + 1
+        first = (start + stop - (count - 1) * pitch) // 2
+        first -= first % kit.um(kit.GRID)
+        for index in range(count):
+            along = first + index * pitch
+            if horizontal:
+                layout.centred(cell, "Cont", along, across, size, size)
+            else:
+                layout.centred(cell, "Cont", across, along, size, size)
+
+
+def enclose(cell, tie, clearance=CLEARANCE):
+    """Draw a ring around everything a cell holds on the device and first metal layers."""
+    content = layout.extent(cell, ("Activ", "GatPoly", "Metal1", "Cont", "pSD"))
+    if content.empty():
+        raise ValueError(f"cell {cell.name} holds nothing to enclose")
+    margin = kit.um(clearance)
+    ring = Ring(tie, content.enlarged(margin, margin))
+    ring.draw(cell)
+    return ring
+
+
+class GuardRing(Primitive):
+    """A lone ring around an empty area, for the ring's own sign-off."""
+
+    kind = "guard_ring"
+    keys = {"tie": str, "width": float, "height": float}
+
+    def check(self):
+        if self.params["tie"] not in ("ptap", "ntap"):
+            raise self.error("tie", "must be ptap or ntap")
+        for key in ("width", "height"):
+            self.grid(key, minimum=1.0)
+
+    @property
+    def net(self):
+        return "VSS" if self.params["tie"] == "ptap" else "VDD"
+
+    @property
+    def ports(self):
+        return [self.net]
+
+    def draw(self, target):
+        cell = target.create_cell(self.name)
+        inner = db.Box(0, 0, kit.um(self.params["width"]), kit.um(self.params["height"]))
+        ring = Ring(self.params["tie"], inner)
+        ring.draw(cell)
+        layout.pin(cell, "Metal1", ring.sides()["bottom"], self.net)
+        return cell
+
+    def subcircuit(self):
+        return spice.Subcircuit(self.name, self.ports)
