@@ -11,7 +11,7 @@ class DiffPair(MatchedRow):
     signals = ["D1", "D2", "G1", "G2", "S"]
     least_instances = 4
     top_nets = ["G1", "G2"]
-    bottom_nets = ["D1", "D2", "S"]
+    bottom_nets = ["S", "D1", "D2", "S"]
 
     def pattern(self):
         return ["A", "B", "B", "A"] * (self.params["instances"] // 2)

@@ -14,6 +14,7 @@ class MatchedRow(Primitive):
     optional = {"dummies": 1, "dummy_fingers": 1}
     signals = []
     least_instances = 2
+    # Signal buses in order away from the row; a tie bus is added at each end as a shield
     top_nets = []
     bottom_nets = []
 
@@ -57,7 +58,7 @@ class MatchedRow(Primitive):
         slots += [Slot(f"D{index + dummies}", tie, tie, tie, dummy=True) for index in range(dummies)]
         tap = TIES[params["model"]][1]
         return MosRow(params["model"], self.finger_width, params["l"], params["fingers"], params["dummy_fingers"],
-                      slots, self.top_nets + [tie], self.bottom_nets + [tie], tie=tie, tap=tap)
+                      slots, [tie] + self.top_nets + [tie], [tie] + self.bottom_nets + [tie], tie=tie, tap=tap)
 
     def groups(self):
         return [[slot.name for slot in self.row().slots if not slot.dummy]]
@@ -67,6 +68,7 @@ class MatchedRow(Primitive):
         row = self.row()
         row.draw(cell)
         row.label(cell, self.ports)
+        self.drawn = row
         return cell
 
     def subcircuit(self):

@@ -1,6 +1,7 @@
 """Row of MOS instances with bus routing"""
 
 from dataclasses import dataclass, field
+import itertools
 
 import klayout.db as db
 
@@ -45,11 +46,19 @@ class Placed:
 
 
 @dataclass
+class Bus:
+    side: str
+    net: str
+    box: db.Box
+
+
+@dataclass
 class MosRow:
     """Instances in one row, gate buses above and source and drain buses below, all in Metal2.
 
     Every strip and stub runs across all the buses of its side, so each one has the same
-    length and the same crossings whichever bus it lands on.
+    length and the same crossings whichever bus it lands on. A net may have more than one
+    bus, so that the bus order can be made mirror-symmetric.
     """
 
     model: str
@@ -97,22 +106,32 @@ class MosRow:
             x = moved.right + GAP
 
         top = self.placed[0].activ.top
-        self.top_bus = {net: top + TOP_START + index * BUS_PITCH for index, net in enumerate(self.top_nets)}
-        self.bottom_bus = {net: BOTTOM_START - BUS - index * BUS_PITCH for index, net in enumerate(self.bottom_nets)}
+        left = self.placed[0].activ.left - BUS_OVERHANG
+        right = self.placed[-1].activ.right + BUS_OVERHANG
+        self.buses = [Bus("top", net, db.Box(left, bottom, right, bottom + BUS))
+                      for net, bottom in zip(self.top_nets, itertools.count(top + TOP_START, BUS_PITCH))]
+        self.buses += [Bus("bottom", net, db.Box(left, top_edge - BUS, right, top_edge))
+                       for net, top_edge in zip(self.bottom_nets, itertools.count(BOTTOM_START, -BUS_PITCH))]
         self.gates(cell, top)
         self.diffusions(cell)
         if self.tap == "ntap":
             self.implant(cell)
-        return self.buses(cell)
+        return self.route(cell)
 
-    def implant(self, cell):
-        """Join the PCells' pSD across the gaps, which are narrower than the pSD spacing rule."""
-        implant = layout.region(cell, "pSD").bbox()
-        layout.box(cell, "pSD", implant.left, implant.bottom, implant.right, implant.top)
+    def side(self, name):
+        return [bus for bus in self.buses if bus.side == name]
+
+    def land(self, cell, x, side, net):
+        """Drop a via at x onto every bus of the net on one side."""
+        buses = [bus for bus in self.side(side) if bus.net == net]
+        if not buses:
+            raise ValueError(f"no {side} bus carries {net}")
+        for bus in buses:
+            layout.via(cell, "Via1", x, bus.box.center().y)
 
     def gates(self, cell, top):
         size = kit.um(kit.RULES["cont_size"])
-        highest = max(self.top_bus.values()) + BUS
+        highest = max(bus.box.top for bus in self.side("top"))
         for item in self.placed:
             left = item.fingers[0][0]
             right = item.fingers[-1][1]
@@ -131,51 +150,49 @@ class MosRow:
 
             # Run the stub across every gate bus
             layout.box(cell, "Metal1", middle - STRIP // 2, top + STRAP_BOTTOM, middle + STRIP // 2, highest)
-            net = self.tie if item.slot.dummy else item.slot.gate
-            layout.via(cell, "Via1", middle, self.top_bus[net] + BUS // 2)
+            self.land(cell, middle, "top", self.tie if item.slot.dummy else item.slot.gate)
             item.bar = bar
             item.stub = middle
 
     def diffusions(self, cell):
-        lowest = min(self.bottom_bus.values())
+        lowest = min(bus.box.bottom for bus in self.side("bottom"))
         for item in self.placed:
             for index, centre in enumerate(item.strips):
                 layout.box(cell, "Metal1", centre - STRIP // 2, lowest, centre + STRIP // 2, item.activ.top)
-                net = self.strip_net(item, index)
-                layout.via(cell, "Via1", centre, self.bottom_bus[net] + BUS // 2)
+                self.land(cell, centre, "bottom", self.strip_net(item, index))
+
+    def implant(self, cell):
+        """Join the PCells' pSD across the gaps, which are narrower than the pSD spacing rule."""
+        implant = layout.region(cell, "pSD").bbox()
+        layout.box(cell, "pSD", implant.left, implant.bottom, implant.right, implant.top)
 
     def strip_net(self, item, index):
         if item.slot.dummy:
             return self.tie
         return item.slot.source if index % 2 == 0 else item.slot.drain
 
-    def buses(self, cell):
-        left = self.placed[0].activ.left - BUS_OVERHANG
-        right = self.placed[-1].activ.right + BUS_OVERHANG
-        self.bus_boxes = {}
-        for side, buses in (("top", self.top_bus), ("bottom", self.bottom_bus)):
-            for net, bottom in buses.items():
-                shape = db.Box(left, bottom, right, bottom + BUS)
-                self.bus_boxes[(side, net)] = shape
+    def route(self, cell):
         self.ring = enclose(cell, self.tap)
         outer = self.ring.outer
 
         # Carry the tie buses onto the ring sides
         sides = self.ring.sides()
-        for (side, net), shape in list(self.bus_boxes.items()):
-            if net == self.tie:
-                shape = db.Box(outer.left, shape.bottom, outer.right, shape.top)
-                self.bus_boxes[(side, net)] = shape
+        for bus in self.buses:
+            if bus.net == self.tie:
+                bus.box = db.Box(outer.left, bus.box.bottom, outer.right, bus.box.top)
                 for edge in (sides["left"], sides["right"]):
-                    layout.via(cell, "Via1", edge.center().x, shape.center().y)
-            layout.box(cell, "Metal2", shape.left, shape.bottom, shape.right, shape.top)
+                    layout.via(cell, "Via1", edge.center().x, bus.box.center().y)
+            layout.box(cell, "Metal2", bus.box.left, bus.box.bottom, bus.box.right, bus.box.top)
         return outer
 
     def label(self, cell, nets):
-        """Label each port on its bus, and the tie net on the ring."""
-        for (side, net), shape in self.bus_boxes.items():
-            if net in nets and net != self.tie:
-                layout.pin(cell, "Metal2", db.Box(shape.left, shape.bottom, shape.left + BUS, shape.top), net)
+        """Label each port once on its first bus, and the tie net on the ring."""
+        labelled = set()
+        for bus in self.buses:
+            if bus.net in nets and bus.net != self.tie and bus.net not in labelled:
+                box = bus.box
+                layout.pin(cell, "Metal2", db.Box(box.left, box.bottom, box.left + BUS, box.top), bus.net)
+                labelled.add(bus.net)
         bottom = self.ring.sides()["bottom"]
         middle = bottom.center().x
         layout.pin(cell, "Metal1", db.Box(middle - 500, bottom.bottom, middle + 500, bottom.top), self.tie)

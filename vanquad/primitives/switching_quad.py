@@ -17,7 +17,7 @@ class SwitchingQuad(MatchedRow):
     kind = "switching_quad"
     signals = ["OUTP", "OUTN", "LOP", "LON", "SA", "SB"]
     top_nets = ["LOP", "LON"]
-    bottom_nets = ["OUTP", "OUTN", "SA", "SB"]
+    bottom_nets = ["SA", "OUTP", "OUTN", "SB"]
 
     def pattern(self):
         order = list(SWITCHES)

@@ -1,0 +1,190 @@
+"""Primitive layouts and netlists"""
+
+import klayout.db as db
+import pytest
+
+from conftest import read_gds
+from vanquad import kit
+from vanquad.primitives.guard_ring import GuardRing
+from vanquad.primitives.switching_quad import SWITCHES
+
+PIN_LAYERS = [(8, 2), (10, 2)]
+
+
+def cells_of(primitives, kind):
+    return sorted(name for name, primitive in primitives.items() if primitive.kind == kind)
+
+
+def centroid(row, prefix):
+    centres = [item.activ.center().x for item in row.placed if item.slot.name.split("_")[0] == prefix]
+    assert centres, f"no instance of {prefix}"
+    return sum(centres) / len(centres), len(centres)
+
+
+def test_pair_centroids_coincide(primitives, built):
+    for name in cells_of(primitives, "diff_pair"):
+        row = primitives[name].drawn
+        a, count_a = centroid(row, "A")
+        b, count_b = centroid(row, "B")
+        print(f"{name}: A at {a:.1f}, B at {b:.1f} dbu, {count_a} and {count_b} instances")
+        assert count_a == count_b == primitives[name].params["instances"]
+        assert abs(a - b) <= kit.um(kit.GRID)
+
+
+def test_quad_centroids_coincide(primitives, built):
+    for name in cells_of(primitives, "switching_quad"):
+        row = primitives[name].drawn
+        centres = {switch: centroid(row, switch)[0] for switch in SWITCHES}
+        print(f"{name}: {centres}")
+        assert max(centres.values()) - min(centres.values()) <= kit.um(kit.GRID)
+
+
+def test_centroid_check_sees_an_offset(primitives, built):
+    row = primitives["diff_pair"].drawn
+    shifted = row.placed[1]
+    original = shifted.activ
+    shifted.activ = original.moved(kit.um(0.01), 0)
+    try:
+        a, _ = centroid(row, "A")
+        b, _ = centroid(row, "B")
+        assert abs(a - b) > kit.um(kit.GRID) / 4
+    finally:
+        shifted.activ = original
+
+
+def test_drawn_instances_match_record(primitives, built):
+    for name, (gds, _) in built.items():
+        layout = read_gds(gds)
+        top = layout.cell(name)
+        activ = layout.layer(1, 0)
+        placed = sorted(instance.bbox_per_layer(activ) for instance in top.each_inst())
+        recorded = sorted(item.activ for item in primitives[name].drawn.placed)
+        assert placed == recorded, name
+
+
+def test_dummies_at_both_ends(primitives, built):
+    for name, primitive in primitives.items():
+        slots = primitive.drawn.slots
+        dummies = primitive.params["dummies"]
+        assert all(slot.dummy for slot in slots[:dummies] + slots[-dummies:]), name
+        assert not any(slot.dummy for slot in slots[dummies:-dummies]), name
+
+
+def test_dummies_shorted_in_netlist(primitives, built):
+    for name, (_, netlist) in built.items():
+        tie = primitives[name].tie
+        lines = [line.split() for line in netlist.read_text().splitlines() if line.startswith("XD")]
+        assert len(lines) == 2 * primitives[name].params["dummies"], name
+        for fields in lines:
+            assert fields[1:5] == [tie] * 4, fields
+
+
+def test_dummies_shorted_in_layout(primitives, built):
+    for name, (gds, _) in built.items():
+        row = primitives[name].drawn
+        layout = read_gds(gds)
+        vias = [shape.bbox().center() for shape in layout.cell(name).each_shape(layout.layer(19, 0))]
+        ties = [bus for bus in row.buses if bus.net == row.tie]
+        assert [bus.side for bus in ties] == ["top", "top", "bottom", "bottom"], name
+        for item in row.placed:
+            if not item.slot.dummy:
+                continue
+            for bus in ties:
+                points = item.strips if bus.side == "bottom" else [item.stub]
+                for x in points:
+                    assert any(via.x == x and bus.box.contains(via) for via in vias), (name, x)
+
+        # Every tie bus reaches the ring on each side
+        for bus in ties:
+            landed = [via for via in vias if bus.box.contains(via) and not row.ring.inner.contains(via)]
+            assert len(landed) == 2, name
+
+
+def test_every_port_labelled_in_top_cell(primitives, built):
+    for name, (gds, _) in built.items():
+        layout = read_gds(gds)
+        top = layout.cell(name)
+        labels = {}
+        for number, datatype in PIN_LAYERS:
+            index = layout.layer(number, datatype)
+            metal = db.Region(top.shapes(layout.layer(number, 0)))
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    point = db.Point(shape.text.x, shape.text.y)
+                    assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count(), shape.text.string
+                    labels[shape.text.string] = labels.get(shape.text.string, 0) + 1
+        assert set(labels) == set(primitives[name].ports), name
+        assert all(count == 1 for count in labels.values()), labels
+
+
+def test_netlist_ports_in_order(primitives, built):
+    for name, (_, netlist) in built.items():
+        lines = netlist.read_text().splitlines()
+        header = [line for line in lines if line.startswith(".subckt")]
+        assert header == [f".subckt {name} {' '.join(primitives[name].ports)}"]
+        assert not any(" m=" in line for line in lines)
+
+
+def test_pair_ports():
+    from vanquad.primitives.diff_pair import DiffPair
+
+    pair = DiffPair("pair", {"model": "sg13_lv_nmos", "w": 48.0, "l": 0.13, "instances": 4, "fingers": 4})
+    assert pair.ports == ["D1", "D2", "G1", "G2", "S", "VSS"]
+    pmos = DiffPair("pair", {"model": "sg13_lv_pmos", "w": 48.0, "l": 0.13, "instances": 4, "fingers": 4})
+    assert pmos.ports == ["D1", "D2", "G1", "G2", "S", "VDD"]
+
+
+def test_netlist_matches_row(primitives, built):
+    for name, (_, netlist) in built.items():
+        primitive = primitives[name]
+        devices = [line.split() for line in netlist.read_text().splitlines() if line.startswith("X")]
+        active = [fields for fields in devices if not fields[0].startswith("XD")]
+        width = primitive.params["w"] / primitive.params["instances"]
+        for fields in active:
+            assert fields[6] == f"w={width:g}u" or abs(float(fields[6][2:-1]) - width) < 1e-6, fields
+            assert fields[8] == f"ng={primitive.params['fingers']}"
+
+
+def test_pmos_sits_in_its_ring_well(primitives, built):
+    for name in ("diff_pair_pmos", "switching_quad_pmos"):
+        gds, netlist = built[name]
+        layout = read_gds(gds)
+        top = layout.cell(name)
+        well = db.Region(top.begin_shapes_rec(layout.layer(31, 0))).merged()
+        activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+        assert (activ - well).is_empty(), name
+        assert well.count() == 1
+        assert primitives[name].ports[-1] == "VDD"
+        assert " sg13_lv_pmos " in netlist.read_text()
+
+
+@pytest.mark.parametrize("tie, layer", [("ptap", (14, 0)), ("ntap", (31, 0))])
+def test_guard_ring_closed(tmp_path, tie, layer):
+    ring = GuardRing("ring", {"tie": tie, "width": 4.0, "height": 3.0})
+    gds, netlist = ring.write(tmp_path, tmp_path, "tests")
+    layout = read_gds(gds)
+    top = layout.cell("ring")
+    activ = db.Region(top.shapes(layout.layer(1, 0))).merged()
+    assert activ.count() == 1
+    polygon = next(iter(activ.each()))
+    assert polygon.holes() == 1
+    assert polygon.bbox().width() == kit.um(4.0 + 2 * 0.36)
+
+    # Contacts on every side, covered by metal and implant or well
+    contacts = db.Region(top.shapes(layout.layer(6, 0)))
+    inner = db.Box(0, 0, kit.um(4.0), kit.um(3.0))
+    sides = {"left": lambda c: c.x < inner.left, "right": lambda c: c.x > inner.right,
+             "bottom": lambda c: c.y < inner.bottom, "top": lambda c: c.y > inner.top}
+    for side, test in sides.items():
+        assert any(test(contact.bbox().center()) for contact in contacts.each()), side
+    assert (contacts - db.Region(top.shapes(layout.layer(8, 0)))).is_empty()
+    assert (activ - db.Region(top.shapes(layout.layer(*layer)))).is_empty()
+    assert ring.ports == (["VSS"] if tie == "ptap" else ["VDD"])
+    assert netlist.read_text().splitlines()[3] == f".subckt ring {ring.ports[0]}"
+
+
+def test_guard_ring_rejects_unknown_tie():
+    from vanquad.primitives import DesignError
+
+    with pytest.raises(DesignError, match="tie must be ptap or ntap"):
+        GuardRing("ring", {"tie": "nokit", "width": 4.0, "height": 3.0})
