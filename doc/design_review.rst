@@ -123,8 +123,8 @@ pending names the issue that will build its evidence.
        refused by signoff.
      - medium
      - A crossing where the block fails is listed as
-       ``vanquad:miss:crossing_NAME`` until it is mended. The lead then adds
-       it to the corners of the locked rows, which tightens the
+       ``vanquad:miss:crossing_NAME`` until it is mended. Once mended, it is
+       added to the corners of the locked rows, which tightens the
        specification and changes no limit.
      - Pending, no issue yet. The crossings run is listed as
        ``vanquad:study:crossings`` in ``signoff/pending``.
@@ -170,4 +170,12 @@ Nothing was simulated for them.
      - Only the down-converter's design file feeds the generators, so a
        primitive at another size or finger count, or in pmos, is built and
        checked by no command.
-     - See the ``signoff/pending`` row ``vanquad:miss:primitive_variants``.
+     - Fixed. ``design/variants.toml`` holds each primitive at its smallest
+       size, at an odd finger count (one quad with a finger width off the
+       10 nm steps), at a large size and in pmos, and the cells are listed
+       for drc, lvs and pex in ``signoff/iq_downconverter.toml``. Their first
+       run failed drc on two faults of the row generator, the pSD gaps
+       between pmos instances (pSD.b) and the gate bar over the contact pads
+       of a 0.15 um finger (Cnt.f and Gat.d), and both were mended in the
+       generator. A pmos pair has the ports D1 D2 G1 G2 S VDD and a pmos
+       quad OUTP OUTN LOP LON SA SB VDD, with an n+ ring in its own n-well.
