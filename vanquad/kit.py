@@ -40,31 +40,12 @@ LAYERS = {
 
 # Rule values from the kit's DRC deck, in um
 RULES = {
-    "activ_space": 0.21,
-    "gate_space": 0.18,
-    "gate_activ_space": 0.07,
-    "gate_endcap": 0.18,
     "cont_size": 0.16,
     "cont_space": 0.18,
-    "cont_activ_enclosure": 0.07,
-    "cont_gate_enclosure": 0.07,
-    "cont_gate_activ_space": 0.14,
-    "metal1_width": 0.16,
-    "metal1_space": 0.18,
-    "metal1_wide_space": 0.22,
-    "metal1_cont_endcap": 0.05,
-    "metal_width": 0.20,
-    "metal_space": 0.21,
-    "metal_wide_space": 0.24,
     "via_size": 0.19,
     "via_space": 0.22,
-    "via_enclosure": 0.01,
-    "via_endcap": 0.05,
     "psd_activ_enclosure": 0.03,
-    "psd_nactiv_space": 0.18,
     "nwell_ntap_enclosure": 0.24,
-    "nwell_pactiv_enclosure": 0.31,
-    "nwell_nactiv_space": 0.31,
 }
 
 _library = None

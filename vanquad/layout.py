@@ -4,7 +4,6 @@ import klayout.db as db
 
 from vanquad import kit
 
-VIA = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 
 
 def box(cell, name, left, bottom, right, top):
@@ -25,29 +24,6 @@ def via(cell, name, x, y):
     """Draw one via cut centred on (x, y); the caller provides both metals."""
     size = kit.um(kit.RULES["via_size"])
     return centred(cell, name, x, y, size, size)
-
-
-def via_row(cell, name, left, right, y):
-    """Fill a horizontal run with via cuts at the minimum pitch, centred."""
-    size = kit.um(kit.RULES["via_size"])
-    pitch = size + kit.um(kit.RULES["via_space"])
-    count = max(1, (right - left - size) // pitch + 1)
-    start = (left + right - (count - 1) * pitch) // 2
-    start -= start % kit.um(kit.GRID)
-    for index in range(count):
-        via(cell, name, start + index * pitch, y)
-    return count
-
-
-def via_column(cell, name, x, bottom, top):
-    size = kit.um(kit.RULES["via_size"])
-    pitch = size + kit.um(kit.RULES["via_space"])
-    count = max(1, (top - bottom - size) // pitch + 1)
-    start = (bottom + top - (count - 1) * pitch) // 2
-    start -= start % kit.um(kit.GRID)
-    for index in range(count):
-        via(cell, name, x, start + index * pitch)
-    return count
 
 
 def pin(cell, metal, shape, net):

@@ -36,12 +36,9 @@ class Slot:
 @dataclass
 class Placed:
     slot: Slot
-    x: int
     activ: db.Box
     strips: list
     fingers: list
-    fingers_count: int
-    bar: db.Box = None
     stub: int = 0
 
 
@@ -98,10 +95,9 @@ class MosRow:
             cell.insert(db.CellInstArray(masters[slot.dummy].cell_index(), db.Trans(x - activ.left, 0)))
             moved = activ.moved(x - activ.left, 0)
             self.placed.append(Placed(
-                slot, x, moved,
+                slot, moved,
                 [centre + x - activ.left for centre in strips],
                 [(left + x - activ.left, right + x - activ.left, end) for left, right, end in fingers],
-                self.dummy_fingers if slot.dummy else self.fingers,
             ))
             x = moved.right + GAP
 
@@ -151,7 +147,6 @@ class MosRow:
             # Run the stub across every gate bus
             layout.box(cell, "Metal1", middle - STRIP // 2, top + STRAP_BOTTOM, middle + STRIP // 2, highest)
             self.land(cell, middle, "top", self.tie if item.slot.dummy else item.slot.gate)
-            item.bar = bar
             item.stub = middle
 
     def diffusions(self, cell):
