@@ -5,7 +5,6 @@ import klayout.db as db
 from vanquad import kit
 
 
-
 def box(cell, name, left, bottom, right, top):
     """Draw a rectangle, in database units."""
     if right <= left or top <= bottom:
