@@ -38,6 +38,11 @@ def test_wrong_kit(tmp_path):
         design.load(write(tmp_path, 'kit = "nokit"\n[cell.a]\nkind = "diff_pair"\n'))
 
 
+def test_missing_kit(tmp_path):
+    with pytest.raises(DesignError, match="kit is missing"):
+        design.load(write(tmp_path, '[cell.a]\nkind = "diff_pair"\n'))
+
+
 def test_unknown_kind(tmp_path):
     with pytest.raises(DesignError, match="kind 'mirror' is not one of"):
         design.load(write(tmp_path, 'kit = "ihp-sg13g2"\n[cell.a]\nkind = "mirror"\n'))

@@ -52,6 +52,13 @@ def test_centroid_check_sees_an_offset(primitives, built):
         shifted.activ = original
 
 
+def test_matched_groups(primitives):
+    pair = primitives["diff_pair"].groups()
+    assert pair == [["A_1", "B_1", "B_2", "A_2", "A_3", "B_3", "B_4", "A_4"]]
+    quad = primitives["switching_quad"].groups()
+    assert quad == [["M1_1", "M2_1", "M3_1", "M4_1", "M4_2", "M3_2", "M2_2", "M1_2"]]
+
+
 def test_drawn_instances_match_record(primitives, built):
     for name, (gds, _) in built.items():
         layout = read_gds(gds)

@@ -17,7 +17,9 @@ def load(path):
     except tomllib.TOMLDecodeError as problem:
         raise DesignError(f"{path}: not valid TOML ({problem})") from None
 
-    kit.pdk_root(data.get("kit", ""))
+    if "kit" not in data:
+        raise DesignError(f"{path}: kit is missing; it must be {kit.KIT!r}")
+    kit.pdk_root(data["kit"])
     cells = data.get("cell")
     if not isinstance(cells, dict) or not cells:
         raise DesignError(f"{path}: no [cell.NAME] tables")

@@ -19,6 +19,39 @@ def centred(cell, name, x, y, width, height):
     return box(cell, name, x - half_x, y - half_y, x - half_x + width, y - half_y + height)
 
 
+def strap(cell, metal, start, end, width):
+    """Draw a straight horizontal or vertical bar of the given width between two points."""
+    half = width // 2
+    if start.x == end.x:
+        low, high = sorted((start.y, end.y))
+        return box(cell, metal, start.x - half, low, start.x - half + width, high)
+    if start.y == end.y:
+        low, high = sorted((start.x, end.x))
+        return box(cell, metal, low, start.y - half, high, start.y - half + width)
+    raise ValueError(f"a {metal} strap from {start} to {end} is neither horizontal nor vertical")
+
+
+# Cut between each metal and the one above it
+CUTS = {"Metal1": "Via1", "Metal2": "Via2"}
+METALS = ["Metal1", "Metal2", "Metal3"]
+
+
+def via_stack(cell, x, y, bottom, top):
+    """Stack vias from one metal to a higher one at (x, y), with a pad on each metal in between.
+
+    The pads are 0.38 um square, the least square that meets the 0.144 um2 area rule of
+    Metal2 and Metal3; the bottom and top metals belong to the routes that meet there.
+    """
+    first, last = METALS.index(bottom), METALS.index(top)
+    if first >= last:
+        raise ValueError(f"a via stack must climb, not run from {bottom} to {top}")
+    pad = kit.um(0.38)
+    for metal in METALS[first:last]:
+        via(cell, CUTS[metal], x, y)
+    for metal in METALS[first + 1:last]:
+        centred(cell, metal, x, y, pad, pad)
+
+
 def via(cell, name, x, y):
     """Draw one via cut centred on (x, y); the caller provides both metals."""
     size = kit.um(kit.RULES["via_size"])

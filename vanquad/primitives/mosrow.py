@@ -145,7 +145,7 @@ class MosRow:
             layout.box(cell, "Metal1", bar.left, top + STRAP_BOTTOM, bar.right, top + STRAP_BOTTOM + STRAP_HEIGHT)
 
             # Run the stub across every gate bus
-            layout.box(cell, "Metal1", middle - STRIP // 2, top + STRAP_BOTTOM, middle + STRIP // 2, highest)
+            layout.strap(cell, "Metal1", db.Point(middle, top + STRAP_BOTTOM), db.Point(middle, highest), STRIP)
             self.land(cell, middle, "top", self.tie if item.slot.dummy else item.slot.gate)
             item.stub = middle
 
@@ -153,7 +153,7 @@ class MosRow:
         lowest = min(bus.box.bottom for bus in self.side("bottom"))
         for item in self.placed:
             for index, centre in enumerate(item.strips):
-                layout.box(cell, "Metal1", centre - STRIP // 2, lowest, centre + STRIP // 2, item.activ.top)
+                layout.strap(cell, "Metal1", db.Point(centre, lowest), db.Point(centre, item.activ.top), STRIP)
                 self.land(cell, centre, "bottom", self.strip_net(item, index))
 
     def implant(self, cell):

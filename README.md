@@ -40,7 +40,7 @@ The switches of the quad are connected as follows.
 | M3 | OUTN | LOP | SB |
 | M4 | OUTP | LON | SB |
 
-Every device is a separate PCell instance, because the kit draws the L mismatch once per instance, and parallel devices are repeated instances rather than `m=`. The gate fingers of each instance are joined by a poly bar above the Activ and strapped in Metal1. The gate buses run in Metal2 above the row and the source and drain buses in Metal2 below it. Every source and drain strip and every gate stub runs across all the buses of its side and lands on its own with one Via1, so every strip has the same length and the same crossings. The bus order is mirror-symmetric (S D1 D2 S below the pair, SA OUTP OUTN SB below the quad) and a tie bus shields each end, so that the two sides of a pair see the same wiring capacitance. The dummies have gate, drain and source on the tie net through the tie buses, which land on the ring at both sides.
+Every device is a separate PCell instance, because the kit draws the L mismatch once per instance, and parallel devices are repeated instances rather than `m=`. The gate fingers of each instance are joined by a poly bar above the Activ and strapped in Metal1. The gate buses run in Metal2 above the row and the source and drain buses in Metal2 below it. Every source and drain strip and every gate stub runs across all the buses of its side and lands on its own with one Via1, so every strip has the same length and the same crossings. The bus order is mirror-symmetric (S D1 D2 S below the pair, SA OUTP OUTN SB below the quad, G1 G2 and LOP LON above), and a tie bus shields each end, so that the wiring of one side of a pair is the mirror image of the other's. The dummies have gate, drain and source on the tie net through the tie buses, which land on the ring at both sides.
 
 Each matched primitive carries its own guard ring, a p+ ring in the substrate around nmos and an n+ ring with its n-well around pmos, so every bulk is tied inside the cell. A lone ring is not listed for sign-off, because LVS refuses a cell whose schematic holds no device. The ring is signed off inside every cell that carries it, the p+ ring in the nmos cells and the n+ ring in `diff_pair_pmos` and `switching_quad_pmos`.
 
@@ -77,6 +77,6 @@ The finger width is `w / (instances * fingers)`. It must be at least 0.15 um, on
 
 ## Sign-off
 
-`signoff/iq_downconverter.toml` lists every cell with `parasitics = "rc"` and includes the locked limits. It holds the fault `switch_missized_layout` (`tests/faults/switch_missized_layout.patch`), which draws one quad switch at half width in the layout only and must be caught by lvs. The figures of the latest run are in `runs/`.
+`signoff/iq_downconverter.toml` lists every cell with `parasitics = "rc"` and includes the locked limits. It holds the fault `switch_missized_layout` (`tests/faults/switch_missized_layout.patch`), which draws one quad switch at half width in the layout only and must be caught by lvs. The figures of the latest run, with the command and commit that made them, are in `runs/primitives.md`.
 
 The down-converter's rows stay open until the block and its benches exist. `signoff/pending` lists them with everything else that is not built yet.
