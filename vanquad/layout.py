@@ -58,6 +58,20 @@ def via(cell, name, x, y):
     return centred(cell, name, x, y, size, size)
 
 
+def cut_line(cell, name, start, stop, across, horizontal=True):
+    """Fill a run from start to stop with contacts at the least pitch, centred on the run."""
+    size = kit.um(kit.RULES["cont_size"])
+    pitch = size + kit.um(kit.RULES["cont_space"])
+    count = max(1, (stop - start - size) // pitch + 1)
+    first = (start + stop - (count - 1) * pitch) // 2
+    first -= first % kit.um(kit.GRID)
+    for index in range(count):
+        along = first + index * pitch
+        x, y = (along, across) if horizontal else (across, along)
+        centred(cell, name, x, y, size, size)
+    return count
+
+
 def pin(cell, metal, shape, net):
     """Mark a port on metal in the top cell, as a pin shape and a label."""
     layout = cell.layout()

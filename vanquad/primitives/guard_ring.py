@@ -57,29 +57,16 @@ class Ring:
 
     def contacts(self, cell):
         size = kit.um(kit.RULES["cont_size"])
-        pitch = size + kit.um(kit.RULES["cont_space"])
         half = self.width // 2
         inner, outer = self.inner, self.outer
 
         # Place rows along the top and bottom, columns between them
         margin = (self.width - size) // 2
         for y in (outer.bottom + half, inner.top + half):
-            self._line(cell, outer.left + margin, outer.right - margin, y, pitch, size, True)
+            layout.cut_line(cell, "Cont", outer.left + margin, outer.right - margin, y)
         gap = kit.um(kit.RULES["cont_space"]) - margin
         for x in (outer.left + half, inner.right + half):
-            self._line(cell, inner.bottom + gap, inner.top - gap, x, pitch, size, False)
-
-    @staticmethod
-    def _line(cell, start, stop, across, pitch, size, horizontal):
-        count = (stop - start - size) // pitch + 1
-        first = (start + stop - (count - 1) * pitch) // 2
-        first -= first % kit.um(kit.GRID)
-        for index in range(count):
-            along = first + index * pitch
-            if horizontal:
-                layout.centred(cell, "Cont", along, across, size, size)
-            else:
-                layout.centred(cell, "Cont", across, along, size, size)
+            layout.cut_line(cell, "Cont", inner.bottom + gap, inner.top - gap, x, horizontal=False)
 
 
 def enclose(cell, tie, clearance=CLEARANCE):

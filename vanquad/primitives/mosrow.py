@@ -126,7 +126,6 @@ class MosRow:
             layout.via(cell, "Via1", x, bus.box.center().y)
 
     def gates(self, cell, top):
-        size = kit.um(kit.RULES["cont_size"])
         highest = max(bus.box.top for bus in self.side("top"))
         for item in self.placed:
             left = item.fingers[0][0]
@@ -141,7 +140,7 @@ class MosRow:
                     layout.box(cell, "GatPoly", finger_left, end - 5, finger_right, bar.bottom + 5)
             layout.box(cell, "GatPoly", bar.left, bar.bottom, bar.right, bar.top)
             contact_y = top + STRAP_BOTTOM + STRAP_HEIGHT // 2
-            layout_row(cell, "Cont", bar.left + 70, bar.right - 70, contact_y, size, size + kit.um(kit.RULES["cont_space"]))
+            layout.cut_line(cell, "Cont", bar.left + 70, bar.right - 70, contact_y)
             layout.box(cell, "Metal1", bar.left, top + STRAP_BOTTOM, bar.right, top + STRAP_BOTTOM + STRAP_HEIGHT)
 
             # Run the stub across every gate bus
@@ -198,14 +197,6 @@ class MosRow:
             fingers = self.dummy_fingers if slot.dummy else self.fingers
             subcircuit.mos(slot.name, self.model, *nodes, self.tie,
                            self.device_width(slot.dummy), self.length, fingers)
-
-
-def layout_row(cell, name, left, right, y, size, pitch):
-    count = max(1, (right - left - size) // pitch + 1)
-    first = (left + right - (count - 1) * pitch) // 2
-    first -= first % 5
-    for index in range(count):
-        layout.centred(cell, name, first + index * pitch, y, size, size)
 
 
 def geometry(master):
