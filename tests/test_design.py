@@ -123,3 +123,16 @@ def test_dummies_at_least_one():
 def test_design_files_load(primitives):
     assert {"diff_pair", "switching_quad"} <= set(primitives)
     assert primitives["diff_pair"].params["w"] == 48.0
+
+
+def test_fingers_at_least_one():
+    with pytest.raises(DesignError, match="fingers must be at least 1"):
+        DiffPair("pair", dict(PAIR, fingers=0))
+
+
+def test_ring_size_limit():
+    from vanquad.primitives.guard_ring import GuardRing
+
+    GuardRing("ring", {"tie": "ptap", "width": 1.0, "height": 1.0})
+    with pytest.raises(DesignError, match="width is 0.995, below 1.0"):
+        GuardRing("ring", {"tie": "ptap", "width": 0.995, "height": 1.0})

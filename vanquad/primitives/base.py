@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import klayout.db as db
+
 from vanquad import kit
 
 
@@ -25,7 +27,7 @@ class Primitive:
         unknown = [key for key in params if key not in self.keys and key not in self.optional and key != "kind"]
         if unknown:
             raise self.error(unknown[0], "is not a parameter of " + self.kind)
-        self.params = dict(self.optional_defaults())
+        self.params = dict(self.optional)
         for key, value in params.items():
             if key == "kind":
                 continue
@@ -37,18 +39,13 @@ class Primitive:
             self.params[key] = value
         self.check()
 
-    def optional_defaults(self):
-        return self.optional
-
     def error(self, key, message):
         return DesignError(f"{self.source}: [{self.name}] {key} {message}")
 
-    def grid(self, key, minimum=None, maximum=None):
+    def grid(self, key, minimum):
         value = self.params[key]
-        if minimum is not None and value < minimum:
+        if value < minimum:
             raise self.error(key, f"is {value}, below {minimum}")
-        if maximum is not None and value > maximum:
-            raise self.error(key, f"is {value}, above {maximum}")
         try:
             kit.um(value)
         except ValueError as problem:
@@ -80,8 +77,6 @@ class Primitive:
 
 
 def cell_options(cell):
-    import klayout.db as db
-
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False

@@ -81,7 +81,11 @@ def enclose(cell, tie, clearance=CLEARANCE):
 
 
 class GuardRing(Primitive):
-    """A lone ring around an empty area, for the ring's own sign-off."""
+    """A lone ring around an empty area.
+
+    lvs refuses a cell whose schematic holds no device, so a lone ring serves the tests,
+    and the ring is signed off inside every cell that carries it.
+    """
 
     kind = "guard_ring"
     keys = {"tie": str, "width": float, "height": float}
