@@ -195,3 +195,19 @@ def test_guard_ring_rejects_unknown_tie():
 
     with pytest.raises(DesignError, match="tie must be ptap or ntap"):
         GuardRing("ring", {"tie": "nokit", "width": 4.0, "height": 3.0})
+
+
+def test_strips_and_gate_stubs_of_equal_length(primitives, built):
+    for name, (gds, _) in built.items():
+        layout = read_gds(gds)
+        top = layout.cell(name)
+        row = primitives[name].drawn
+        middle = row.placed[0].activ.center().y
+        bars = [shape.bbox() for shape in top.shapes(layout.layer(8, 0)).each() if shape.bbox().width() == 260]
+        stubs = {bar.height() for bar in bars if bar.center().y > middle}
+        strips = {bar.height() for bar in bars if bar.center().y < middle}
+        count = sum(len(item.strips) for item in row.placed)
+        print(f"{name}: {count} strips of {strips} dbu, {len(row.placed)} gate stubs of {stubs} dbu")
+        assert len(stubs) == 1 and len(strips) == 1, name
+        assert len([bar for bar in bars if bar.center().y > middle]) == len(row.placed)
+        assert len([bar for bar in bars if bar.center().y < middle]) == count
