@@ -1,6 +1,6 @@
 # Primitives sign-off run
 
-The figures below come from `bash .ci/run` with `CI=true` and an empty HOME, run on a fresh clone of commit f489dbd with the locked specification beside it, on this project's 8-core development machine. The run installed the virtual environment from PyPI, passed `make test` (49 tests), built every view with `make views`, and ran `signoff run signoff/iq_downconverter.toml` whole. It took 23 s of wall time and ended in `SIGNOFF OPEN`, with only the down-converter's rows open (`iq_downconverter:spec:*`).
+The figures below come from `bash .ci/run` with `CI=true` and an empty HOME, run on a fresh clone of commit 018ce51 with the locked specification beside it, on this project's 8-core development machine. The run installed the virtual environment from PyPI, passed `make test` (61 tests), built every view with `make views`, and ran `signoff run signoff/iq_downconverter.toml` whole. It took 29 s of wall time and ended in `SIGNOFF OPEN`, with only the down-converter's rows open (`iq_downconverter:spec:*`).
 
 | Check | Result |
 |---|---|
