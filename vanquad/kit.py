@@ -21,7 +21,6 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
-    "nSD": (7, 0),
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
@@ -32,10 +31,7 @@ LAYERS = {
     "Via1": (19, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
     "NWell": (31, 0),
-    "prBoundary": (189, 4),
 }
 
 # Rule values from the kit's DRC deck, in um
