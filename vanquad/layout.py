@@ -58,7 +58,7 @@ def via(cell, name, x, y):
     return centred(cell, name, x, y, size, size)
 
 
-def cut_line(cell, name, start, stop, across, horizontal=True):
+def contact_line(cell, start, stop, across, horizontal=True):
     """Fill a run from start to stop with contacts at the least pitch, centred on the run."""
     size = kit.um(kit.RULES["cont_size"])
     pitch = size + kit.um(kit.RULES["cont_space"])
@@ -68,7 +68,7 @@ def cut_line(cell, name, start, stop, across, horizontal=True):
     for index in range(count):
         along = first + index * pitch
         x, y = (along, across) if horizontal else (across, along)
-        centred(cell, name, x, y, size, size)
+        centred(cell, "Cont", x, y, size, size)
     return count
 
 

@@ -63,10 +63,10 @@ class Ring:
         # Place rows along the top and bottom, columns between them
         margin = (self.width - size) // 2
         for y in (outer.bottom + half, inner.top + half):
-            layout.cut_line(cell, "Cont", outer.left + margin, outer.right - margin, y)
+            layout.contact_line(cell, outer.left + margin, outer.right - margin, y)
         gap = kit.um(kit.RULES["cont_space"]) - margin
         for x in (outer.left + half, inner.right + half):
-            layout.cut_line(cell, "Cont", inner.bottom + gap, inner.top - gap, x, horizontal=False)
+            layout.contact_line(cell, inner.bottom + gap, inner.top - gap, x, horizontal=False)
 
 
 def enclose(cell, tie, clearance=CLEARANCE):

@@ -140,7 +140,7 @@ class MosRow:
                     layout.box(cell, "GatPoly", finger_left, end - 5, finger_right, bar.bottom + 5)
             layout.box(cell, "GatPoly", bar.left, bar.bottom, bar.right, bar.top)
             contact_y = top + STRAP_BOTTOM + STRAP_HEIGHT // 2
-            layout.cut_line(cell, "Cont", bar.left + 70, bar.right - 70, contact_y)
+            layout.contact_line(cell, bar.left + 70, bar.right - 70, contact_y)
             layout.box(cell, "Metal1", bar.left, top + STRAP_BOTTOM, bar.right, top + STRAP_BOTTOM + STRAP_HEIGHT)
 
             # Run the stub across every gate bus
