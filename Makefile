@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 DESIGNS := design/iq_downconverter.toml design/variants.toml
 CONFIG := signoff/iq_downconverter.toml
 
-.PHONY: all venv views netlists pictures signoff test clean
+.PHONY: all venv views netlists pictures rules signoff test clean
 
 all: signoff
 
@@ -32,7 +32,11 @@ netlists: views
 
 pictures: views
 	$(PY) -m vanquad.picture build/gds/diff_pair.gds build/gds/switching_quad.gds \
-		build/gds/diff_pair_pmos.gds --out doc/pictures
+		build/gds/diff_pair_pmos.gds build/gds/bleeder.gds build/gds/tail_mirror.gds --out doc/pictures
+
+# Check the project's own layout rules on every built cell
+rules: views
+	$(PY) -m vanquad.rules $(DESIGNS) --gds build/gds --netlists build/netlists
 
 signoff: views
 	signoff run $(CONFIG)

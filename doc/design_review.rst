@@ -41,7 +41,7 @@ pending names the issue that will build its evidence.
      - ``diff_pair`` (issue 2) draws each side as at least four repeated
        instances, and the RF pair layout passes drc, lvs and pex in
        ``signoff run``. The IF shunt capacitors and the Gilbert bench's
-       isolation are pending, issue 4. The block's ``lo_if_isolation`` row
+       isolation are pending, issue 10. The block's ``lo_if_isolation`` row
        and the 30-sample sizing yield report are pending, no issue yet.
    * - R2. A first-stage polyphase capacitor cut may not move IRR past its
        limit
@@ -68,7 +68,7 @@ pending names the issue that will build its evidence.
        one fault simulates spec rows, because R6 moves the other to a rule
        check. The measured CI time and the projected 2-core time go into
        ``runs/`` whenever a bench or the block changes.
-     - Pending, issue 4, where the first transient bench lands. The time
+     - Pending, issue 10, where the first transient bench lands. The time
        reports in ``runs/`` follow as each bench lands.
    * - R4. Only about half the assumed LO swing reaches the quads
      - An LO of 1.2 V peak differential behind 2 x 50 ohm, through two RC-CR
@@ -86,7 +86,7 @@ pending names the issue that will build its evidence.
        Gilbert cell).
      - The polyphase bench, which prints the LO amplitude at the gates at
        each corner, is pending, issue 5. The Gilbert bench at the gate
-       amplitude the polyphase delivers is pending, issue 4, and its run
+       amplitude the polyphase delivers is pending, issue 10, and its run
        through the real polyphase comes with the block (pending, no issue
        yet).
    * - R5. An LO common mode at VDD puts the quads in triode at ff_hot
@@ -99,9 +99,10 @@ pending names the issue that will build its evidence.
        1.0 V at ff_hot), and the load drop stays at or below 0.35 V at
        ff_hot. The rest of the gain comes from current bleeding into the
        quad sources.
-     - The ``bleeder`` primitive is pending, issue 3. The Gilbert bench's
-       least Vds - Vdsat of every device at each corner is pending, issue 4.
-       The corner crossings are pending, no issue yet.
+     - The ``bleeder`` primitive (issue 3) passes drc, lvs and pex in
+       ``signoff run``. The Gilbert bench's least Vds - Vdsat of every device
+       at each corner is pending, issue 10. The corner crossings are pending,
+       no issue yet.
    * - R6. A design-level switch mis-size flips no binding row
      - One quad device at half width, in netlist and layout alike, moves
        isolation by about 1.3 mV of the 4.5 mV allowed, gain by 0.04 dB and
@@ -113,9 +114,13 @@ pending names the issue that will build its evidence.
        ``switch_missized`` changes the primitive's parameters and is caught
        by the matched-device rule of ``make rules``, which requires equal W,
        L and ng across each matched group in the netlist and in the layout.
-     - ``switch_missized_layout`` (issue 2) is caught by lvs in
-       ``signoff run``. ``switch_missized``, the matched-device rule and the
-       rule's own tests are pending, issue 3.
+     - Both faults are caught in ``signoff run``. ``switch_missized_layout``
+       (issue 2) fails lvs on switching_quad, and ``switch_missized``
+       (issue 3) fails the matched-device rule of ``make rules`` in both
+       views, with M1_1 at 3 um against 6 um for M2_1. The rule's own cases
+       in ``tests/test_rules.py`` pass an equal group and fail one device off
+       by one finger, by 10 nm of width or by 10 nm of length, with the odd
+       device first and last, and fail a missing or garbled GDS or netlist.
    * - R7. A mended corner crossing gates nothing
      - Every locked row names its three corners, so a crossing such as
        ss_hot added as a corner of the project's configuration is simulated
@@ -139,7 +144,7 @@ pending names the issue that will build its evidence.
        division factor ``g_q / abs(g_q + g_ds + j w C_cs)`` (bleeders
        included) and the switching factor at the measured gate amplitude.
        The band stays at 25 %, which still catches a factor of 2.
-     - The gain cross-check test at tt on the schematic is pending, issue 4.
+     - The gain cross-check test at tt on the schematic is pending, issue 10.
 
 Second review (issue 7)
 =======================

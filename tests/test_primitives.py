@@ -6,9 +6,15 @@ import pytest
 from conftest import read_gds
 from vanquad import kit
 from vanquad.primitives.guard_ring import GuardRing
+from vanquad.primitives.matched import MatchedRow
 from vanquad.primitives.switching_quad import SWITCHES
 
 PIN_LAYERS = [(8, 2), (10, 2)]
+
+
+def rows(primitives, built):
+    """Views of the cells drawn as one matched row."""
+    return {name: views for name, views in built.items() if isinstance(primitives[name], MatchedRow)}
 
 
 def cells_of(primitives, kind):
@@ -60,7 +66,7 @@ def test_matched_groups(primitives):
 
 
 def test_drawn_instances_match_record(primitives, built):
-    for name, (gds, _) in built.items():
+    for name, (gds, _) in rows(primitives, built).items():
         layout = read_gds(gds)
         top = layout.cell(name)
         activ = layout.layer(1, 0)
@@ -70,7 +76,8 @@ def test_drawn_instances_match_record(primitives, built):
 
 
 def test_dummies_at_both_ends(primitives, built):
-    for name, primitive in primitives.items():
+    for name in rows(primitives, built):
+        primitive = primitives[name]
         slots = primitive.drawn.slots
         dummies = primitive.params["dummies"]
         assert all(slot.dummy for slot in slots[:dummies] + slots[-dummies:]), name
@@ -78,7 +85,7 @@ def test_dummies_at_both_ends(primitives, built):
 
 
 def test_dummies_shorted_in_netlist(primitives, built):
-    for name, (_, netlist) in built.items():
+    for name, (_, netlist) in rows(primitives, built).items():
         tie = primitives[name].tie
         lines = [line.split() for line in netlist.read_text().splitlines() if line.startswith("XD")]
         assert len(lines) == 2 * primitives[name].params["dummies"], name
@@ -87,7 +94,7 @@ def test_dummies_shorted_in_netlist(primitives, built):
 
 
 def test_dummies_shorted_in_layout(primitives, built):
-    for name, (gds, _) in built.items():
+    for name, (gds, _) in rows(primitives, built).items():
         row = primitives[name].drawn
         layout = read_gds(gds)
         vias = [shape.bbox().center() for shape in layout.cell(name).each_shape(layout.layer(19, 0))]
@@ -142,7 +149,7 @@ def test_pair_ports():
 
 
 def test_netlist_matches_row(primitives, built):
-    for name, (_, netlist) in built.items():
+    for name, (_, netlist) in rows(primitives, built).items():
         primitive = primitives[name]
         devices = [line.split() for line in netlist.read_text().splitlines() if line.startswith("X")]
         active = [fields for fields in devices if not fields[0].startswith("XD")]
@@ -198,7 +205,7 @@ def test_guard_ring_rejects_unknown_tie():
 
 
 def test_strips_and_gate_stubs_of_equal_length(primitives, built):
-    for name, (gds, _) in built.items():
+    for name, (gds, _) in rows(primitives, built).items():
         layout = read_gds(gds)
         top = layout.cell(name)
         row = primitives[name].drawn
@@ -211,3 +218,25 @@ def test_strips_and_gate_stubs_of_equal_length(primitives, built):
         assert len(stubs) == 1 and len(strips) == 1, name
         assert len([bar for bar in bars if bar.center().y > middle]) == len(row.placed)
         assert len([bar for bar in bars if bar.center().y < middle]) == count
+
+
+def test_bleeder_sides_share_centroid(primitives, built):
+    for name in cells_of(primitives, "bleeder"):
+        row = primitives[name].drawn
+        a, count_a = centroid(row, "A")
+        b, count_b = centroid(row, "B")
+        print(f"{name}: A at {a:.1f}, B at {b:.1f} dbu, {count_a} and {count_b} instances")
+        assert count_a == count_b >= 4
+        assert abs(a - b) <= kit.um(kit.GRID)
+
+
+def test_bleeder_ports_and_type():
+    from vanquad.primitives import DesignError
+    from vanquad.primitives.bleeder import Bleeder
+
+    params = {"model": "sg13_lv_pmos", "w": 16.0, "l": 0.13, "instances": 4, "fingers": 2}
+    assert Bleeder("bleeder", params).ports == ["OUTA", "OUTB", "BIAS", "VDD"]
+    with pytest.raises(DesignError, match="model must be sg13_lv_pmos"):
+        Bleeder("bleeder", dict(params, model="sg13_lv_nmos"))
+    with pytest.raises(DesignError, match="at least 4"):
+        Bleeder("bleeder", dict(params, instances=2, w=8.0))

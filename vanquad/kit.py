@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -10,6 +11,9 @@ KIT = "ihp-sg13g2"
 LIBRARY = "SG13_dev"
 DBU = 0.001
 GRID = 0.005
+
+# GDS property on every device instance, holding its name in the netlist
+DEVICE_PROPERTY = 1
 
 
 class KitError(RuntimeError):
@@ -72,8 +76,16 @@ def library(name=KIT):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
 
-    # Import registers the library with KLayout as a side effect
-    import sg13g2_pycell_lib  # noqa: F401
+    # Import registers the library with KLayout as a side effect. The kit's loader writes
+    # and deletes fixed file names in the temporary folder, so give it a folder of its own
+    # to avoid a race between two builds that start together.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="vanquad-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
 
     _library = db.Library.library_by_name(LIBRARY)
     if _library is None:

@@ -1,10 +1,12 @@
 """Primitive registry"""
 
 from vanquad.primitives.base import DesignError, Primitive
+from vanquad.primitives.bleeder import Bleeder
 from vanquad.primitives.diff_pair import DiffPair
 from vanquad.primitives.guard_ring import GuardRing
 from vanquad.primitives.switching_quad import SwitchingQuad
+from vanquad.primitives.tail_mirror import TailMirror
 
-KINDS = {kind.kind: kind for kind in (DiffPair, SwitchingQuad, GuardRing)}
+KINDS = {kind.kind: kind for kind in (DiffPair, SwitchingQuad, GuardRing, Bleeder, TailMirror)}
 
 __all__ = ["DesignError", "KINDS", "Primitive"]

@@ -77,15 +77,15 @@ class MatchedRow(Primitive):
         return circuit
 
 
-def finger_width(primitive, total, instances):
+def finger_width(primitive, total, instances, key="w", fingers="fingers"):
     """Width of one gate finger, checked against the PCell's rules."""
-    width = total / (instances * primitive.params["fingers"])
+    width = total / (instances * primitive.params[fingers])
     if width < 0.15:
-        raise primitive.error("w", f"gives a finger width of {width:.4f} um, below 0.15 um")
+        raise primitive.error(key, f"gives a finger width of {width:.4f} um, below 0.15 um")
     if width < 0.3 and abs(width * 100 - round(width * 100)) > 1e-6:
-        raise primitive.error("w", f"gives a finger width of {width:.4f} um; under 0.3 um it must be a multiple of 10 nm")
+        raise primitive.error(key, f"gives a finger width of {width:.4f} um; under 0.3 um it must be a multiple of 10 nm")
     try:
         kit.um(round(width, 6))
     except ValueError:
-        raise primitive.error("w", f"gives a finger width of {width:.6f} um, off the {kit.GRID} um grid") from None
+        raise primitive.error(key, f"gives a finger width of {width:.6f} um, off the {kit.GRID} um grid") from None
     return round(width, 6)

@@ -68,6 +68,7 @@ class MosRow:
     bottom_nets: list
     tie: str = "VSS"
     tap: str = "ptap"
+    origin: tuple = (0, 0)
     placed: list = field(default_factory=list)
 
     @property
@@ -83,21 +84,22 @@ class MosRow:
         count = self.dummy_fingers if dummy else self.fingers
         return round(self.finger_width * count, 4)
 
-    def draw(self, cell):
+    def draw(self, cell, enclosed=True):
         target = cell.layout()
         masters = {False: self.master(target, self.fingers), True: self.master(target, self.dummy_fingers)}
         shapes = {key: geometry(master) for key, master in masters.items()}
 
         # Place instances left to right
-        x = 0
+        x, y = self.origin
         for slot in self.slots:
             activ, strips, fingers = shapes[slot.dummy]
-            cell.insert(db.CellInstArray(masters[slot.dummy].cell_index(), db.Trans(x - activ.left, 0)))
-            moved = activ.moved(x - activ.left, 0)
+            instance = cell.insert(db.CellInstArray(masters[slot.dummy].cell_index(), db.Trans(x - activ.left, y)))
+            instance.set_property(kit.DEVICE_PROPERTY, slot.name)
+            moved = activ.moved(x - activ.left, y)
             self.placed.append(Placed(
                 slot, moved,
                 [centre + x - activ.left for centre in strips],
-                [(left + x - activ.left, right + x - activ.left, end) for left, right, end in fingers],
+                [(left + x - activ.left, right + x - activ.left, end + y) for left, right, end in fingers],
             ))
             x = moved.right + GAP
 
@@ -107,11 +109,13 @@ class MosRow:
         self.buses = [Bus("top", net, db.Box(left, bottom, right, bottom + BUS))
                       for net, bottom in zip(self.top_nets, itertools.count(top + TOP_START, BUS_PITCH))]
         self.buses += [Bus("bottom", net, db.Box(left, top_edge - BUS, right, top_edge))
-                       for net, top_edge in zip(self.bottom_nets, itertools.count(BOTTOM_START, -BUS_PITCH))]
+                       for net, top_edge in zip(self.bottom_nets, itertools.count(BOTTOM_START + y, -BUS_PITCH))]
         self.gates(cell, top)
         self.diffusions(cell)
         if self.tap == "ntap":
             self.implant(cell)
+        if not enclosed:
+            return None
         return self.route(cell)
 
     def side(self, name):
@@ -165,8 +169,8 @@ class MosRow:
             return self.tie
         return item.slot.source if index % 2 == 0 else item.slot.drain
 
-    def route(self, cell):
-        self.ring = enclose(cell, self.tap)
+    def route(self, cell, ring=None):
+        self.ring = ring if ring is not None else enclose(cell, self.tap)
         outer = self.ring.outer
 
         # Carry the tie buses onto the ring sides

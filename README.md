@@ -19,6 +19,7 @@ make test     # the unit tests, with pytest
 | `make test` | the pytest suite in `tests/` |
 | `make views` | draws `build/gds/*.gds` and `build/netlists/*.spice` from the design files |
 | `make netlists` | copies the built netlists to `netlists/`, the committed views that sign-off compares with the build |
+| `make rules` | checks the project's own layout rules on every built cell (see Layout rules) |
 | `make pictures` | renders `doc/pictures/*.png` from the built GDS |
 
 After you change a generator or a design file, run `make netlists` and commit `netlists/`, because the `rebuilt` check fails when the committed netlists differ from the ones just built.
@@ -29,6 +30,8 @@ After you change a generator or a design file, run `make netlists` and commit `n
 |---|---|---|---|
 | `diff_pair` | two sides A and B, each at least four repeated instances | D1 D2 G1 G2 S, and VSS (nmos) or VDD (pmos) | ABBA order in one row, shorted dummies at both ends |
 | `switching_quad` | four switches M1 to M4 with crossed drains | OUTP OUTN LOP LON SA SB, and VSS or VDD | M1 M2 M3 M4 M4 M3 M2 M1 order, repeated, shorted dummies at both ends |
+| `bleeder` | two pmos current sources A and B on one gate, each at least four repeated instances | OUTA OUTB BIAS VDD | ABBA order in one row in an n-well with an n+ ring, shorted dummies at both ends |
+| `tail_mirror` | self-biased low-voltage cascode mirror in nmos, reference side included, with an rppd bias resistor | IREF OUT VSS | mirror row and cascode row, each a common-centroid palindrome with dummies, in one p+ ring |
 | `guard_ring` | none | the tie net | closed ring of Activ, implant, Cont and Metal1, sized from what it encloses |
 
 The switches of the quad are connected as follows.
@@ -56,6 +59,14 @@ Each matched primitive carries its own guard ring, a p+ ring in the substrate ar
 
 `diff_pair_pmos`, the pmos variant in its n-well with an n+ ring and the VDD tie.
 
+![bleeder](doc/pictures/bleeder.png)
+
+`bleeder`, 16 um / 0.13 um per side in four instances of two 2 um fingers, in its n-well with an n+ ring.
+
+![tail_mirror](doc/pictures/tail_mirror.png)
+
+`tail_mirror`, 40 output units and one reference unit, with the cascode row above the mirror row and the rppd bias resistor at the top right.
+
 The pictures are made by `make pictures` (`python -m vanquad.picture`) from the built GDS, with the kit's layer colours.
 
 ## Design files
@@ -71,12 +82,46 @@ The sizes live in TOML design files, one `[cell.NAME]` table for each cell, with
 | `fingers` | gates per instance |
 | `dummies`, `dummy_fingers` | dummy instances at each end and their gates, 1 by default |
 
+The tail mirror takes its own parameters.
+
+| Parameter | Meaning |
+|---|---|
+| `w`, `l`, `fingers` | one mirror unit: total gate width, gate length and gates, in um |
+| `cascode_w`, `cascode_l`, `cascode_fingers` | one cascode unit |
+| `reference`, `output` | units in the reference side and in the output side, which set the ratio `output / reference` |
+| `dummies` | dummy units at each end of each row, 1 by default |
+| `resistance` or `resistor_l` | the rppd bias resistor, as a typical value in ohm or as a length in um, with `resistor_w` (1 um by default) |
+
+The rppd length follows from the kit's typical sheet resistance of 260 ohm per square, 35 ohm um at each contact end and 6 nm of extra width. With IREF into node A, the resistor drops IREF times R between the cascode gates and the mirror gates, which sets the mirror's drain voltage. The bench figures at the down-converter's sizes are in `runs/primitives.md`.
+
 The finger width is `w / (instances * fingers)`. It must be at least 0.15 um, on the 5 nm grid, and a multiple of 10 nm below 0.3 um, because the kit's PCell draws a narrower finger without contacts. A missing, unknown, mistyped or out-of-range parameter stops the build with the file, the cell and the key in the message.
 
 `design/iq_downconverter.toml` holds the down-converter's cells at the plan's starting sizes. `design/variants.toml` holds each primitive at its smallest size, at an odd finger count, at a large size and in pmos, so that sizes and device types the down-converter does not use are signed off too.
 
+## Layout rules
+
+`make rules` (`python -m vanquad.rules`) checks two rules of the project's own on every cell that `make views` built, prints one line for each violation and exits non-zero on any violation or any input it cannot read.
+
+| Rule | What it requires |
+|---|---|
+| guard ring | every MOS device (gate poly over Activ) lies inside a closed ring of the right tap type, p+ in the substrate around nmos and n+ in the n-well around pmos, and the ring is wired to a port |
+| matched devices | the devices of each matched group that the primitive declares (the pair's two sides, the quad's four switches, the bleeder's two sides, the tail mirror's mirror units and cascode units) have equal W, L and ng, in the netlist and in the layout alike |
+
+Every device instance in the GDS carries its netlist name as the instance property 1, so the matched-device rule measures each instance in the layout by name. A violation line names the cell, the rule and the devices, for example `switching_quad: matched: group 1, layout: M1_1 has W = 3 um but M2_1 has W = 6 um`.
+
 ## Sign-off
 
-`signoff/iq_downconverter.toml` lists every cell with `parasitics = "rc"` and includes the locked limits. It holds the fault `switch_missized_layout` (`tests/faults/switch_missized_layout.patch`), which draws one quad switch at half width in the layout only and must be caught by lvs. The figures of the latest run, with the command and commit that made them, are in `runs/primitives.md`.
+`signoff/iq_downconverter.toml` lists every cell with `parasitics = "rc"` and includes the locked limits. The tail mirror's bench (`benches/tail_mirror.sp`) prints its current ratio and its least output voltage at each corner as stretch rows. The configuration holds four planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy of the project.
+
+| Fault | What the patch does | Caught by |
+|---|---|---|
+| `switch_missized_layout` | draws quad switch M1_1 at half width in the layout only | lvs on switching_quad |
+| `switch_missized` | sizes M1_1 at half width in the primitive, so that layout and netlist agree | the matched-device rule of `make rules` |
+| `guard_ring_deleted` | erases the p+ ring of the RF pair from the layout | the guard-ring rule of `make rules` |
+| `bleeder_ring_deleted` | erases the n+ tap of the bleeder's ring, so that its n-well has no tie | the kit's latch-up rule LU.a in drc on bleeder |
+
+A design-level mis-size of one switch moves no binding row by more than a good design's margin, which is why `switch_missized` is caught by a rule and not by the specification. The ring faults also fail lvs and drc on their own cells (an untied substrate or well, and LU.b for the pair), and each entry names the check that is meant to catch it.
+
+The figures of the latest run, with the command and commit that made them, are in `runs/primitives.md`.
 
 The down-converter's rows stay open until the block and its benches exist. `signoff/pending` lists them with everything else that is not built yet.
