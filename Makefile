@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 DESIGNS := design/iq_downconverter.toml design/variants.toml
 CONFIG := signoff/iq_downconverter.toml
 
-.PHONY: all venv views netlists pictures rules signoff test clean
+.PHONY: all venv views netlists pictures rules signoff parasitics test clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ rules: views
 
 signoff: views
 	signoff run $(CONFIG)
+
+# Report the wiring capacitance of every port net from the last signoff run
+parasitics: venv
+	$(PY) -m vanquad.parasitics $(CONFIG) --out runs/parasitics.md
 
 test: venv
 	$(PY) -m pytest

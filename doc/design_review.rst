@@ -184,3 +184,128 @@ Nothing was simulated for them.
        of a 0.15 um finger (Cnt.f and Gat.d), and both were mended in the
        generator. A pmos pair has the ports D1 D2 G1 G2 S VDD and a pmos
        quad OUTP OUTN LOP LON SA SB VDD, with an n+ ring in its own n-well.
+
+Review of the central cells (issue 9)
+=====================================
+
+After ``diff_pair`` and ``switching_quad`` had landed, the same Gilbert probe
+of the plan was run on their schematic and RC-extracted views. One reviewer
+then read the fix against the plan and ran the probe again (R10 to R13), and
+a second reviewer read the common-mode loop of R11 against the plan (R14 and
+R15). R16 came from a probe of two cells behind a real polyphase. The
+severities below are the project's own rating of each finding's effect on a
+binding row. You can read the conditions of each probe in Design review of the
+plan, under the finding's number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R9. The extracted pair and quad take the ff_hot gain below its limit
+     - In the Gilbert probe (ideal tail of 2 mA, ideal bleeders of 0.8 mA
+       per side, 900 ohm load, 0.5 V peak differential LO at the gates) the
+       schematic cells gave 6.7 dB at ff_hot and the extracted cells 4.3 dB.
+       The loss is wiring capacitance on the quad's common-source nodes, 29.7
+       fF on each pair drain and about 19 fF on SA and SB, where each 25 fF
+       costs about 1 dB at ff_hot.
+     - high
+     - The load is sized to the drop budget (1.5 kohm gave 6.7 dB at ff_hot
+       on the extracted cells), the quad is to be placed over the pair, and
+       the wiring of both cells is cut. In ``diff_pair`` and
+       ``switching_quad`` the source and drain buses now run in Metal2 over
+       the Activ, and each strip lands on its bus through a pad, so no Metal1
+       runs beside the drains and sources outside the devices.
+     - ``runs/parasitics.md`` (``make parasitics``) gives 12.9 fF on each of
+       D1 and D2 and 6.8 and 6.7 fF on SA and SB at the block's sizes, with
+       every matched pair of the block's cells within 2 %. The Gilbert bench
+       on the extracted cells is pending, issue 10, and on the extracted
+       Gilbert cell, issue 11.
+   * - R10. The planned bleeder cannot carry 0.8 mA, and one that can costs
+       the ff_hot gain
+     - An 8 um / 0.5 um pmos with 0.45 V of Vsd gives at most 0.29 mA. A
+       long-channel bleeder that carries 0.8 mA there is about 64 um wide
+       and puts 41 to 45 fF on each node, which left 4.96 dB at ff_hot.
+     - high
+     - The bleeder is sized against the Vsd left to it at ss_cold and
+       ff_hot, short-channel where its capacitance would cost the gain, and
+       every bench uses the real bleeder.
+     - ``bleeder`` (issue 3) is four 4 um / 0.13 um instances per side and
+       passes drc, lvs and pex. Its drain wiring is 8.4 fF on each of OUTA
+       and OUTB in ``runs/parasitics.md``. The Gilbert bench with the real
+       bleeders is pending, issue 10.
+   * - R11. A small bleeder-to-tail ratio error swings the quad current, the
+       gain and the drop
+     - Each quad half carries the pair's 1 mA less the bleeder's 0.8 mA, so
+       a bleeder 10 % weak moved the drop to 0.378 V at ff_hot (budget
+       0.35 V) and 10 % strong cost 0.5 dB. A 1:1 mirror from the tail's
+       reference came out 7.5 % low.
+     - high
+     - A common-mode loop senses the IF common mode and sets the bleeder
+       current, with at least 45 degrees of phase margin at every corner and
+       a start from any initial state.
+     - Pending, issue 10 (the bleeder loop, its 10 % test and its loop-gain
+       bench).
+   * - R12. A 25 fF wiring budget does not close the gain
+     - The landed cells alone put 49 fF on each quad common-source node. With
+       a real 16 um / 0.13 um bleeder and 25 fF more of routing the probe
+       gave 5.08 dB at ff_hot, before the tail, the real polyphase drive,
+       mismatch or the ratio error.
+     - high
+     - The capacitance on each common-source node is budgeted from the ff_hot
+       gain, with shares for the cells and for the routing. The cells' share
+       is at most 15 fF on each pair drain and 10 fF on each quad source.
+     - ``make parasitics`` holds the cells to those budgets and fails CI on a
+       miss. At the block's sizes a common-source node now carries about
+       19.7 fF of cell wiring (12.9 fF from the pair and 6.8 fF from the
+       quad) against 49 fF before. The routing share is pending, issue 11.
+   * - R13. Bleeder mismatch is missing from the isolation budget
+     - Single-instance 16 um / 0.13 um bleeders differ by a sigma of about
+       34 uA, which with the pair's mismatch gave 51.7 dB of isolation at
+       1 sigma, short of the 52 dB budget.
+     - medium
+     - Each bleeder side is at least four repeated instances in common
+       centroid, and the bleeder mismatch enters the isolation budget and the
+       sizing yield.
+     - ``bleeder`` refuses fewer than four instances per side, and its two
+       sides share one centroid (``tests/test_primitives.py``). The
+       ``lo_if_isolation`` row under Monte Carlo and the sizing yield are
+       pending, no issue yet.
+   * - R14. The error amplifier cannot pull the bleeder gates low enough
+     - The bleeder gates must settle at 0.16 to 0.21 V at ss_cold and 0.34
+       to 0.39 V at ff_hot. An nmos-input amplifier with a pmos mirror cannot
+       go below its own tail node, so the closed loop sat at 0.61 to 0.66 V,
+       with 4.1 to 4.4 dB at ff_hot.
+     - high
+     - The amplifier steers a current into a diode-connected pmos that is a
+       1:N replica of one bleeder instance, and that diode's gate drives the
+       bleeders.
+     - Pending, issue 10 (``bleeder_loop`` and its bench at ss_cold and
+       ff_hot with the bleeders 10 % wide and narrow).
+   * - R15. Sense resistors load the gain, and their pole sets the
+       compensation
+     - Each sense resistor sits across a half-circuit of about 1.06 kohm at
+       ff_hot, and 20, 50 and 120 kohm gave 4.73, 4.93 and 5.01 dB. The sense
+       node's pole at 132 kohm and 40 fF needs the amplifier's unity-gain
+       frequency at 34 MHz or less at ss_cold.
+     - medium
+     - The sense resistors are at least 120 kohm each, or the common mode is
+       sensed on MOS gates, and the compensation is set at ss_cold with the
+       sense node in the loop.
+     - Pending, issue 10 (the loop-gain bench and the Gilbert bench's gain at
+       ff_hot).
+   * - R16. Open-loop bleeders turn device mismatch into I/Q phase error
+     - With open-loop bleeders in two cells behind a real polyphase, the I/Q
+       phase error reached 2.32 degrees at tt and the computed IRR 32.8 dB,
+       because each cell's quad current, and with it the phase of the RF
+       current division, follows the device mismatch.
+     - high
+     - The per-cell common-mode loop holds each cell's quad current. With an
+       ideal servo the phase error sigma fell to 0.10 to 0.15 degree.
+     - Pending: the loop comes with issue 10, and the block's phase_error and
+       image_rejection rows under Monte Carlo with the 5 % bleeder unbalance
+       test come with the block, no issue yet.

@@ -60,7 +60,7 @@ def test_centroid_check_sees_an_offset(primitives, built):
 
 def test_matched_groups(primitives):
     pair = primitives["diff_pair"].groups()
-    assert pair == [["A_1", "B_1", "B_2", "A_2", "A_3", "B_3", "B_4", "A_4"]]
+    assert pair == [["A_1", "B_1", "B_2", "A_2", "B_3", "A_3", "A_4", "B_4"]]
     quad = primitives["switching_quad"].groups()
     assert quad == [["M1_1", "M2_1", "M3_1", "M4_1", "M4_2", "M3_2", "M2_2", "M1_2"]]
 
@@ -97,16 +97,28 @@ def test_dummies_shorted_in_layout(primitives, built):
     for name, (gds, _) in rows(primitives, built).items():
         row = primitives[name].drawn
         layout = read_gds(gds)
-        vias = [shape.bbox().center() for shape in layout.cell(name).each_shape(layout.layer(19, 0))]
+        top = layout.cell(name)
+        vias = [shape.bbox().center() for shape in top.each_shape(layout.layer(19, 0))]
+        metal = db.Region(top.shapes(layout.layer(8, 0))).merged()
         ties = [bus for bus in row.buses if bus.net == row.tie]
-        assert [bus.side for bus in ties] == ["top", "top", "bottom", "bottom"], name
+        strip_ties = [bus for bus in ties if bus.side == ("over" if row.over else "bottom")]
+        print(f"{name}: tie buses {[bus.side for bus in ties]}")
+        assert [bus.side for bus in ties if bus.side == "top"] == ["top", "top"], name
         for item in row.placed:
             if not item.slot.dummy:
                 continue
+
+            # Gate stubs land on the top tie buses, strips on the tie buses of their side or on the ring
             for bus in ties:
-                points = item.strips if bus.side == "bottom" else [item.stub]
-                for x in points:
-                    assert any(via.x == x and bus.box.contains(via) for via in vias), (name, x)
+                if bus.side == "top":
+                    assert any(via.x == item.stub and bus.box.contains(via) for via in vias), (name, item.stub)
+            for x in item.strips:
+                if strip_ties:
+                    for bus in strip_ties:
+                        assert any(via.x == x and bus.box.contains(via) for via in vias), (name, x)
+                else:
+                    reach = db.Region(db.Box(x - 1, row.ring.inner.bottom - 1, x + 1, item.activ.top))
+                    assert (reach - metal).is_empty(), (name, x)
 
         # Every tie bus reaches the ring on each side
         for bus in ties:
@@ -209,6 +221,8 @@ def test_strips_and_gate_stubs_of_equal_length(primitives, built):
         layout = read_gds(gds)
         top = layout.cell(name)
         row = primitives[name].drawn
+        if row.over:
+            continue
         middle = row.placed[0].activ.center().y
         bars = [shape.bbox() for shape in top.shapes(layout.layer(8, 0)).each() if shape.bbox().width() == 260]
         stubs = {bar.height() for bar in bars if bar.center().y > middle}
@@ -218,6 +232,40 @@ def test_strips_and_gate_stubs_of_equal_length(primitives, built):
         assert len(stubs) == 1 and len(strips) == 1, name
         assert len([bar for bar in bars if bar.center().y > middle]) == len(row.placed)
         assert len([bar for bar in bars if bar.center().y < middle]) == count
+
+
+def test_buses_over_the_row_where_fingers_allow(primitives, built):
+    expected = {"diff_pair", "switching_quad", "bleeder", "diff_pair_large", "diff_pair_pmos", "switching_quad_pmos"}
+    over = {name for name in rows(primitives, built) if primitives[name].drawn.over}
+    print(f"buses over the row: {sorted(over)}")
+    assert over == expected
+
+
+def test_each_strip_lands_on_its_own_buses_only(primitives, built):
+    for name, (gds, _) in rows(primitives, built).items():
+        row = primitives[name].drawn
+        if not row.over:
+            continue
+        layout = read_gds(gds)
+        top = layout.cell(name)
+        vias = [shape.bbox().center() for shape in top.each_shape(layout.layer(19, 0))]
+        activ = row.placed[0].activ
+        pads = {(shape.bbox().width(), shape.bbox().height()) for shape in top.each_shape(layout.layer(8, 0))
+                if activ.bottom <= shape.bbox().center().y <= activ.top and shape.bbox().height() < activ.height()}
+        assert pads == {(260, 290)}, (name, pads)
+        buses = row.side("over")
+        for item in row.placed:
+            if item.slot.dummy:
+                continue
+            for index, x in enumerate(item.strips):
+                net = row.strip_net(item, index)
+                landed = [bus.net for bus in buses for via in vias if via.x == x and bus.box.contains(via)]
+                assert landed == [net] * sum(bus.net == net for bus in buses), (name, item.slot.name, index, landed)
+
+        # Every bus stays inside the Activ height and apart by at least the Metal2 space
+        boxes = sorted(bus.box for bus in buses)
+        assert all(activ.bottom <= box.bottom and box.top <= activ.top for box in boxes), name
+        assert all(upper.bottom - lower.top >= 210 for lower, upper in zip(boxes, boxes[1:])), name
 
 
 def test_bleeder_sides_share_centroid(primitives, built):

@@ -17,6 +17,7 @@ class Primitive:
     kind = ""
     keys = {}
     optional = {}
+    matched_nets = []
 
     def __init__(self, name, params, source="design"):
         self.name = name

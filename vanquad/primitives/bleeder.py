@@ -15,6 +15,8 @@ class Bleeder(MatchedRow):
     least_instances = 4
     top_nets = ["BIAS"]
     bottom_nets = ["OUTA", "OUTB"]
+    over_nets = ["OUTA", "OUTB"]
+    matched_nets = [("OUTA", "OUTB")]
 
     def check(self):
         if self.params["model"] != "sg13_lv_pmos":

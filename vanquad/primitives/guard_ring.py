@@ -69,9 +69,11 @@ class Ring:
             layout.contact_line(cell, inner.bottom + gap, inner.top - gap, x, horizontal=False)
 
 
-def enclose(cell, tie, clearance=CLEARANCE):
-    """Draw a ring around everything a cell holds on the device and first metal layers."""
+def enclose(cell, tie, clearance=CLEARANCE, also=None):
+    """Draw a ring around everything a cell holds on the device and first metal layers, and a box."""
     content = layout.extent(cell, ("Activ", "GatPoly", "Metal1", "Cont", "pSD"))
+    if also is not None:
+        content += also
     if content.empty():
         raise ValueError(f"cell {cell.name} holds nothing to enclose")
     margin = kit.um(clearance)

@@ -17,6 +17,10 @@ class MatchedRow(Primitive):
     # Signal buses in order away from the row; a tie bus is added at each end as a shield
     top_nets = []
     bottom_nets = []
+    # Source and drain buses over the Activ, top to bottom, where the fingers are wide enough
+    over_nets = []
+    over_ties = True
+    over_shift = 0
 
     @property
     def tie(self):
@@ -58,7 +62,13 @@ class MatchedRow(Primitive):
         slots += [Slot(f"D{index + dummies}", tie, tie, tie, dummy=True) for index in range(dummies)]
         tap = TIES[params["model"]][1]
         return MosRow(params["model"], self.finger_width, params["l"], params["fingers"], params["dummy_fingers"],
-                      slots, [tie] + self.top_nets + [tie], [tie] + self.bottom_nets + [tie], tie=tie, tap=tap)
+                      slots, [tie] + self.top_nets + [tie], [tie] + self.bottom_nets + [tie], tie=tie, tap=tap,
+                      over_nets=self.over_stack() if self.over_nets else None, over_shift=self.over_shift)
+
+    def over_stack(self):
+        if self.over_ties:
+            return [self.tie] + self.over_nets + [self.tie]
+        return list(self.over_nets)
 
     def groups(self):
         return [[slot.name for slot in self.row().slots if not slot.dummy]]

@@ -20,6 +20,9 @@ STRAP_BOTTOM = 230   # gate strap above the Activ top
 STRAP_HEIGHT = 260
 TOP_START = 900      # bottom edge of the first gate bus, above the Activ top
 BUS_OVERHANG = 200
+OVER_BUS = 290       # source and drain buses over the Activ: Via1 with its end-cap enclosure
+OVER_SPACE = (210, 500)
+PAD = (260, 290)     # Metal1 landing pad of a Via1 on a 0.16 um PCell strip
 
 
 @dataclass
@@ -68,6 +71,8 @@ class MosRow:
     bottom_nets: list
     tie: str = "VSS"
     tap: str = "ptap"
+    over_nets: list = None
+    over_shift: int = 0
     origin: tuple = (0, 0)
     placed: list = field(default_factory=list)
 
@@ -108,8 +113,9 @@ class MosRow:
         right = self.placed[-1].activ.right + BUS_OVERHANG
         self.buses = [Bus("top", net, db.Box(left, bottom, right, bottom + BUS))
                       for net, bottom in zip(self.top_nets, itertools.count(top + TOP_START, BUS_PITCH))]
-        self.buses += [Bus("bottom", net, db.Box(left, top_edge - BUS, right, top_edge))
-                       for net, top_edge in zip(self.bottom_nets, itertools.count(BOTTOM_START + y, -BUS_PITCH))]
+        self.buses += self.over_buses(left, right) or [
+            Bus("bottom", net, db.Box(left, top_edge - BUS, right, top_edge))
+            for net, top_edge in zip(self.bottom_nets, itertools.count(BOTTOM_START + y, -BUS_PITCH))]
         self.gates(cell, top)
         self.diffusions(cell)
         if self.tap == "ntap":
@@ -117,6 +123,35 @@ class MosRow:
         if not enclosed:
             return None
         return self.route(cell)
+
+    def over_buses(self, left, right):
+        """Source and drain buses in Metal2 across the Activ, where the fingers are wide enough.
+
+        Each strip then lands on its bus through a pad on the PCell's own strip, with no
+        Metal1 run below the row, which keeps the wiring off the drains and sources.
+        """
+        if not self.over_nets:
+            return []
+        activ = self.placed[0].activ
+        count = len(self.over_nets)
+        space = (activ.height() - count * OVER_BUS) // max(count - 1, 1) // 10 * 10
+        if count < 2 or space < OVER_SPACE[0]:
+            return []
+        space = min(space, OVER_SPACE[1])
+        pitch = OVER_BUS + space
+        bottom = activ.center().y - (count * OVER_BUS + (count - 1) * space) // 2
+        bottom -= bottom % kit.um(kit.GRID)
+        bottom += self.over_shift
+        buses = [Bus("over", net, db.Box(left, bottom + index * pitch, right, bottom + index * pitch + OVER_BUS))
+                 for index, net in enumerate(reversed(self.over_nets))]
+
+        # Mirror the first gate-side shield below the row, so the top and bottom buses see alike
+        shield = activ.bottom - TOP_START
+        return buses + [Bus("bottom", self.tie, db.Box(left, shield - BUS, right, shield))]
+
+    @property
+    def over(self):
+        return any(bus.side == "over" for bus in self.buses)
 
     def side(self, name):
         return [bus for bus in self.buses if bus.side == name]
@@ -128,6 +163,8 @@ class MosRow:
             raise ValueError(f"no {side} bus carries {net}")
         for bus in buses:
             layout.via(cell, "Via1", x, bus.box.center().y)
+            if side == "over":
+                layout.centred(cell, "Metal1", x, bus.box.center().y, *PAD)
 
     def gates(self, cell, top):
         highest = max(bus.box.top for bus in self.side("top"))
@@ -153,6 +190,14 @@ class MosRow:
             item.stub = middle
 
     def diffusions(self, cell):
+        if self.over:
+            tied = any(bus.net == self.tie for bus in self.side("over"))
+            for item in self.placed:
+                if item.slot.dummy and not tied:
+                    continue
+                for index, centre in enumerate(item.strips):
+                    self.land(cell, centre, "over", self.strip_net(item, index))
+            return
         lowest = min(bus.box.bottom for bus in self.side("bottom"))
         for item in self.placed:
             for index, centre in enumerate(item.strips):
@@ -170,8 +215,18 @@ class MosRow:
         return item.slot.source if index % 2 == 0 else item.slot.drain
 
     def route(self, cell, ring=None):
-        self.ring = ring if ring is not None else enclose(cell, self.tap)
+        shields = [bus.box for bus in self.side("bottom") if bus.net == self.tie] if self.over else []
+        also = shields[0].enlarged(0, BUS_OVERHANG) if shields else None
+        self.ring = ring if ring is not None else enclose(cell, self.tap, also=also)
         outer = self.ring.outer
+
+        # Strap the dummies' strips down to the ring where no tie bus runs over the row
+        if self.over and not any(bus.net == self.tie for bus in self.side("over")):
+            for item in self.placed:
+                if item.slot.dummy:
+                    for centre in item.strips:
+                        layout.strap(cell, "Metal1", db.Point(centre, self.ring.inner.bottom),
+                                     db.Point(centre, item.activ.top), STRIP)
 
         # Carry the tie buses onto the ring sides
         sides = self.ring.sides()

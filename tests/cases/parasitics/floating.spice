@@ -1,0 +1,15 @@
+* Hand-written test case for vanquad.parasitics, in the form of a Magic RC extraction
+.subckt floating D1 D2 G1 G2 S VSS
+XA D1__label4xt0 G1__label1xt0 S__label3xt0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XB D2__label5xt0 G2__label2xt0 S__label3xt1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+Rw0 D1 D1__label4xt0 8.5
+Rw1 D2 D2__label5xt0 8.5
+Cw0 D1__label4xt0 VSS 5.0e-15
+Cw1 D1__label4xt0 a_12_40# 1.0e-15
+Cw2 a_12_40# VSS 1.0e-15
+Cw3 D2__label5xt0 VSS 5.0e-15
+Cw4 D2__label5xt0 S__label3xt1 1.0e-15
+Cw5 G1__label1xt0 VSS 2.0e-15
+Cw6 G2__label2xt0 VSS 2.0e-15
+Cw7 S__label3xt0 VSS 1.0e-15
+.ends floating

@@ -1,0 +1,7 @@
+* Hand-written test case for vanquad.parasitics, in the form of a Magic RC extraction
+.subckt garbled_element D1 D2 G1 G2 S VSS
+XA D1__label4xt0 G1__label1xt0 S__label3xt0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XB D2__label5xt0 G2__label2xt0 S__label3xt1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+Cw0 D1__label4xt0 S__label3xt0 1.0e-15
+Lw0 D2__label5xt0 D2 1.0e-9
+.ends garbled_element

@@ -1,0 +1,7 @@
+* Hand-written test case for vanquad.parasitics, in the form of a Magic RC extraction
+.subckt no_capacitors D1 D2 G1 G2 S VSS
+XA D1__label4xt0 G1__label1xt0 S__label3xt0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XB D2__label5xt0 G2__label2xt0 S__label3xt1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+Rw0 D1 D1__label4xt0 8.5
+Rw1 D2 D2__label5xt0 8.5
+.ends no_capacitors

@@ -21,6 +21,7 @@ make test     # the unit tests, with pytest
 | `make netlists` | copies the built netlists to `netlists/`, the committed views that sign-off compares with the build |
 | `make rules` | checks the project's own layout rules on every built cell (see Layout rules) |
 | `make pictures` | renders `doc/pictures/*.png` from the built GDS |
+| `make parasitics` | after a `signoff run`, writes `runs/parasitics.md`, the wiring capacitance of every port net of every signed-off cell (see Wiring parasitics) |
 
 After you change a generator or a design file, run `make netlists` and commit `netlists/`, because the `rebuilt` check fails when the committed netlists differ from the ones just built.
 
@@ -43,13 +44,17 @@ The switches of the quad are connected as follows.
 | M3 | OUTN | LOP | SB |
 | M4 | OUTP | LON | SB |
 
-Every device is a separate PCell instance, because the kit draws the L mismatch once per instance, and parallel devices are repeated instances rather than `m=`. The gate fingers of each instance are joined by a poly bar above the Activ and strapped in Metal1. The gate buses run in Metal2 above the row and the source and drain buses in Metal2 below it. Every source and drain strip and every gate stub runs across all the buses of its side and lands on its own with one Via1, so every strip has the same length and the same crossings. The bus order is mirror-symmetric (S D1 D2 S below the pair, SA OUTP OUTN SB below the quad, G1 G2 and LOP LON above), and a tie bus shields each end, so that the wiring of one side of a pair is the mirror image of the other's. The dummies have gate, drain and source on the tie net through the tie buses, which land on the ring at both sides.
+Every device is a separate PCell instance, because the kit draws the L mismatch once per instance, and parallel devices are repeated instances rather than `m=`. The gate fingers of each instance are joined by a poly bar above the Activ and strapped in Metal1. The gate buses run in Metal2 above the row, and every gate stub runs across all of them and lands on its own bus with one Via1. The gate bus order is G1 G2 above the pair and LOP LON above the quad, with a tie bus at each end as a shield.
+
+Where the fingers are tall enough, the source and drain buses run in Metal2 straight across the Activ, and each strip of the PCell lands on its bus through a Via1 on a small Metal1 pad. No Metal1 then runs beside the drains and sources outside the devices, which keeps the wiring capacitance off the RF current path. The stack is D1 S D2 over the pair, with a tie bus at each end, SB OUTN OUTP SA over the quad, and OUTA OUTB between two VDD buses over the bleeder. A tie bus below the row mirrors the first gate-side shield, so that the top and bottom buses of the stack see alike, and the quad's dummies are strapped down to the ring in Metal1. Narrower fingers (the small and odd-sized variants) keep the older scheme, with source and drain buses below the row and every strip running across all of them.
+
+The order of the instances is common-centroid in blocks that alternate with their image: ABBA and BAAB for the pair, and M1 M2 M3 M4 M4 M3 M2 M1 and M4 M3 M2 M1 M1 M2 M3 M4 for the quad. With four instances per side or per switch, the two row ends then hold one device of each side, so that neither side alone sits beside the dummies. A quad with two instances per switch must be a palindrome with M1 at both ends, and its stack is lifted 160 nm toward the gate bars, which gives the SB bus as much coupling as the SA sources get from the dummies. The dummies have gate, drain and source on the tie net, and every tie bus lands on the ring at both sides.
 
 Each matched primitive carries its own guard ring, a p+ ring in the substrate around nmos and an n+ ring with its n-well around pmos, so every bulk is tied inside the cell. A lone ring is not listed for sign-off, because LVS refuses a cell whose schematic holds no device. The ring is signed off inside every cell that carries it, the p+ ring in the nmos cells and the n+ ring in `diff_pair_pmos` and `switching_quad_pmos`.
 
 ![diff_pair](doc/pictures/diff_pair.png)
 
-`diff_pair`, 48 um / 0.13 um per side in four instances of four 3 um fingers, with its bus rows and p+ ring.
+`diff_pair`, 48 um / 0.13 um per side in four instances of four 3 um fingers, with the D1 S D2 stack over the row, the gate buses above and the p+ ring.
 
 ![switching_quad](doc/pictures/switching_quad.png)
 
@@ -108,6 +113,18 @@ The finger width is `w / (instances * fingers)`. It must be at least 0.15 um, on
 | matched devices | the devices of each matched group that the primitive declares (the pair's two sides, the quad's four switches, the bleeder's two sides, the tail mirror's mirror units and cascode units) have equal W, L and ng, in the netlist and in the layout alike |
 
 Every device instance in the GDS carries its netlist name as the instance property 1, so the matched-device rule measures each instance in the layout by name. A violation line names the cell, the rule and the devices, for example `switching_quad: matched: group 1, layout: M1_1 has W = 3 um but M2_1 has W = 6 um`.
+
+## Wiring parasitics
+
+`make parasitics` (`python -m vanquad.parasitics`) reads the RC-extracted netlists that the last `signoff run` left in `build/signoff/iq_downconverter/netlists/`. For each port net it sums every wiring capacitor between that net and another net, and it gives each matched pair that the primitive declares (D1 and D2, G1 and G2, OUTP and OUTN, LOP and LON, SA and SB, OUTA and OUTB) with its difference in % of the larger side. The budgets are in `design/wiring_budgets.toml`.
+
+| Budget | Limit |
+|---|---|
+| D1 and D2 of diff_pair | at most 15 fF each |
+| SA and SB of switching_quad | at most 10 fF each |
+| every matched pair of every cell | within 2 % |
+
+The command also drives D1 of diff_pair with an AC source in ngspice, on the extracted netlist with its devices removed and every other port grounded, and fails when the simulated capacitance differs from the summed one by more than 5 %. It exits non-zero on a missed budget or pair, unless `signoff/pending` holds a row `vanquad:miss:wiring:CELL:NET` or `vanquad:miss:wiring:CELL:FIRST/SECOND` for it, and also on a pending row that names no miss. CI runs it after `signoff run`.
 
 ## Sign-off
 
