@@ -1,4 +1,4 @@
-Made by `python -m vanquad.parasitics signoff/iq_downconverter.toml --out runs/parasitics.md` at commit 0e1aee5-dirty, reading `build/signoff/iq_downconverter/netlists`, from signoff 1.6c run `iq_downconverter` with verdict OPEN.
+Made by `python -m vanquad.parasitics signoff/iq_downconverter.toml --out runs/parasitics.md` at commit 6cab98c, reading `build/signoff/iq_downconverter/netlists`, from signoff 1.6c run `iq_downconverter` with verdict OPEN.
 
 # Wiring parasitics
 
@@ -333,4 +333,4 @@ An AC source of 1 V at 1 MHz drives D1 of the extracted diff_pair with its devic
 
 1 item missed:
 
-- switching_quad_small LOP / LON: 2.86 % apart, past 2 % (open in the pending list: LOP carries 2.9 % more wiring than LON, past 2 %: with two instances per switch every common-centroid order is a palindrome with M1 (gate LOP) at both row ends; three recorded attempts in runs/wiring.md left it at 2.5 to 2.9 %; the block's quad is within 2 %)
+- switching_quad_small LOP / LON: 2.86 % apart, past 2 % (open in the pending list: LOP carries 2.9 % more wiring than LON, past 2 %: with two instances per switch every common-centroid order is a palindrome with M1 (gate LOP) at both row ends; three recorded attempts in runs/wiring.md left 0.17 to 0.20 fF between them; the block's quad is within 2 %)
