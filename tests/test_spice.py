@@ -33,3 +33,15 @@ def test_duplicate_name_refused():
 @pytest.mark.parametrize("value, text", [(12.0, "12u"), (0.13, "0.13u"), (0.675, "0.675u"), (3.0, "3u")])
 def test_numbers(value, text):
     assert spice.number(value) == text
+
+
+def test_statements_join_continuations_and_drop_comments():
+    text = "* title\n.subckt a X Y\nR1 X\n+ Y 10\n\nC1 X 0 1f\n.ends a\n"
+    found = list(spice.statements(text))
+    print(found)
+    assert found == [(2, ".subckt a X Y"), (3, "R1 X Y 10"), (6, "C1 X 0 1f"), (7, ".ends a")]
+
+
+def test_statements_refuse_a_leading_continuation():
+    with pytest.raises(ValueError, match="line 2 continues no statement"):
+        list(spice.statements("* title\n+ Y 10\n"))

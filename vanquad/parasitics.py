@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vanquad import design
+from vanquad import design, spice
 from vanquad.kit import KitError
 from vanquad.primitives import DesignError
 
@@ -129,22 +129,10 @@ def value(text, unit):
 
 
 def statements(path, text):
-    """Yield line number and text of each statement, with continuation lines joined."""
-    number, joined = 0, ""
-    for index, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise ParasiticsError(f"{path}:{index}: continuation with no statement before it")
-            joined += " " + stripped[1:].strip()
-            continue
-        if joined:
-            yield number, joined
-        number, joined = index, stripped
-    if joined:
-        yield number, joined
+    try:
+        yield from spice.statements(text)
+    except ValueError as problem:
+        raise ParasiticsError(f"{path}: {problem}") from None
 
 
 def read_extraction(path, cell):

@@ -44,3 +44,22 @@ class Subcircuit:
         lines += [device.line() for device in self.devices]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+
+def statements(text):
+    """Yield the line number and text of each statement, with comments dropped and continuations joined."""
+    number, joined = 0, ""
+    for index, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise ValueError(f"line {index} continues no statement")
+            joined += " " + stripped[1:].strip()
+            continue
+        if joined:
+            yield number, joined
+        number, joined = index, stripped
+    if joined:
+        yield number, joined

@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from vanquad import spice
 from vanquad.primitives.matched import TIES
 from vanquad.rules.findings import RuleError
 
@@ -33,23 +34,6 @@ def value(text):
     return float(number) * SCALES.get((suffix or "").lower(), 1.0)
 
 
-def statements(text):
-    """Yield line number and text of each statement, with continuation lines joined."""
-    number, joined = 0, ""
-    for index, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined += " " + stripped[1:]
-            continue
-        if joined:
-            yield number, joined
-        number, joined = index, stripped
-    if joined:
-        yield number, joined
-
-
 def read(path, cell):
     """Return the transistors of subcircuit cell, with those of its own subcircuit calls."""
     path = Path(path)
@@ -63,7 +47,11 @@ def read(path, cell):
     # Collect the body of every subcircuit
     bodies = {}
     current = None
-    for number, line in statements(text):
+    try:
+        lines = list(spice.statements(text))
+    except ValueError as problem:
+        raise RuleError(f"{path}: {problem}") from None
+    for number, line in lines:
         tokens = re.sub(r"\s*=\s*", "=", line).split()
         head = tokens[0].lower()
         if head == ".subckt":
