@@ -33,6 +33,7 @@ After you change a generator or a design file, run `make netlists` and commit `n
 | `switching_quad` | four switches M1 to M4 with crossed drains | OUTP OUTN LOP LON SA SB, and VSS or VDD | M1 M2 M3 M4 M4 M3 M2 M1 order, repeated, shorted dummies at both ends |
 | `bleeder` | two pmos current sources A and B on one gate, each at least four repeated instances | OUTA OUTB BIAS VDD | ABBA order in one row in an n-well with an n+ ring, shorted dummies at both ends |
 | `tail_mirror` | self-biased low-voltage cascode mirror in nmos, reference side included, with an rppd bias resistor | IREF OUT VSS | mirror row and cascode row, each a common-centroid palindrome with dummies, in one p+ ring |
+| `if_load` | two rppd loads, each of repeated units in series, and a cap_cmim from each output to VSS | OUTP OUTN VDD VSS | units in ABBA and BAAB order in one row with dummies on VSS at both ends, capacitors mirrored on either side, p+ ring |
 | `guard_ring` | none | the tie net | closed ring of Activ, implant, Cont and Metal1, sized from what it encloses |
 
 The switches of the quad are connected as follows.
@@ -98,6 +99,18 @@ The tail mirror takes its own parameters.
 | `resistance` or `resistor_l` | the rppd bias resistor, as a typical value in ohm or as a length in um, with `resistor_w` (1 um by default) |
 
 The rppd length follows from the kit's typical sheet resistance of 260 ohm per square, 35 ohm um at each contact end and 6 nm of extra width. With IREF into node A, the resistor drops IREF times R between the cascode gates and the mirror gates, which sets the mirror's drain voltage. The bench figures at the down-converter's sizes are in `runs/primitives.md`.
+
+The IF load takes its own parameters.
+
+| Parameter | Meaning |
+|---|---|
+| `resistance` or `unit_l` | one side as a typical value in ohm, or the length of one rppd unit in um |
+| `w` | rppd width in um, at least 0.5 |
+| `units` | rppd units in series on each side, even, at least 2 |
+| `dummies` | dummy units at each end of the row, 1 by default |
+| `capacitance`, or `cap_w` and `cap_l` | each cap_cmim as a typical value in fF, drawn square, or as its sides in um, from 6 to 75 um |
+
+The cap_cmim side follows from the kit's typical 1.5 fF per um2 and 0.04 fF per um of perimeter. Its bench (`benches/if_load.sp`) prints each side's resistance at 1 mA, their mismatch, and the impedance of one output at the IF and at the LO frequency, and `runs/primitives.md` gives the figures.
 
 The finger width is `w / (instances * fingers)`. It must be at least 0.15 um, on the 5 nm grid, and a multiple of 10 nm below 0.3 um, because the kit's PCell draws a narrower finger without contacts. A missing, unknown, mistyped or out-of-range parameter stops the build with the file, the cell and the key in the message.
 
