@@ -9,7 +9,7 @@ from vanquad.primitives.guard_ring import GuardRing
 from vanquad.primitives.matched import MatchedRow
 from vanquad.primitives.switching_quad import SWITCHES
 
-PIN_LAYERS = [(8, 2), (10, 2)]
+PIN_LAYERS = [kit.LAYERS[name] for name in kit.LAYERS if name.endswith(".pin")]
 
 
 def rows(primitives, built):
@@ -147,7 +147,8 @@ def test_netlist_ports_in_order(primitives, built):
     for name, (_, netlist) in built.items():
         lines = netlist.read_text().splitlines()
         header = [line for line in lines if line.startswith(".subckt")]
-        assert header == [f".subckt {name} {' '.join(primitives[name].ports)}"]
+        assert header[0] == f".subckt {name} {' '.join(primitives[name].ports)}"
+        assert all(line.split()[1].startswith(name + "_") for line in header[1:]), header
         assert not any(" m=" in line for line in lines)
 
 

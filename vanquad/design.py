@@ -3,12 +3,15 @@
 import tomllib
 from pathlib import Path
 
-from vanquad import kit
-from vanquad.primitives import KINDS, DesignError
+from vanquad import blocks, kit, primitives
+from vanquad.primitives import DesignError
+
+# Block kinds import the primitives, never the other way round
+KINDS = {**primitives.KINDS, **blocks.KINDS}
 
 
 def load(path):
-    """Read a design file and return its primitives by cell name."""
+    """Read a design file and return its primitives and blocks by cell name."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: design file not found")

@@ -32,29 +32,32 @@ def strap(cell, metal, start, end, width):
 
 
 # Cut between each metal and the one above it
-CUTS = {"Metal1": "Via1", "Metal2": "Via2"}
-METALS = ["Metal1", "Metal2", "Metal3"]
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
 def via_stack(cell, x, y, bottom, top):
     """Stack vias from one metal to a higher one at (x, y), with a pad on each metal in between.
 
     The pads are 0.38 um square, the least square that meets the 0.144 um2 area rule of
-    Metal2 and Metal3; the bottom and top metals belong to the routes that meet there.
+    Metal2 to Metal4. A Metal5 pad under a TopVia1 is 0.62 um square, the cut with its
+    0.1 um enclosure. The bottom and top metals belong to the routes that meet there.
     """
     first, last = METALS.index(bottom), METALS.index(top)
     if first >= last:
         raise ValueError(f"a via stack must climb, not run from {bottom} to {top}")
-    pad = kit.um(0.38)
     for metal in METALS[first:last]:
         via(cell, CUTS[metal], x, y)
     for metal in METALS[first + 1:last]:
+        pad = kit.um(0.38)
+        if CUTS[metal] == "TopVia1":
+            pad = kit.um(kit.RULES["topvia1_size"] + 2 * kit.RULES["topvia1_metal5_enclosure"])
         centred(cell, metal, x, y, pad, pad)
 
 
 def via(cell, name, x, y):
     """Draw one via cut centred on (x, y); the caller provides both metals."""
-    size = kit.um(kit.RULES["via_size"])
+    size = kit.um(kit.RULES["topvia1_size" if name == "TopVia1" else "via_size"])
     return centred(cell, name, x, y, size, size)
 
 

@@ -8,8 +8,9 @@ from vanquad import kit
 from vanquad.rules.findings import Violation
 
 RULE = "guard ring"
-CONDUCTORS = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
-LABELS = {"Metal1.pin": "Metal1", "Metal1.text": "Metal1", "Metal2.pin": "Metal2", "Metal2.text": "Metal2"}
+CONDUCTORS = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+              "TopVia1", "TopMetal1"]
+LABELS = {name: name.split(".")[0] for name in kit.LAYERS if name.endswith((".pin", ".text"))}
 NEEDED = {"nmos": "p+", "pmos": "n+"}
 
 

@@ -1,0 +1,209 @@
+"""Bleeder common-mode loop"""
+
+import klayout.db as db
+
+from vanquad import kit, layout, spice
+from vanquad.blocks.base import Block, Instance, Role
+from vanquad.blocks.routing import END, INSET, TRACK, bridge, jumper, pin_box, spread, stub, track
+from vanquad.primitives.diff_pair import DiffPair
+from vanquad.primitives.guard_ring import WIDTH
+
+NMOS = {"model": "sg13_lv_nmos"}
+PMOS = {"model": "sg13_lv_pmos"}
+
+# Database units throughout
+COLUMN_GAP = 2400   # between the columns, above the 1.8 um two n-wells on different nets need
+ROW_GAP = 2000
+PITCH = 800         # between tracks
+PIN_REACH = 1500    # OUTP and OUTN stubs beyond the sense pairs' rings
+PIN = 500
+CLEAR = 2000        # from the end of the OUTN stub to the BIAS track
+JUMPER_CLEAR = 1000
+JUMPER_PITCH = 4000
+PLATE_SPACE = 600   # Metal5 island to the bottom plate
+
+
+class BleederLoop(Block):
+    """The common-mode loop of one Gilbert cell.
+
+    Two nmos sense pairs compare the mean of OUTP and OUTN with VREF into a pmos mirror
+    load. Their output X drives the steering pair, whose current the diode-connected pmos
+    replica turns into BIAS, the bleeders' gate voltage. The cap_cmim from X to VSS
+    compensates the loop.
+
+    The sense pairs stand in the middle row, the second mirrored about x = 0, so that the
+    OUTP and OUTN routes are mirror images. The load and the replica stand above them, the
+    tail mirror and the steering pair below, and the capacitor on the right. The tracks
+    between the columns carry Y, T and X in Metal4, each reached by Metal3 stubs that run
+    out of the children's bus ends.
+    """
+
+    kind = "bleeder_loop"
+    keys = {"cap_w": float, "cap_l": float}
+    ports = ["OUTP", "OUTN", "VREF", "IB", "BIAS", "VDD", "VSS"]
+    matched_nets = [("OUTP", "OUTN")]
+    roles = {
+        "sense": Role(DiffPair, NMOS),
+        "load": Role(DiffPair, PMOS),
+        "tail": Role(DiffPair, NMOS),
+        "steer": Role(DiffPair, NMOS),
+        "replica": Role(DiffPair, PMOS),
+    }
+    instances = [
+        Instance("SP", "sense", {"D1": "X", "G1": "OUTP", "G2": "VREF", "D2": "Y", "S": "T", "VSS": "VSS"}),
+        Instance("SN", "sense", {"D1": "X", "G1": "OUTN", "G2": "VREF", "D2": "Y", "S": "T", "VSS": "VSS"}),
+        Instance("LD", "load", {"D1": "Y", "G1": "Y", "G2": "Y", "D2": "X", "S": "VDD", "VDD": "VDD"}),
+        Instance("TM", "tail", {"D1": "IB", "G1": "IB", "G2": "IB", "D2": "T", "S": "VSS", "VSS": "VSS"}),
+        Instance("ST", "steer", {"D1": "BIAS", "D2": "BIAS", "G1": "X", "G2": "X", "S": "VSS", "VSS": "VSS"}),
+        Instance("RP", "replica", {"D1": "BIAS", "D2": "BIAS", "G1": "BIAS", "G2": "BIAS", "S": "VDD", "VDD": "VDD"}),
+    ]
+
+    def check(self):
+        for key in ("cap_w", "cap_l"):
+            self.grid(key, minimum=kit.RULES["cmim_least_side"])
+        area = round(self.params["cap_w"] * self.params["cap_l"], 6)
+        least, most = kit.RULES["cmim_least_area"], kit.RULES["cmim_most_area"]
+        if not least <= area <= most:
+            raise self.error("cap_w", f"and cap_l give a MIM of {area} um2, outside the kit's {least} to {most} um2")
+
+    def extras(self, circuit):
+        size = {"w": spice.number(self.params["cap_w"]), "l": spice.number(self.params["cap_l"])}
+        circuit.add(spice.Device("CC", "cap_cmim", ("X", "VSS"), size))
+
+    def place(self, cells):
+        """Stand the rows on one another, column A left of the gap and column B right of it."""
+        outline = {role: cell.bbox() for role, cell in cells.items()}
+        half = COLUMN_GAP // 2
+
+        def left_of(role, bottom):
+            box = outline[role]
+            return db.Trans(db.Vector(-half - box.right, bottom - box.bottom))
+
+        def right_of(role, bottom):
+            box = outline[role]
+            return db.Trans(db.Vector(half - box.left, bottom - box.bottom))
+
+        middle = max(outline["tail"].height(), outline["steer"].height()) + ROW_GAP
+        top = middle + outline["sense"].height() + ROW_GAP
+        sense = left_of("sense", middle)
+        return {
+            "TM": left_of("tail", 0),
+            "ST": right_of("steer", 0),
+            "SP": sense,
+            "SN": db.Trans(db.Trans.M90, db.Vector(-sense.disp.x, sense.disp.y)),
+            "LD": left_of("load", top),
+            "RP": right_of("replica", top),
+        }
+
+    def route(self, cell):
+        placed = self.placed
+        sense_p, sense_n, load, tail, steer, replica = (placed[name] for name in ("SP", "SN", "LD", "TM", "ST", "RP"))
+        ring = kit.um(WIDTH)
+
+        # Join the sense pairs across the gap
+        for port in ("D1", "D2", "S", "G2"):
+            stub(cell, sense_p.bus(port), "right", 0)
+            stub(cell, sense_n.bus(port), "left", 0)
+        vref = sense_p.bus("G2").center().y
+        width = min(TRACK, sense_p.bus("G2").height())
+        layout.pin(cell, "Metal3", db.Box(-PIN // 2, vref - width // 2, PIN // 2, vref - width // 2 + width), "VREF")
+
+        # Run Y, T and X down the gap
+        for port in ("D1", "G1", "G2"):
+            stub(cell, load.bus(port), "right", -PITCH)
+        track(cell, -PITCH, [sense_p.bus("D2").center().y] + [load.bus(port).center().y for port in ("D1", "G1", "G2")])
+        stub(cell, tail.bus("D2"), "right", 0)
+        track(cell, 0, [sense_p.bus("S").center().y, tail.bus("D2").center().y])
+        stub(cell, load.bus("D2"), "right", PITCH)
+        for port in ("G1", "G2"):
+            stub(cell, steer.bus(port), "left", PITCH)
+        track(cell, PITCH, [load.bus("D2").center().y, sense_p.bus("D1").center().y]
+              + [steer.bus(port).center().y for port in ("G1", "G2")])
+
+        # Bring OUTP and OUTN out of the sense pairs as mirror images
+        reach = sense_n.ring.right + PIN_REACH
+        outp = stub(cell, sense_p.bus("G1"), "left", -reach)
+        outn = stub(cell, sense_n.bus("G1"), "right", reach)
+        layout.pin(cell, "Metal3", pin_box(outp, "left", PIN), "OUTP")
+        layout.pin(cell, "Metal3", pin_box(outn, "right", PIN), "OUTN")
+
+        # Tie the tail mirror's diode on a track of its own
+        feed = tail.outline.left - PITCH
+        heights = []
+        for port in ("D1", "G1", "G2"):
+            stub(cell, tail.bus(port), "left", feed)
+            heights.append(tail.bus(port).center().y)
+        layout.pin(cell, "Metal4", track(cell, feed, heights), "IB")
+
+        # Gather BIAS from the replica and the steering pair beyond the right column
+        bias = max(replica.outline.right, sense_n.outline.right, steer.outline.right) + PITCH
+        bias = max(bias, reach + END + CLEAR)
+        heights = []
+        for child, ports in ((replica, ("D1", "D2", "G1", "G2")), (steer, ("D1", "D2"))):
+            for port in ports:
+                stub(cell, child.bus(port), "right", bias)
+                heights.append(child.bus(port).center().y)
+        layout.pin(cell, "Metal4", track(cell, bias, heights), "BIAS")
+
+        # Tie the sources of the supply-side children to their rings
+        for child in (tail, steer, load, replica):
+            tie = child.instance.nets["S"]
+            ties = [box for metal, box in child.shapes(tie) if metal == "Metal2"]
+            for source in [box for metal, box in child.shapes("S") if metal == "Metal2"]:
+                nearest = min(ties, key=lambda box: abs(box.center().y - source.center().y))
+                for x in spread(source, JUMPER_CLEAR, JUMPER_PITCH):
+                    jumper(cell, x, source, nearest)
+
+        # Join the rings of each supply in Metal1 and label them
+        bridge(cell, sense_p.ring, sense_n.ring, ring)
+        bridge(cell, sense_p.ring, tail.ring, ring)
+        bridge(cell, sense_n.ring, steer.ring, ring)
+        ground = bridge(cell, tail.ring, steer.ring, ring)
+        supply = bridge(cell, load.ring, replica.ring, ring)
+        for net, bar in (("VSS", ground), ("VDD", supply)):
+            layout.pin(cell, "Metal1", db.Box(-PIN // 2, bar.bottom, PIN // 2, bar.top), net)
+
+        self.capacitor(cell, steer, bias, ring)
+
+    def capacitor(self, cell, steer, bias, ring):
+        """Stand the cap_cmim right of the BIAS track, its top plate on X and its bottom plate on VSS.
+
+        The top plate is reached by a TopMetal1 tab from an island of Metal5 outside the
+        bottom plate. The bottom plate takes VSS from the steering pair's ring in Metal1.
+        """
+        target = cell.layout()
+        size = {"w": f"{self.params['cap_w']:.3f}u", "l": f"{self.params['cap_l']:.3f}u"}
+        master = kit.pcell(target, "cmim", size)
+        plate = master.bbox_per_layer(kit.layer(target, "Metal5"))
+        top_plate = master.bbox_per_layer(kit.layer(target, "TopMetal1"))
+
+        island = kit.um(kit.RULES["topvia1_size"] + 2 * kit.RULES["topvia1_metal5_enclosure"])
+        column = bias + 2 * PITCH
+        shift = db.Vector(column + island // 2 + PLATE_SPACE - plate.left, steer.outline.bottom - plate.bottom)
+        instance = cell.insert(db.CellInstArray(master.cell_index(), db.Trans(shift)))
+        instance.set_property(kit.DEVICE_PROPERTY, "CC")
+        plate = plate.moved(shift)
+        top_plate = top_plate.moved(shift)
+
+        # Climb from the steering pair's gate bus to the top plate
+        gate = steer.bus("G1")
+        stub(cell, gate, "right", column)
+        height = gate.center().y
+        tab = kit.um(kit.RULES["topmetal1_width"])
+        lowest, highest = top_plate.bottom + tab // 2, top_plate.top - tab // 2
+        landing = top_plate.center().y // 5 * 5 if highest < lowest else min(max(height, lowest), highest)
+        if landing == height:
+            layout.via_stack(cell, column, height, "Metal3", "TopMetal1")
+        else:
+            layout.via_stack(cell, column, height, "Metal3", "Metal4")
+            layout.box(cell, "Metal4", column - TRACK // 2, min(height, landing) - END,
+                       column - TRACK // 2 + TRACK, max(height, landing) + END)
+            layout.via_stack(cell, column, landing, "Metal4", "TopMetal1")
+        reach = kit.um(kit.RULES["topvia1_size"] / 2 + kit.RULES["topvia1_topmetal1_enclosure"])
+        layout.box(cell, "TopMetal1", column - reach, landing - tab // 2, top_plate.right, landing + tab // 2)
+
+        # Feed VSS from the steering pair's ring to the bottom plate
+        height = steer.ring.bottom + ring // 2
+        x = plate.left + PLATE_SPACE // 2
+        layout.box(cell, "Metal1", steer.ring.right - ring, height - ring // 2, x + INSET, height + ring // 2)
+        layout.via_stack(cell, x, height, "Metal1", "Metal5")

@@ -65,6 +65,14 @@ Each matched primitive carries its own guard ring, a p+ ring in the substrate ar
 
 `diff_pair_pmos`, the pmos variant in its n-well with an n+ ring and the VDD tie.
 
+![if_load](doc/pictures/if_load.png)
+
+`if_load`, 1.5 kohm per side in two rppd units with a 0.5 pF cap_cmim from each output to VSS.
+
+![bleeder_loop](doc/pictures/bleeder_loop.png)
+
+`bleeder_loop`, the common-mode loop of one Gilbert cell, with its five diff_pair children and the compensation capacitor.
+
 ![bleeder](doc/pictures/bleeder.png)
 
 `bleeder`, 16 um / 0.13 um per side in four instances of two 2 um fingers, in its n-well with an n+ ring.
@@ -115,6 +123,22 @@ The cap_cmim side follows from the kit's typical 1.5 fF per um2 and 0.04 fF per 
 The finger width is `w / (instances * fingers)`. It must be at least 0.15 um, on the 5 nm grid, and a multiple of 10 nm below 0.3 um, because the kit's PCell draws a narrower finger without contacts. A missing, unknown, mistyped or out-of-range parameter stops the build with the file, the cell and the key in the message.
 
 `design/iq_downconverter.toml` holds the down-converter's cells at the plan's starting sizes. `design/variants.toml` holds each primitive at its smallest size, at an odd finger count, at a large size and in pmos, so that sizes and device types the down-converter does not use are signed off too.
+
+## Blocks
+
+A block places primitive cells as its children, routes between them in Metal3 and Metal4, and writes one netlist file that holds its own subcircuit followed by each child subcircuit once. Each child is given as a nested table of its primitive's parameters, `[cell.NAME.ROLE]`, and the block sets the device type of each role itself. Child cells are named `NAME_ROLE`, and every child instance carries its instance name as property 1, so the layout rules name a device through its instance (`SP/A_1`). Every child keeps its own guard ring.
+
+`bleeder_loop` is the common-mode loop of one Gilbert cell, with the ports OUTP OUTN VREF IB BIAS VDD VSS. Two nmos pairs sense the IF outputs on their gates against VREF and share one tail T. A pmos mirror turns their difference into a voltage on X, which drives an nmos steer that sinks current from a diode-connected pmos replica of the bleeders. The replica's gate is BIAS, which drives the bleeder gates. A cap_cmim from X to VSS compensates the loop.
+
+| Role | Instances | Type | D1 | D2 | G1 | G2 | S |
+|---|---|---|---|---|---|---|---|
+| `sense` | XSP, XSN | nmos | X | Y | OUTP, OUTN | VREF | T |
+| `load` | XLD | pmos | Y | X | Y | Y | VDD |
+| `tail` | XTM | nmos | IB | T | IB | IB | VSS |
+| `steer` | XST | nmos | BIAS | BIAS | X | X | VSS |
+| `replica` | XRP | pmos | BIAS | BIAS | BIAS | BIAS | VDD |
+
+`cap_w` and `cap_l` size the cap_cmim from X (top plate) to VSS. Each side must be at least 1.14 um, and the area must lie between 1.3 and 5625 um2. The second sense pair is a mirror image of the first, so that OUTP and OUTN are routed as mirror images.
 
 ## Layout rules
 
