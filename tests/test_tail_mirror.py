@@ -275,8 +275,9 @@ def run_bench(tmp_path, current):
     return result.returncode, figures, log
 
 
-# Current of 40 units at 50 uA, reached at 0.2 V
-SATURATING = "2m * min(v(OUT) / 0.2, 1)"
+# Current of the drawn units at 50 uA, reached at 0.2 V
+DRAWN = float(re.search(r"^let drawn = (\S+)$", BENCH.read_text(), re.M).group(1))
+SATURATING = f"{DRAWN * 50e-6:.6g} * min(v(OUT) / 0.2, 1)"
 
 
 def test_bench_structure():
@@ -299,7 +300,7 @@ def test_bench_drawn_ratio_matches_design():
 def test_bench_figures(tmp_path):
     code, figures, _ = run_bench(tmp_path, SATURATING)
     assert code == 0
-    assert figures["ratio"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["ratio"] == pytest.approx(DRAWN, abs=1e-6)
     assert figures["ratio_error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["least_vout"] == pytest.approx(0.196, abs=1e-6)
 
@@ -308,7 +309,7 @@ def test_bench_figures(tmp_path):
 def test_bench_ratio_error_is_signed(tmp_path, scale, error):
     code, figures, _ = run_bench(tmp_path, f"{scale} * {SATURATING}")
     assert code == 0
-    assert figures["ratio"] == pytest.approx(40.0 * scale, rel=1e-6)
+    assert figures["ratio"] == pytest.approx(DRAWN * scale, rel=1e-6)
     assert figures["ratio_error_pct"] == pytest.approx(error, abs=1e-6)
 
 
@@ -329,10 +330,10 @@ def test_bench_least_vout_ignores_excursion_above_test_point(tmp_path):
 
 
 def test_bench_prints_no_least_vout_when_never_outside_band(tmp_path):
-    code, figures, log = run_bench(tmp_path, "2m")
+    code, figures, log = run_bench(tmp_path, f"{DRAWN * 50e-6:.6g}")
     assert "least_vout" not in figures
     assert "meas dc least_vout" in log and "failed" in log
-    assert figures["ratio"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["ratio"] == pytest.approx(DRAWN, abs=1e-6)
 
 
 def test_bench_fails_without_current(tmp_path):

@@ -140,6 +140,19 @@ A block places primitive cells as its children, routes between them in Metal3 an
 
 `cap_w` and `cap_l` size the cap_cmim from X (top plate) to VSS. Each side must be at least 1.14 um, and the area must lie between 1.3 and 5625 um2. The second sense pair is a mirror image of the first, so that OUTP and OUTN are routed as mirror images.
 
+## Benches
+
+Each bench is an ngspice deck in `benches/` that signoff runs at tt, ss_cold and ff_hot on the RC-extracted cells, and whose figures are judged by the stretch rows of `signoff/iq_downconverter.toml`.
+
+| Bench | What it measures |
+|---|---|
+| `tail_mirror` | IOUT over IREF at 50 uA and the least output voltage of the tail mirror |
+| `if_load` | each load side's resistance at 1 mA, their mismatch, and one output's impedance at the IF and the LO frequency |
+| `gilbert` | one Gilbert cell from the six cells: conversion gain, LO-to-IF isolation, supply current, IF common mode against VREF, and the least Vds - 2 ID / gm of every device (through `benches/gilbert_headroom.py`) |
+| `bleeder_loop` | the common-mode loop's DC gain, unity-gain frequency and phase margin, broken at the replica gate by voltage injection |
+
+The gilbert bench drives the RF and the LO through `source_resistance` on each pin, with 0.5 V peak differential of LO at the quad gates, and adds 25 fF on each common-source node for the routing that the cell layout will add. IB (6 uA), VREF (0.79 V) and the RF and LO common modes come from ideal sources and kit-device replicas in the bench, which stand for the block's bias generator. Both benches run ngspice with KLU and 1 Tohm from every node to ground, because the tail mirror's RC view stalled the default solver. `runs/gilbert.md` gives the sizes, the figures at each corner and the levers tried.
+
 ## Layout rules
 
 `make rules` (`python -m vanquad.rules`) checks two rules of the project's own on every cell that `make views` built, prints one line for each violation and exits non-zero on any violation or any input it cannot read.

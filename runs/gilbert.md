@@ -1,0 +1,281 @@
+# Gilbert cell with its bleeder loop
+
+One double-balanced Gilbert cell was sized with its common-mode loop at tt, ss_cold and ff_hot. It holds the IF common mode within 11 mV of VREF, and within 12.2 mV with the bleeders drawn 10 % off, and it gives 6.76 dB at ff_hot with every cell RC-extracted and 25 fF of routing on each common-source node. Its loop has at least 54 degrees of phase margin. The cell draws at most 2.457 mA with the loop's IB. The figures below come from the working tree at commit a367ab7 and were not committed. The two new benches are `benches/gilbert.sp` and `benches/bleeder_loop.sp`, and the cells were drawn by the project's own generators at the sizes proposed here.
+
+## Sizes
+
+The RF pair and the quad keep their landed sizes. The bleeder, the tail ratio, the load and every device of the loop change. The tail current and six bleeder instances are levers from the plan's table.
+
+| Cell | Landed | Proposed |
+|---|---|---|
+| diff_pair | 48 um / 0.13 um per side, 4 instances of 4 fingers | unchanged |
+| switching_quad | 12 um / 0.13 um per switch, 2 instances of 2 fingers | unchanged |
+| bleeder | 16 um / 0.13 um per side, 4 instances of 2 fingers | 24 um / 0.13 um per side, 6 instances of two 2 um fingers |
+| tail_mirror | 40 output units, 2.0 mA | 46 output units, 2.3 mA from 50 uA |
+| if_load | 1500 ohm per side, 0.5 pF | 2000 ohm per side (w 2 um, 2 units), 0.5 pF |
+
+Every part of `bleeder_loop` is a diff_pair of four instances of one finger per side.
+
+| Part | Model | Landed w / l per side | Proposed w / l per side | Finger |
+|---|---|---|---|---|
+| sense (XSP, XSN) | sg13_lv_nmos | 8 / 0.5 um | 0.6 / 0.13 um | 0.15 um |
+| load (XLD) | sg13_lv_pmos | 8 / 0.5 um | 4 / 1 um | 1 um |
+| tail (XTM) | sg13_lv_nmos | 4 / 1 um | 4 / 1 um | 1 um |
+| steer (XST) | sg13_lv_nmos | 4 / 0.5 um | 2 / 0.13 um | 0.5 um |
+| replica (XRP) | sg13_lv_pmos | 1 / 0.13 um | 1 / 0.13 um | 0.25 um |
+| compensation (CC) | cap_cmim | 30 x 30 um | 40 x 40 um, about 2.41 pF | |
+
+The replica's eight 0.25 um fingers make 2 um against one 4 um bleeder instance, so N = 2 and the replica carries 80 to 87 uA. The sense pairs and the steer use L = 0.13 um because of the kit's reverse short-channel effect: the threshold of sg13_lv_nmos falls from 0.48 V at 0.13 um to 0.25 V at 1 um (tt, 0.3 V source-to-bulk). With long sense devices the tail node T sat above the steer's gate X at ff_hot, the sense pair went into triode and the common mode ran 60 to 190 mV high.
+
+The entries for `design/iq_downconverter.toml` are:
+
+```toml
+[cell.bleeder]
+kind = "bleeder"
+model = "sg13_lv_pmos"
+w = 24.0
+l = 0.13
+instances = 6
+fingers = 2
+
+# in [cell.tail_mirror]
+output = 46
+
+# in [cell.if_load]
+resistance = 2000.0
+
+[cell.bleeder_loop]
+kind = "bleeder_loop"
+cap_w = 40.0
+cap_l = 40.0
+
+[cell.bleeder_loop.sense]
+w = 0.6
+l = 0.13
+instances = 4
+fingers = 1
+
+[cell.bleeder_loop.load]
+w = 4.0
+l = 1.0
+instances = 4
+fingers = 1
+
+[cell.bleeder_loop.tail]
+w = 4.0
+l = 1.0
+instances = 4
+fingers = 1
+
+[cell.bleeder_loop.steer]
+w = 2.0
+l = 0.13
+instances = 4
+fingers = 1
+
+[cell.bleeder_loop.replica]
+w = 1.0
+l = 0.13
+instances = 4
+fingers = 1
+```
+
+## Bias and drive
+
+The benches feed the cell from ideal sources that stand for the block's bias generator and polyphase. IB and IBIAS hang on a supply of their own, so that `supply_current_ma` is the cell's current from VDD.
+
+| Input | Value | How it tracks |
+|---|---|---|
+| IB | 6 uA | fixed |
+| VREF | 0.79 V, a load drop of 0.29 V | fixed |
+| RF common mode | 0.91 V at tt, 0.99 V at ss_cold, 0.83 V at ff_hot | one 3 um pair finger at 1/32 of the tail current, its source on 0.28 V |
+| LO common mode | 1.10 V at tt, 1.18 V at ss_cold, 1.01 V at ff_hot | one 3 um quad finger at 18 uA, its source on 0.55 V |
+| LO | 0.25 V peak on each pin behind 50 ohm, 0.498 V peak differential at the gates | |
+| RF | rf_amplitude on each pin behind 50 ohm, AC-coupled by a 40 x 40 um cap_cmim, biased through a 1 um x 40 um rppd | |
+
+The LO source is stiffer than the polyphase, whose output resistance is 250 to 600 ohm, but it puts the amplitude that design review R4 expects on the gates. The LO pins of the figures are the quad gates.
+
+The LO common mode at tt and ss_cold is above VDD, which no generator on the 1.08 V supply can make. At ss_cold, with the LO common mode lowered to 1.07 V, the extracted cell gave 9.33 dB and a common mode 3.3 mV low, but the RF pair's Vds fell 27 mV below 2 ID / gm. The bias generator has to settle this.
+
+## Results
+
+The gilbert bench runs one transient of 20 ns at a 4 ps step from the operating point and takes its figures from the second IF period. Starting the LO pulls the common mode down by about 60 mV, which the loop restores within 15 ns. Headroom is the least Vds - 2 ID / gm over every MOS device of the cell but its dummies, at the operating point with the LO at its crossing. PSP gives no vdsat in ngspice, and its vdss marks the onset of saturation, so 2 ID / gm is used, as the tail mirror's bench did. Note that the figure does not cover the LO peaks, where design review R5 expects the on switch to come nearest triode.
+
+With every cell RC-extracted:
+
+| Corner | Gain | LO-IF isolation | Current (IB excluded) | CM error | Least headroom | Phase margin | Unity gain | Loop DC gain |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7.72 dB | 93.6 dB | 2.420 mA | -1.8 mV | -14 mV, tail output cascode | 58.0 deg | 34.5 MHz | 46.2 dB |
+| ss_cold | 8.57 dB | 90.4 dB | 2.410 mA | -9.2 mV | +7 mV, loop steer | 54.5 deg | 36.2 MHz | 50.2 dB |
+| ff_hot | 6.76 dB | 95.3 dB | 2.451 mA | +10.0 mV | -54 mV, tail reference cascode | 61.5 deg | 32.8 MHz | 40.6 dB |
+
+On the schematic:
+
+| Corner | Gain | LO-IF isolation | Current | CM error | Least headroom | Phase margin | Unity gain | Loop DC gain |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9.61 dB | 102.9 dB | 2.416 mA | -0.9 mV | +3 mV, tail output cascode | 59.2 deg | 39.0 MHz | 46.6 dB |
+| ss_cold | 10.54 dB | 96.5 dB | 2.405 mA | -7.1 mV | +25 mV, loop steer | 54.3 deg | 41.8 MHz | 50.7 dB |
+| ff_hot | 8.60 dB | 105.8 dB | 2.446 mA | +10.8 mV | -51 mV, tail reference cascode | 63.3 deg | 37.0 MHz | 40.5 dB |
+
+The extracted cells lose 1.8 to 2.0 dB against the schematic, as the plan foresaw. The isolation is that of a matched cell, since no mismatch was simulated. The least headroom of each cell, extracted, is given below.
+
+| Corner | diff_pair | switching_quad | bleeder | tail_mirror | bleeder_loop |
+|---|---|---|---|---|---|
+| tt | 55 mV | 127 mV | 161 mV | -14 mV | 86 mV |
+| ss_cold | 71 mV | 133 mV | 175 mV | 9 mV | 7 mV |
+| ff_hot | 40 mV | 124 mV | 158 mV | -54 mV | 44 mV |
+
+The tail mirror's reference cascode sits at 0.055 V of Vds at ff_hot whatever the bench does, because its bias comes from IREF across the mirror's own rppd. Its output cascode needs the tail node near 0.31 V, and the replica puts it at 0.25 V. Raising the tail target costs the RF pair the same voltage at ff_hot, where it has 40 mV.
+
+## Loop checks
+
+The loop gain is measured by Middlebrook's voltage injection between the loop's BIAS and the bleeders' BIAS, with the LO at its DC common mode. BIAS is driven by the diode-connected replica at about 1.7 kohm, while the bleeder gates load it with about 65 fF, some 35 times more impedance at the unity-gain frequency. Every quad half passes its common-mode current to the load whichever switch is on, so the LO does not enter the loop's path. The checks below ran on the schematic views.
+
+| Check | Result |
+|---|---|
+| sign | an open-loop sweep of the bleeder gate moved BIAS against the gate, and every loop run since found a positive loop gain at 10 kHz |
+| bleeders 10 % narrow, ss_cold / ff_hot | CM -7.7 / +9.6 mV, phase margin 56.8 / 64.3 deg |
+| bleeders 10 % wide, ss_cold / ff_hot | CM -6.3 / +12.2 mV, phase margin 52.2 / 62.5 deg |
+| start-up from BIAS held at VDD and at VSS, released at 20 ns | the same CM and BIAS as the operating point within 0.2 mV after 1.4 us, at tt, ss_cold and ff_hot |
+| unity gain against gm / (2 pi C_X) times the rest of the loop's DC gain, tt | 39.2 MHz against 39.0 MHz |
+
+The common-mode error of about +10 mV at ff_hot and -9 mV at ss_cold is the amplifier's systematic offset. The steer's gate X sits 0.18 V above the mirror diode Y at ss_cold and 0.14 V below it at ff_hot, and the short sense devices turn that difference into an input offset.
+
+## Gain hand check
+
+Design review R8's hand value at tt on the schematic, (2/pi) gm R_L times g_q / |g_q + g_ds + j w C_cs| times the switching factor, with R_L taken as the IF load impedance of one side and the AC coupling of the RF pins included, is 11.69 dB against the bench's 9.61 dB. The ratio of 1.27 misses the 25 % band, and the test fails.
+
+| Term | Value |
+|---|---|
+| gm of one pair side | 11.0 mS |
+| IF load of one side at 100 MHz | 1238 ohm |
+| division at SA at the LO crossing (g_q 2.60 mS, g_ds 1.56 mS, C 97.3 fF) | 0.479 |
+| switching factor, tanh with the crossing's ID / gm, at 0.498 V | 0.967 |
+| RF pin to gate, with the drain overlap multiplied by the gain to SA | 0.955 |
+
+Probes in the bench found where the rest goes. With the LO running, the RF current reaching the quad sources is 13 % below the operating-point division, and the IF output is 13 % below (2/pi) times that current. The LO moves the common-source node at twice its frequency, which spreads the RF current into a 5.5 GHz image current of 12 % at SA. Averaging the division over operating points taken across the LO cycle with BIAS held raised the hand value instead, so no static term closes the gap. The band needs either a term for this loss or a wider limit, and the choice belongs to the review.
+
+## Levers tried
+
+The gain at ff_hot was always above 5 dB, so the fallback with the extra current sources at the IF outputs was not tried. The sizing runs at ff_hot used the extracted pair, quad and bleeder with 25 fF of routing, and schematic views of the tail mirror, the load and the loop.
+
+| Change | Gain at ff_hot |
+|---|---|
+| landed tail of 2.0 mA and four bleeder instances, 1.5 kohm, VREF 0.81 V, LO common mode 1.06 V | 5.73 dB |
+| tail 2.3 mA and six bleeder instances | 5.99 dB |
+| as above, quad 18 um | 6.11 dB |
+| as above, LO common mode 0.99 V | 6.47 dB |
+| as above, load 2 kohm instead | 6.51 dB |
+| load 2 kohm and LO common mode 0.97 V | 6.97 dB |
+| load 2 kohm, VREF 0.78 V, LO common mode 0.98 V | 7.07 dB |
+| load 2.5 kohm, VREF 0.78 V, LO common mode 0.97 V | 7.29 dB |
+| chosen: load 2 kohm, VREF 0.79 V, LO common mode 1.01 V | 6.81 dB |
+
+A lower LO common mode gains at ff_hot but takes the same voltage from the RF pair's Vds, which is why 1.01 V was kept. The 2.5 kohm load was not carried through the loop and corner checks, because the loop gain grows with the load and the quad current falls to about 0.1 mA per side at ss_cold.
+
+## How the figures were made
+
+The cells were drawn into a scratch folder with `.venv/bin/python -m vanquad.views /tmp/run_gilbert/p2/design.toml --gds /tmp/run_gilbert/p2/views --netlists /tmp/run_gilbert/p2/views`, from a design file holding the sizes above. They passed drc, lvs and pex with `signoff run /tmp/run_gilbert/cfg_spec.toml --only drc,lvs,pex` (under the name gilbert_p2). You get the extracted figures with `signoff run /tmp/run_gilbert/cfg_spec.toml --only spec` and the schematic ones with `signoff sim /tmp/run_gilbert/cfg_spec.toml gilbert --schematic` and `signoff sim /tmp/run_gilbert/cfg_spec.toml bleeder_loop --schematic`, run from the project's root. The scratch configuration held the cells and benches below and the stretch rows proposed in the next section.
+
+```toml
+include = "signoff/iq_downconverter.limits.toml"
+name = "gilbert_spec"
+
+[library]
+cells = ["diff_pair", "switching_quad", "bleeder", "tail_mirror", "if_load", "bleeder_loop"]
+layout = "/tmp/run_gilbert/p2/views/{cell}.gds"
+schematic = "/tmp/run_gilbert/p2/views/{cell}.spice"
+parasitics = "rc"
+```
+
+The spec run judged every proposed stretch row, met them all but `gilbert_least_headroom`, and failed only the binding rows, which have no iq bench yet. It noted that the operating point at ss_cold converged only through ngspice's transient fallback, in both benches. There, BIAS agreed with the sparse solver's operating point within 0.1 mV. It also noted six kit devices in each deck that are in no layout, which are the benches' coupling capacitors, bias resistors and replicas.
+
+Both benches run with KLU and 1 Tohm from every node to ground. With the sparse solver a 30 ns gilbert run on the RC-extracted cells had not finished after 10 minutes, because of the tail mirror's RC network, and KLU alone found no operating point at ss_cold. KLU gave the same figures as the sparse solver on the schematic tail mirror.
+
+## Run time and CI projection
+
+One gilbert run at tt on the RC-extracted cells took 73.4 s of wall time on one thread, with two other simulations sharing the machine. Taking that as the lower bound for t, the 2-core CI projection of design review R3 is 13 + 28.5 x 1.22 = 48 minutes. The iq bench holds two cells and the polyphase, so its t will be larger, and two cells at this rate would take the projection past 60 minutes. The tail mirror's RC view dominates the run: with its `"c"` view a 30 ns run took 50 s against 111 s.
+
+## Proposed entries for signoff/iq_downconverter.toml
+
+```toml
+[[bench]]
+name = "gilbert"
+deck = "benches/gilbert.sp"
+post = "python3 benches/gilbert_headroom.py xpair xquad xtail xbleeder xloop"
+minutes = 5
+
+[[bench]]
+name = "bleeder_loop"
+deck = "benches/bleeder_loop.sp"
+minutes = 2
+
+[[spec]]
+name = "gilbert_conversion_gain"
+figure = "gilbert.conversion_gain_db"
+min = 5.0
+unit = "dB"
+stretch = true
+about = "one Gilbert cell: IF differential amplitude over RF differential amplitude at the RF pins, 0.5 V peak differential of LO at the quad gates"
+
+[[spec]]
+name = "gilbert_lo_if_isolation"
+figure = "gilbert.lo_if_isolation_db"
+min = 45.0
+unit = "dB"
+stretch = true
+about = "one Gilbert cell: LO differential amplitude at the quad gates over the LO-frequency differential amplitude at the IF pair"
+
+[[spec]]
+name = "gilbert_supply_current"
+figure = "gilbert.supply_current_ma"
+max = 2.494
+unit = "mA"
+stretch = true
+about = "one Gilbert cell: mean current from VDD over the last IF period, the loop's 6 uA IB and IBIAS excluded, so that with IB it stays within 2.5 mA"
+
+[[spec]]
+name = "gilbert_if_cm_error"
+figure = "gilbert.if_cm_error_mv"
+min = -20.0
+max = 20.0
+unit = "mV"
+stretch = true
+about = "one Gilbert cell: mean IF common mode over the last IF period less VREF"
+
+[[spec]]
+name = "gilbert_least_headroom"
+figure = "gilbert.least_headroom_mv"
+min = 50.0
+unit = "mV"
+stretch = true
+about = "one Gilbert cell: least Vds - 2 ID / gm over every MOS device but the dummies, at the operating point with the LO at its crossing"
+
+[[spec]]
+name = "bleeder_loop_phase_margin"
+figure = "bleeder_loop.phase_margin_deg"
+min = 45.0
+unit = "deg"
+stretch = true
+about = "common-mode loop of one Gilbert cell, broken at the replica gate"
+
+[[spec]]
+name = "bleeder_loop_if_cm_error"
+figure = "bleeder_loop.if_cm_error_mv"
+min = -20.0
+max = 20.0
+unit = "mV"
+stretch = true
+about = "IF common mode less VREF at the operating point with the LO at its crossing"
+```
+
+The rows name no `cell`, because the gilbert block has no layout yet. The bleeder_loop bench also prints `dc_gain_db` and `unity_gain_mhz`, and the gilbert bench prints the operating point (`bias_v`, `tail_v`, `source_v`, `lo_cm_v`, `rf_cm_v`), the amplitudes at the pins (`lo_gate_vpd`, `rf_pin_vpd`) and `if_phase_deg`, with no row. The current row's limit is 2.5 mA less IB, because the bench leaves IB out of `supply_current_ma`.
+
+## Tests
+
+`tests/test_gilbert.py` and `tests/test_bleeder_loop.py` build the six cells at the proposed sizes with the project's generators, from sizes written in the tests, and run ngspice directly with the corner and its parameters read from the locked limits file. Once the design file takes these sizes, the tests can read them from it. Both files ran in 69 s together: 41 tests passed and the gain hand check failed, as described above.
+
+| File | What it checks |
+|---|---|
+| test_gilbert.py | the deck's structure, the Fourier sums on stand-in cells with known tones and phase, gain, isolation, current and CM cases 0.1 dB, 0.1 dB, 10 uA and 0.1 mV past their limits, a missing LO and a missing cell, the headroom script with the least device in both orders, cases 1 mV past 50 mV, dummies and resistors left out, and garbled, short or missing listings, and the R8 hand check |
+| test_bleeder_loop.py | the deck's structure, the CM and phase margin with the bleeders 10 % narrow and wide at ss_cold and ff_hot, start-up from BIAS at VDD and at VSS at tt, the unity-gain hand check, and the measurement logic on a known two-pole loop, with phase margins 0.5 degree each side of 45, a loop of the wrong sign, an open loop and a missing cell |
