@@ -40,8 +40,9 @@ pending names the issue that will build its evidence.
        isolation at 52 dB or more at 1 sigma.
      - ``diff_pair`` (issue 2) draws each side as at least four repeated
        instances, and the RF pair layout passes drc, lvs and pex in
-       ``signoff run``. The IF shunt capacitors and the Gilbert bench's
-       isolation are pending, issue 10. The block's ``lo_if_isolation`` row
+       ``signoff run``. ``if_load`` draws the 0.5 pF shunt (issue 10), and
+       the gilbert bench gives 77 dB of isolation on the extracted cell
+       without mismatch (``runs/gilbert.md``). The block's ``lo_if_isolation`` row
        and the 30-sample sizing yield report are pending, no issue yet.
    * - R2. A first-stage polyphase capacitor cut may not move IRR past its
        limit
@@ -68,8 +69,10 @@ pending names the issue that will build its evidence.
        one fault simulates spec rows, because R6 moves the other to a rule
        check. The measured CI time and the projected 2-core time go into
        ``runs/`` whenever a bench or the block changes.
-     - Pending, issue 10, where the first transient bench lands. The time
-       reports in ``runs/`` follow as each bench lands.
+     - ``runs/gilbert.md`` gives one gilbert transient on the extracted cell
+       at 49.8 s, which puts the 2-core projection at about 37 minutes as a
+       lower bound for the iq bench. The iq bench's own time is pending with
+       the block.
    * - R4. Only about half the assumed LO swing reaches the quads
      - An LO of 1.2 V peak differential behind 2 x 50 ohm, through two RC-CR
        stages into about 40 to 50 fF per phase node, leaves at best 0.49 to
@@ -85,8 +88,8 @@ pending names the issue that will build its evidence.
        and 5.9 dB at ff 85 C on the schematic (vanquad architecture, section
        Gilbert cell).
      - The polyphase bench, which prints the LO amplitude at the gates at
-       each corner, is pending, issue 5. The Gilbert bench at the gate
-       amplitude the polyphase delivers is pending, issue 10, and its run
+       each corner, is pending, issue 5. The gilbert bench drives 0.5 V peak
+       differential onto the quad gates (issue 10), and its run
        through the real polyphase comes with the block (pending, no issue
        yet).
    * - R5. An LO common mode at VDD puts the quads in triode at ff_hot
@@ -100,8 +103,9 @@ pending names the issue that will build its evidence.
        ff_hot. The rest of the gain comes from current bleeding into the
        quad sources.
      - The ``bleeder`` primitive (issue 3) passes drc, lvs and pex in
-       ``signoff run``. The Gilbert bench's least Vds - Vdsat of every device
-       at each corner is pending, issue 10. The corner crossings are pending,
+       ``signoff run``. The gilbert bench prints the least Vds - 2 ID / gm
+       of every device at each corner, and it misses 50 mV at every corner
+       (``vanquad:miss:gilbert_headroom``). The corner crossings are pending,
        no issue yet.
    * - R6. A design-level switch mis-size flips no binding row
      - One quad device at half width, in netlist and layout alike, moves
@@ -144,7 +148,11 @@ pending names the issue that will build its evidence.
        division factor ``g_q / abs(g_q + g_ds + j w C_cs)`` (bleeders
        included) and the switching factor at the measured gate amplitude.
        The band stays at 25 %, which still catches a factor of 2.
-     - The gain cross-check test at tt on the schematic is pending, issue 10.
+     - ``tests/test_gilbert.py`` holds the hand value at tt on the Gilbert
+       cell's schematic: 12.55 dB against the bench's 10.68 dB, a ratio of
+       1.241, inside the 25 % band by a small margin. The running LO's loss
+       of RF current into the image at the common-source node, about 13 %,
+       is not in the hand value (``runs/gilbert.md``).
 
 Second review (issue 7)
 =======================
@@ -222,9 +230,9 @@ plan, under the finding's number.
        runs beside the drains and sources outside the devices.
      - ``runs/parasitics.md`` (``make parasitics``) gives 12.9 fF on each of
        D1 and D2 and 6.8 and 6.7 fF on SA and SB at the block's sizes, with
-       every matched pair of the block's cells within 2 %. The Gilbert bench
-       on the extracted cells is pending, issue 10, and on the extracted
-       Gilbert cell, issue 11.
+       every matched pair of the block's cells within 2 %. The gilbert bench
+       gives 6.75 dB at ff_hot on the extracted cells with 25 fF of routing
+       and 5.88 dB on the extracted Gilbert cell (``runs/gilbert.md``).
    * - R10. The planned bleeder cannot carry 0.8 mA, and one that can costs
        the ff_hot gain
      - An 8 um / 0.5 um pmos with 0.45 V of Vsd gives at most 0.29 mA. A
@@ -236,8 +244,9 @@ plan, under the finding's number.
        every bench uses the real bleeder.
      - ``bleeder`` (issue 3) is four 4 um / 0.13 um instances per side and
        passes drc, lvs and pex. Its drain wiring is 8.4 fF on each of OUTA
-       and OUTB in ``runs/parasitics.md``. The Gilbert bench with the real
-       bleeders is pending, issue 10.
+       and OUTB in ``runs/parasitics.md``. The loop's sizing moved it to six
+       instances per side (issue 10), and every gilbert bench runs the real
+       bleeders.
    * - R11. A small bleeder-to-tail ratio error swings the quad current, the
        gain and the drop
      - Each quad half carries the pair's 1 mA less the bleeder's 0.8 mA, so
@@ -248,8 +257,11 @@ plan, under the finding's number.
      - A common-mode loop senses the IF common mode and sets the bleeder
        current, with at least 45 degrees of phase margin at every corner and
        a start from any initial state.
-     - Pending, issue 10 (the bleeder loop, its 10 % test and its loop-gain
-       bench).
+     - ``bleeder_loop`` (issue 10) holds the IF common mode within -7.7 to
+       +12.2 mV of VREF with the bleeders 10 % narrow and wide at ss_cold and
+       ff_hot, starts from BIAS at VDD and at VSS, and keeps 54 to 62
+       degrees of phase margin (``tests/test_bleeder_loop.py``,
+       ``runs/gilbert.md``).
    * - R12. A 25 fF wiring budget does not close the gain
      - The landed cells alone put 49 fF on each quad common-source node. With
        a real 16 um / 0.13 um bleeder and 25 fF more of routing the probe
@@ -262,7 +274,9 @@ plan, under the finding's number.
      - ``make parasitics`` holds the cells to those budgets and fails CI on a
        miss. At the block's sizes a common-source node now carries about
        19.7 fF of cell wiring (12.9 fF from the pair and 6.8 fF from the
-       quad) against 49 fF before. The routing share is pending, issue 11.
+       quad) against 49 fF before. In the Gilbert cell each common-source
+       node carries 33.2 fF with the bleeder's drains, 1.4 fF of it from the
+       cell's routing, against a budget of 38 fF.
    * - R13. Bleeder mismatch is missing from the isolation budget
      - Single-instance 16 um / 0.13 um bleeders differ by a sigma of about
        34 uA, which with the pair's mismatch gave 51.7 dB of isolation at
@@ -284,8 +298,9 @@ plan, under the finding's number.
      - The amplifier steers a current into a diode-connected pmos that is a
        1:N replica of one bleeder instance, and that diode's gate drives the
        bleeders.
-     - Pending, issue 10 (``bleeder_loop`` and its bench at ss_cold and
-       ff_hot with the bleeders 10 % wide and narrow).
+     - ``bleeder_loop`` steers a 1:2 replica of one bleeder instance, and
+       BIAS settles at 0.21 to 0.40 V over the corners on the separate cells
+       (issue 10, ``runs/gilbert.md``).
    * - R15. Sense resistors load the gain, and their pole sets the
        compensation
      - Each sense resistor sits across a half-circuit of about 1.06 kohm at
@@ -296,8 +311,10 @@ plan, under the finding's number.
      - The sense resistors are at least 120 kohm each, or the common mode is
        sensed on MOS gates, and the compensation is set at ss_cold with the
        sense node in the loop.
-     - Pending, issue 10 (the loop-gain bench and the Gilbert bench's gain at
-       ff_hot).
+     - The loop senses on MOS gates, so the IF nodes carry no sense
+       resistor, and a 2.4 pF cap_cmim on X sets a unity-gain frequency of 33
+       to 37 MHz, whose hand value agrees within 1 % at tt
+       (``tests/test_bleeder_loop.py``).
    * - R16. Open-loop bleeders turn device mismatch into I/Q phase error
      - With open-loop bleeders in two cells behind a real polyphase, the I/Q
        phase error reached 2.32 degrees at tt and the computed IRR 32.8 dB,
@@ -306,6 +323,6 @@ plan, under the finding's number.
      - high
      - The per-cell common-mode loop holds each cell's quad current. With an
        ideal servo the phase error sigma fell to 0.10 to 0.15 degree.
-     - Pending: the loop comes with issue 10, and the block's phase_error and
+     - The per-cell loop exists (issue 10). The block's phase_error and
        image_rejection rows under Monte Carlo with the 5 % bleeder unbalance
        test come with the block, no issue yet.

@@ -416,6 +416,10 @@ def test_design_file_with_nested_tables(tmp_path):
 def test_design_file_with_garbled_table(tmp_path):
     path = tmp_path / "loop.toml"
     path.write_text(TABLES.replace("cap_l = 30\n", 'cap_l = 30\nreplica = "small"\n'))
+    with pytest.raises(DesignError, match=rf"^{re.escape(str(path))}: \[cell.loop\] replica names 'small', "
+                                          "which is no cell of the file"):
+        design.load(path)
+    path.write_text(TABLES.replace("cap_l = 30\n", "cap_l = 30\nreplica = 4\n"))
     with pytest.raises(DesignError, match=rf"^{re.escape(str(path))}: \[loop\] replica must be a table"):
         design.load(path)
     path.write_text(TABLES)

@@ -136,3 +136,41 @@ def test_ring_size_limit():
     GuardRing("ring", {"tie": "ptap", "width": 1.0, "height": 1.0})
     with pytest.raises(DesignError, match="width is 0.995, below 1.0"):
         GuardRing("ring", {"tie": "ptap", "width": 0.995, "height": 1.0})
+
+
+LOOP = '''
+[cell.pair]
+kind = "diff_pair"
+model = "sg13_lv_nmos"
+w = 8.0
+l = 0.5
+instances = 4
+fingers = 1
+
+[cell.loop]
+kind = "bleeder_loop"
+cap_w = 10.0
+cap_l = 10.0
+sense = "pair"
+load = {w = 8.0, l = 0.5, instances = 4, fingers = 1}
+tail = {w = 4.0, l = 1.0, instances = 4, fingers = 1}
+steer = {w = 4.0, l = 0.5, instances = 4, fingers = 1}
+replica = {w = 1.0, l = 0.13, instances = 4, fingers = 1}
+'''
+
+
+def test_block_role_may_name_another_cell(tmp_path):
+    cells = design.load(write(tmp_path, 'kit = "ihp-sg13g2"\n' + LOOP))
+    sense = cells["loop"].children["sense"]
+    print(f"loop sense taken from pair: {sense.params}")
+    assert sense.params["w"] == 8.0 and sense.params["l"] == 0.5
+    assert sense.name == "loop_sense"
+
+
+@pytest.mark.parametrize("change, message", [
+    (('sense = "pair"', 'sense = "absent"'), "sense names 'absent', which is no cell of the file"),
+    (('kind = "diff_pair"', 'kind = "switching_quad"'), "sense names 'pair', a switching_quad, but the role needs a diff_pair"),
+])
+def test_block_role_reference_must_fit(tmp_path, change, message):
+    with pytest.raises(DesignError, match=message.replace("(", "\\(")):
+        design.load(write(tmp_path, 'kit = "ihp-sg13g2"\n' + LOOP.replace(*change)))

@@ -14,13 +14,17 @@ import pytest
 from conftest import ROOT
 from vanquad import design
 
-BENCH = ROOT / "benches" / "gilbert.sp"
-HEADROOM = ROOT / "benches" / "gilbert_headroom.py"
+BENCHES = ROOT / "benches"
+BENCH = BENCHES / "gilbert.sp"
+CELLS_BENCH = BENCHES / "gilbert_cells.sp"
+COMMON = BENCHES / "gilbert_common.inc"
+HEADROOM = BENCHES / "gilbert_headroom.py"
 LIMITS = ROOT / "signoff" / "iq_downconverter.limits.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CELLS = ("diff_pair", "switching_quad", "bleeder", "tail_mirror", "if_load", "bleeder_loop")
+CELL_LINE = "xg rfgp rfgn lop lon outp outn iref vref ib vdd 0 gilbert"
 
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(BENCHES))
 import gilbert_headroom  # noqa: E402
 
 DESIGN = ROOT / "design" / "iq_downconverter.toml"
@@ -56,12 +60,12 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
-def design_cells(folder, scale=1.0):
+def design_cells(folder, scale=1.0, names=CELLS):
     """Write the subcircuits of the design file's cells with the project's generators; scale the bleeders' w."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     texts = []
     cells = design.load(DESIGN)
-    for name in CELLS:
+    for name in names:
         cell = cells[name]
         text = cell.netlist("tests") if hasattr(cell, "netlist") else cell.subcircuit().text("tests")
         if name == "bleeder":
@@ -78,6 +82,18 @@ def scaled(netlist, scale):
     if count == 0:
         raise ValueError("no bleeder device to scale")
     return text
+
+
+def deck_text(path):
+    """Return a deck with each .include of a file beside it replaced by that file, as signoff does."""
+    path = Path(path)
+
+    def inline(match):
+        included = path.parent / match.group(1)
+        if not included.is_file():
+            raise FileNotFoundError(f"{path.name} includes {match.group(1)}, which is not in {path.parent}")
+        return included.read_text()
+    return re.sub(r"^\.include\s+(\S+)\s*$", inline, path.read_text(), flags=re.M | re.I)
 
 
 def assemble(deck, corner_name, cells):
@@ -111,9 +127,13 @@ def errors(log):
 
 
 def bench_param(name):
-    match = re.search(rf"^\.param {name} = (\S+)$", BENCH.read_text(), re.M)
-    assert match, f"{BENCH} has no .param {name}"
+    match = re.search(rf"^\.param {name} = (\S+)$", COMMON.read_text(), re.M)
+    assert match, f"{COMMON} has no .param {name}"
     return match.group(1)
+
+
+def design_table():
+    return tomllib.loads(DESIGN.read_text())["cell"]
 
 
 # Bench structure
@@ -122,23 +142,93 @@ def test_bench_structure():
     text = BENCH.read_text()
     title = text.splitlines()[0]
     assert title.strip() and title[0] not in "*.", title
-    assert not re.search(r"^\s*\.(lib|include|model|subckt)\b", text, re.M | re.I)
-    for cell in CELLS:
-        assert re.search(rf"^x\w+ .* {cell}$", text, re.M), cell
+    assert not re.search(r"^\s*\.(lib|model|subckt)\b", text, re.M | re.I)
+    assert re.findall(r"^x.*$", text, re.M) == [CELL_LINE]
+    assert re.findall(r"^\.include\s+(\S+)", text, re.M | re.I) == [COMMON.name]
+    assert not re.search(r"^c\w* ", text, re.M | re.I), "the gilbert cell carries its own routing"
+    print(f"gilbert bench: title, the one cell as xg and the shared {COMMON.name}")
+
+
+def test_shared_part_structure():
+    text = COMMON.read_text()
+    assert not re.search(r"^\s*\.(lib|include|model|subckt|end)\b", text, re.M | re.I)
+    assert not re.search(r"^x\w+ .* (diff_pair|switching_quad|bleeder|tail_mirror|if_load|bleeder_loop|gilbert)$",
+                         text, re.M)
     for name in ("rf_frequency", "lo_frequency", "if_frequency", "rf_amplitude", "source_resistance",
                  "if_load_resistance", "if_load_capacitance", "vdd"):
         assert "{" + name + "}" in text or "{-" + name + "}" in text, name
-    assert "csa sa 0 25f" in text and "csb sb 0 25f" in text
+    for probe in ("xg.bias", "xg.tail", "xg.sa"):
+        assert f"v({probe})" in text, probe
     assert "tran 4p $&stop $&start 4p" in text
-    print("gilbert bench: title, cells by name, corner parameters and 25 fF on each common-source node")
+    assert "irfcm supply_bias rfcm_diode {ibias * tail_ratio / pair_fingers}" in text
+    print(f"{COMMON.name}: no cell, corner parameters, inner probes through xg and the RF replica from IBIAS")
+
+
+def test_cells_deck_wired_as_the_cell():
+    text = CELLS_BENCH.read_text()
+    title = text.splitlines()[0]
+    assert title.strip() and title[0] not in "*.", title
+    assert re.findall(r"^\.include\s+(\S+)", text, re.M | re.I) == [COMMON.name]
+    body = re.search(r"^\.subckt gilbert_cells (.*?)$(.*?)^\.ends gilbert_cells$", text, re.M | re.S)
+    assert body, "no gilbert_cells subcircuit"
+    block = design.load(DESIGN)["gilbert"]
+    assert body.group(1).split() == block.ports
+    roles = design_table()["gilbert"]
+    for instance in block.instances:
+        nodes = [instance.nets[port] for port in block.children[instance.role].ports]
+        line = f"x{instance.name.lower()} {' '.join(nodes)} {roles[instance.role]}"
+        assert re.search(rf"^{re.escape(line)}$", body.group(2), re.M), line
+    assert "csa SA VSS 25f" in body.group(2) and "csb SB VSS 25f" in body.group(2)
+    assert re.findall(r"^x.*$", text.split(".ends gilbert_cells")[1], re.M) == [
+        CELL_LINE.replace(" gilbert", " gilbert_cells")]
+    print("gilbert_cells bench: the six cells wired as the gilbert cell's schematic, 25 fF on SA and SB")
+
+
+def test_replicas_match_design():
+    cells = design_table()
+    roles = cells["gilbert"]
+    tail, pair, quad = cells[roles["tail"]], cells[roles["pair"]], cells[roles["quad"]]
+    ratio = tail["output"] / tail.get("reference", 1)
+    fingers = 2 * pair["instances"] * pair["fingers"]
+    pair_finger = pair["w"] / (pair["instances"] * pair["fingers"])
+    quad_finger = quad["w"] / (quad["instances"] * quad["fingers"])
+    text = COMMON.read_text()
+    print(f"design: tail ratio {ratio}, {fingers} pair fingers of {pair_finger} um, quad fingers of {quad_finger} um")
+    assert float(bench_param("tail_ratio")) == ratio
+    assert float(bench_param("pair_fingers")) == fingers
+    assert re.search(rf"^xbench_rf .* sg13_lv_nmos w={pair_finger:g}u l={pair['l']:g}u ng=1$", text, re.M)
+    assert re.search(rf"^xbench_lo .* sg13_lv_nmos w={quad_finger:g}u l={quad['l']:g}u ng=1$", text, re.M)
+
+
+def test_deck_text_inlines_and_refuses_missing_file(tmp_path):
+    deck = deck_text(BENCH)
+    assert ".include" not in deck and "tran 4p" in deck
+    (tmp_path / "deck.sp").write_text("Title\n.include absent.inc\n.end\n")
+    with pytest.raises(FileNotFoundError, match="absent.inc"):
+        deck_text(tmp_path / "deck.sp")
 
 
 # Measurement logic on synthetic waveforms
 
-SYNTHETIC = """
+TONES = "{cm} {sign} {a_if} * cos(2 * pi * {f_if} * time + {phase}) {sign} {a_lo} * cos(2 * pi * {f_lo} * time)"
+
+STAND_IN = """
+.subckt gilbert RFP RFN LOP LON IFP IFN IBIAS VREF IB VDD VSS
+bp IFP VSS v = {plus}
+bn IFN VSS v = {minus}
+isupply VDD VSS {current}
+rref IBIAS VSS 10k
+rib IB VSS 10k
+rsa SA VSS 1k
+rtail TAIL VSS 1k
+rbias BIAS VSS 100k
+.ends gilbert
+"""
+
+SEPARATE = """
 .subckt if_load OUTP OUTN VDD VSS
-bp OUTP VSS v = {cm} + {a_if} * cos(2 * pi * {f_if} * time + {phase}) + {a_lo} * cos(2 * pi * {f_lo} * time)
-bn OUTN VSS v = {cm} - {a_if} * cos(2 * pi * {f_if} * time + {phase}) - {a_lo} * cos(2 * pi * {f_lo} * time)
+bp OUTP VSS v = {plus}
+bn OUTN VSS v = {minus}
 isupply VDD VSS {current}
 .ends if_load
 .subckt switching_quad OUTP OUTN LOP LON SA SB VSS
@@ -163,14 +253,15 @@ rbias BIAS VSS 100k
 """
 
 
-def synthetic(tmp_path, deck=None, **changes):
-    """Run the bench on stand-in cells whose IF outputs carry known tones."""
-    params = tomllib.loads(LIMITS.read_text())["corner"][0]["params"]
+def synthetic(tmp_path, deck=None, cells=STAND_IN, **changes):
+    """Run the bench on a stand-in cell whose IF outputs carry known tones."""
+    params = corner("tt")["params"]
     values = dict(cm=float(bench_param("vref")), a_if=0.01, a_lo=1e-4, phase=0.5, current=2e-3,
                   f_if=params["if_frequency"], f_lo=params["lo_frequency"])
     values.update(changes)
-    cells = SYNTHETIC.format(**values)
-    code, figures, log = run_deck(tmp_path, assemble(deck or BENCH.read_text(), "tt", cells))
+    plus, minus = (TONES.format(sign=sign, **values) for sign in "+-")
+    text = cells.format(plus=plus, minus=minus, current=values["current"])
+    code, figures, log = run_deck(tmp_path, assemble(deck or deck_text(BENCH), "tt", text))
     print(f"synthetic {changes}: exit {code}, {figures}")
     return code, figures, log, values
 
@@ -179,8 +270,9 @@ def expected_gain(a_if, rf_pin_vpd):
     return 20 * math.log10(2 * a_if / rf_pin_vpd)
 
 
-def test_figures_on_known_tones(tmp_path):
-    code, figures, log, values = synthetic(tmp_path)
+@pytest.mark.parametrize("bench, cells", [(BENCH, STAND_IN), (CELLS_BENCH, SEPARATE)], ids=["gilbert", "cells"])
+def test_figures_on_known_tones(tmp_path, bench, cells):
+    code, figures, log, values = synthetic(tmp_path, deck=deck_text(bench), cells=cells)
     assert code == 0 and not errors(log), errors(log)
     rf_open = 2 * float(corner("tt")["params"]["rf_amplitude"])
     assert figures["rf_pin_vpd"] == pytest.approx(rf_open, rel=0.01)
@@ -191,6 +283,19 @@ def test_figures_on_known_tones(tmp_path):
     assert figures["supply_current_ma"] == pytest.approx(2.0, abs=1e-6)
     assert figures["if_cm_error_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["if_phase_deg"] == pytest.approx(math.degrees(values["phase"]), abs=0.05)
+    for name in ("bias_v", "tail_v", "source_v", "lo_cm_v", "rf_cm_v"):
+        assert name in figures, name
+
+
+def test_rf_replica_takes_its_share_of_the_tail(tmp_path):
+    deck = deck_text(BENCH).replace("echo rf_cm_v = $&rf_cm_v", "echo rf_cm_v = $&rf_cm_v\n"
+                                    "let rf_replica_a = i(vrfcm)\necho rf_replica_a = $&rf_replica_a")
+    code, figures, log, _ = synthetic(tmp_path, deck=deck)
+    assert code == 0 and not errors(log), errors(log)
+    ibias = float(re.fullmatch(r"([\d.]+)u", bench_param("ibias")).group(1)) * 1e-6
+    expected = ibias * float(bench_param("tail_ratio")) / float(bench_param("pair_fingers"))
+    print(f"RF replica current {figures['rf_replica_a'] * 1e6:.3f} uA against {expected * 1e6:.3f} uA")
+    assert figures["rf_replica_a"] == pytest.approx(expected, rel=1e-6)
 
 
 @pytest.mark.parametrize("phase", [-2.0, 2.5])
@@ -233,7 +338,7 @@ def test_current_just_past_limit(tmp_path, current):
 
 
 def test_no_lo_fails(tmp_path):
-    deck = BENCH.read_text().replace(".param lo_gate_amplitude = ", ".param lo_gate_amplitude = 0 * ")
+    deck = deck_text(BENCH).replace(".param lo_gate_amplitude = ", ".param lo_gate_amplitude = 0 * ")
     code, figures, log, _ = synthetic(tmp_path, deck=deck)
     assert code != 0
     assert "no RF or LO tone" in log
@@ -241,11 +346,8 @@ def test_no_lo_fails(tmp_path):
 
 
 def test_missing_cell_fails(tmp_path):
-    params = tomllib.loads(LIMITS.read_text())["corner"][0]["params"]
-    cells = SYNTHETIC.split(".subckt switching_quad")[0].format(
-        cm=0.79, a_if=0.01, a_lo=1e-4, phase=0, current=2e-3, f_if=params["if_frequency"], f_lo=params["lo_frequency"])
-    code, figures, log = run_deck(tmp_path, assemble(BENCH.read_text(), "tt", cells))
-    print(f"no quad: exit {code}, {figures}")
+    code, figures, log = run_deck(tmp_path, assemble(deck_text(BENCH), "tt", ""))
+    print(f"no gilbert: exit {code}, {figures}")
     assert code != 0
     assert "conversion_gain_db" not in figures
     assert re.search(r"unknown subckt|could not find", log, re.I)
@@ -253,78 +355,174 @@ def test_missing_cell_fails(tmp_path):
 
 # Headroom script
 
-LISTING = """ PSP103VA: A simulator independent device loaded with OSDI
-     device    {first:>18}    {second:>18}    n.xpair.xd0.nsg13_lv
-      model   x:sg13g2_lv_nmos_psp  x:sg13g2_lv_nmos_psp  x:sg13g2_lv_nmos_psp
-        ids               {first_ids}               {second_ids}                     0
-         gm                  0.01                  0.01                     0
-        vds                  {first_vds}                   {second_vds}                     0
-        vgs                   0.6                   0.6                     0
-
+RESISTOR = """
  r3_cmc: A simulator independent device loaded with OSDI
-     device              n.xload.xrp.nr1
-      model           xload.xrp:res_rppd
+     device              n.xg.xload.xr1.nr1
+      model           xg.xload.xr1:res_rppd
         ids             ?????????
 """
 
+DUMMY = ("n.xg.xpair.xd0.nsg13_", 0, 0, 0, 0)
+PAIR = ("n.xg.xpair.xa_1.nsg13", 1e-3, 0.30)
+QUAD = ("n.xg.xquad.xm1_1.nsg1", 5e-4, 0.15)
 
-def listing(first=("n.xpair.xa_1.nsg13_lv", 1e-3, 0.30), second=("n.xquad.xm1_1.nsg13_l", 5e-4, 0.15)):
-    return LISTING.format(first=first[0], first_ids=first[1], first_vds=first[2],
-                          second=second[0], second_ids=second[1], second_vds=second[2])
+# One device drawn in the cell's own subcircuit, as in the flat RC-extracted view
+NETLIST = """xg rfgp rfgn lop lon outp outn iref vref ib vdd 0 gilbert
+.subckt gilbert RFP RFN LOP LON IFP IFN IBIAS VREF IB VDD VSS
+X317 sa__a_1t0 RFP__label7xt0 tail__a_2t3 VSS__label0xt1 sg13_lv_nmos ad=0.57p w=3u l=0.13u pre_layout=0
+X318 xtail_n2__a_n1t1 IBIAS__label3xt11 tail__a_2t82 VSS__label0xt173 sg13_lv_nmos ad=6.08p w=32u l=0.5u pre_layout=0
+.ends gilbert
+"""
+
+
+def listing(*devices):
+    """Write a 'show' listing of PSP devices, each (name, ids, vds) or (name, ids, vds, vgs, gm), and one rppd."""
+    devices = [tuple(device) + (0.6, 0.01)[len(device) - 3:] for device in devices]
+
+    def row(key, values):
+        return f"{key:>11}" + "".join(f" {value!s:>21}" for value in values)
+    lines = [" PSP103VA: A simulator independent device loaded with OSDI",
+             row("device", [device[0] for device in devices]),
+             row("model", ["x:sg13g2_lv_nmos_psp"] * len(devices))]
+    for index, key in ((1, "ids"), (4, "gm"), (2, "vds"), (3, "vgs")):
+        lines.append(row(key, [device[index] for device in devices]))
+    return "\n".join(lines) + "\n" + RESISTOR
+
+
+def least(text, instances):
+    room, name, dummies, children = gilbert_headroom.headroom(gilbert_headroom.parse(text), instances)
+    print(f"{instances}: {room * 1e3:.1f} mV at {name}, {dummies} dummies left out, children "
+          f"{ {child: round(value[0] * 1e3, 1) for child, value in children.items()} }")
+    return room, name, dummies, children
 
 
 @pytest.mark.parametrize("order", ["pair first", "quad first"])
 def test_headroom_picks_least_in_either_order(order):
-    pair, quad = ("n.xpair.xa_1.nsg13_lv", 1e-3, 0.30), ("n.xquad.xm1_1.nsg13_l", 5e-4, 0.15)
-    text = listing(pair, quad) if order == "pair first" else listing(quad, pair)
-    room, name, dummies = gilbert_headroom.headroom(gilbert_headroom.parse(text), ["xpair", "xquad"])
-    print(f"{order}: {room * 1e3:.1f} mV at {name}, {dummies} dummy left out")
+    text = listing(PAIR, QUAD, DUMMY) if order == "pair first" else listing(QUAD, DUMMY, PAIR)
+    room, name, dummies, children = least(text, ["xg"])
     assert dummies == 1
-    assert name == "n.xquad.xm1_1.nsg13_l"
+    assert name == QUAD[0]
     assert room == pytest.approx(0.15 - 2 * 5e-4 / 0.01)
+    assert gilbert_headroom.child(name, "xg") == "xg.xquad"
+    assert children["xg.xpair"] == (pytest.approx(0.30 - 2 * 1e-3 / 0.01), PAIR[0])
+
+
+@pytest.mark.parametrize("order", ["lower first", "lower second"])
+def test_headroom_picks_least_within_a_child_in_either_order(order):
+    lower, higher = ("n.xg.xtail.xmco_2.nsg", 1e-3, 0.22), ("n.xg.xtail.xmco_1.nsg", 1e-3, 0.23)
+    text = listing(lower, higher, PAIR) if order == "lower first" else listing(PAIR, higher, lower)
+    room, name, _, children = least(text, ["xg"])
+    assert name == lower[0]
+    assert children["xg.xtail"] == (pytest.approx(0.02), lower[0])
+    assert room == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("instances, expected", [
+    (["xg.xpair", "xg.xquad"], QUAD[0]),
+    (["xg.xpair"], PAIR[0]),
+    (["XG.XPAIR"], PAIR[0]),
+])
+def test_headroom_takes_dotted_instances(instances, expected):
+    _, name, _, children = least(listing(PAIR, QUAD, DUMMY), instances)
+    assert name == expected
+    assert not children
+
+
+def test_headroom_keeps_to_the_named_instance():
+    bench = ("n.xbench_rf.nsg13_lv_", 7e-5, 0.01)
+    neighbour = ("n.xg2.xpair.xa_1.nsg1", 1e-3, 0.05)
+    room, name, _, _ = least(listing(bench, neighbour, PAIR), ["xg"])
+    assert name == PAIR[0]
+    with pytest.raises(gilbert_headroom.HeadroomError, match="no biased device under xg.xpai$"):
+        least(listing(PAIR), ["xg.xpai"])
 
 
 @pytest.mark.parametrize("vds, passes", [(0.249, False), (0.251, True)])
 def test_headroom_just_past_limit(vds, passes):
-    text = listing(second=("n.xquad.xm1_1.nsg13_l", 1e-3, vds))
-    room, _, _ = gilbert_headroom.headroom(gilbert_headroom.parse(text), ["xpair", "xquad"])
-    print(f"vds {vds}: {room * 1e3:.2f} mV")
+    room, _, _, _ = least(listing(PAIR, ("n.xg.xquad.xm1_1.nsg1", 1e-3, vds)), ["xg"])
     assert (room >= 0.050) == passes
 
 
 def test_headroom_skips_dummies_and_resistors():
-    devices = gilbert_headroom.parse(listing())
+    devices = gilbert_headroom.parse(listing(PAIR, QUAD, DUMMY))
     names = [name for name, _ in devices]
-    assert "n.xpair.xd0.nsg13_lv" in names and not any("nr1" in name for name in names)
-    _, name, dummies = gilbert_headroom.headroom(devices, ["xpair", "xquad"])
-    assert name != "n.xpair.xd0.nsg13_lv" and dummies == 1
+    assert DUMMY[0] in names and not any("nr1" in name for name in names)
+    _, name, dummies, _ = least(listing(PAIR, QUAD, DUMMY), ["xg"])
+    assert name != DUMMY[0] and dummies == 1
+
+
+@pytest.mark.parametrize("order", ["pair first", "cascode first"])
+def test_headroom_on_renumbered_devices(order):
+    pair, cascode = ("n.xg.x317.nsg13_lv_nm", 7e-5, 0.30), ("n.xg.x318.nsg13_lv_nm", 1.6e-5, 0.02, 0.6, 4e-4)
+    text = listing(pair, cascode) if order == "pair first" else listing(cascode, pair)
+    room, name, _, children = least(text, ["xg"])
+    assert name == cascode[0] and room == pytest.approx(0.02 - 2 * 1.6e-5 / 4e-4)
+    assert not children and gilbert_headroom.child(name, "xg") is None
+    detail = gilbert_headroom.describe(name, ["xg"], NETLIST)
+    print(detail)
+    assert detail == "D xtail_n2, G IBIAS, S tail, sg13_lv_nmos w=32u l=0.5u"
+
+
+@pytest.mark.parametrize("netlist", ["", NETLIST.replace("X318", "X319"), NETLIST.replace(" gilbert\n", " other\n", 1),
+                                     NETLIST.replace("VSS__label0xt173 ", "")])
+def test_describe_without_the_device_line(netlist):
+    assert gilbert_headroom.describe("n.xg.x318.nsg13_lv_nm", ["xg"], netlist) is None
+
+
+def test_describe_leaves_children_alone():
+    assert gilbert_headroom.describe(PAIR[0], ["xg"], NETLIST) is None
 
 
 @pytest.mark.parametrize("text, instances, message", [
-    ("", ["xpair"], "no biased device under xpair"),
-    (listing(), ["xpair", "xtail"], "no biased device under xtail"),
-    (listing().replace("0.01 ", "0.0x ", 1), ["xpair"], "not a number"),
-    (listing().replace("        vgs                   0.6                   0.6                     0\n", ""),
-     ["xpair"], "has no vgs"),
-    (listing().replace("0.6                     0", "0.6", 1), ["xpair"], "2 values for 3 devices"),
+    ("", ["xg"], "no biased device under xg"),
+    (listing(PAIR, QUAD), ["xg.xpair", "xg.xtail"], "no biased device under xg.xtail"),
+    (listing(PAIR, QUAD).replace("0.01 ", "0.0x ", 1), ["xg"], "not a number"),
+    (re.sub(r"^ +vgs .*\n", "", listing(PAIR, QUAD), flags=re.M), ["xg"], "has no vgs"),
+    (re.sub(r"^( +vds +\S+) +\S+$", r"\1", listing(PAIR, QUAD), flags=re.M), ["xg"], "1 values for 2 devices"),
+    (listing(PAIR, ("n.xg.xquad.xm1_1.nsg1", 5e-4, 0.15, 0.6, 0)), ["xg"], "conducts no drain current"),
 ])
 def test_headroom_garbled_input_fails(text, instances, message):
     with pytest.raises(gilbert_headroom.HeadroomError, match=message) as caught:
-        gilbert_headroom.headroom(gilbert_headroom.parse(text), instances)
+        least(text, instances)
     print(caught.value)
 
 
+def headroom_script(folder, *instances):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(HEADROOM), *instances], capture_output=True, text=True,
+                            env=environment)
+    print(result.stdout, result.stderr)
+    return result
+
+
 def test_headroom_script_output_and_missing_file(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    command = [sys.executable, str(HEADROOM), "xpair", "xquad"]
-    result = subprocess.run(command, capture_output=True, text=True, env=environment)
-    print(result.stdout, result.stderr)
+    result = headroom_script(tmp_path, "xg")
     assert result.returncode != 0 and "is missing" in result.stderr
-    (tmp_path / gilbert_headroom.DEVICES).write_text(listing())
-    result = subprocess.run(command, capture_output=True, text=True, env=environment)
-    print(result.stdout, result.stderr)
+    (tmp_path / gilbert_headroom.DEVICES).write_text(listing(PAIR, QUAD, DUMMY))
+    result = headroom_script(tmp_path, "xg")
     assert result.returncode == 0
     assert re.search(r"^least_headroom_mv = 50\.00$", result.stdout, re.M)
+    assert f"least at {QUAD[0]} (under xg.xquad), with 1 dummies left out" in result.stdout
+    assert re.search(r"^headroom: xg.xpair least 100\.00 mV at ", result.stdout, re.M)
+    assert headroom_script(tmp_path).returncode == 2
+
+
+def test_headroom_script_names_renumbered_device_by_its_nets(tmp_path):
+    (tmp_path / gilbert_headroom.DEVICES).write_text(listing(("n.xg.x318.nsg13_lv_nm", 1e-3, 0.1)))
+    result = headroom_script(tmp_path, "xg")
+    assert result.returncode == 0 and "(D xtail_n2, G IBIAS" not in result.stdout
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    result = headroom_script(tmp_path, "xg")
+    assert result.returncode == 0
+    assert "least at n.xg.x318.nsg13_lv_nm (D xtail_n2, G IBIAS, S tail, sg13_lv_nmos w=32u l=0.5u)" in result.stdout
+    assert re.search(r"^least_headroom_mv = -100\.00$", result.stdout, re.M)
+
+
+def test_headroom_script_garbled_listing_fails(tmp_path):
+    (tmp_path / gilbert_headroom.DEVICES).write_text(listing(PAIR, QUAD).replace("0.01 ", "0.0x ", 1))
+    result = headroom_script(tmp_path, "xg")
+    assert result.returncode == 1 and "not a number" in result.stderr
+    assert "least_headroom_mv" not in result.stdout
 
 
 # Gain hand check of the cell at tt
@@ -352,31 +550,30 @@ def switching_factor(amplitude, slope):
 
 
 def division(devices, omega):
-    """Return g_q / |g_q + g_ds + j w C| at SA, with the 25 fF of routing, and its parts."""
+    """Return g_q / |g_q + g_ds + j w C| at SA and its parts. The schematic cell carries no routing."""
     def side(prefix):
         chosen = [values for name, values in devices.items() if name.startswith(prefix)]
         assert chosen, f"no device named {prefix}*"
         return chosen
-    pair, bleeders = side("n.xpair.xa_"), side("n.xbleeder.xa_")
-    quad = side("n.xquad.xm1_") + side("n.xquad.xm2_")
+    pair, bleeders = side("n.xg.xpair.xa_"), side("n.xg.xbleeder.xa_")
+    quad = side("n.xg.xquad.xm1_") + side("n.xg.xquad.xm2_")
     g_quad = sum(device["gm"] + device["gmb"] + device["gds"] for device in quad)
     g_out = sum(device["gds"] for device in pair + bleeders)
-    c_node = 25e-15 + sum(device["cdd"] + device["cjd"] + device["cgdol"] for device in pair + bleeders)
+    c_node = sum(device["cdd"] + device["cjd"] + device["cgdol"] for device in pair + bleeders)
     c_node += sum(device["css"] + device["cjs"] + device["cgsol"] for device in quad)
     return g_quad / abs(complex(g_quad + g_out, omega * c_node)), g_quad, g_out, c_node
 
 
-# Listed miss vanquad:miss:gain_hand_check: the LO's loss of RF current at the common-source
-# node is left out of the hand value, which reads 27 % high. Strict, so that a pass is noticed.
-@pytest.mark.xfail(strict=True, reason="listed miss vanquad:miss:gain_hand_check in signoff/pending")
+# The hand value leaves out the RF current that the running LO takes into the 5.5 GHz image at
+# the common-source node, about 13 %, so it reads about 24 % high, just inside the band.
 def test_gain_against_hand_value(tmp_path):
-    cells = design_cells(tmp_path)
-    code, figures, log = run_deck(tmp_path, assemble(BENCH.read_text(), "tt", cells))
+    cells = design_cells(tmp_path, names=("gilbert",))
+    code, figures, log = run_deck(tmp_path, assemble(deck_text(BENCH), "tt", cells))
     assert code == 0 and not errors(log), errors(log) or log[-2000:]
     print(f"bench at tt on the schematic: {figures}")
     devices = dict(gilbert_headroom.parse((tmp_path / gilbert_headroom.DEVICES).read_text()))
-    pair = [values for name, values in devices.items() if name.startswith("n.xpair.xa_")]
-    quad = [values for name, values in devices.items() if name.startswith(("n.xquad.xm1_", "n.xquad.xm2_"))]
+    pair = [values for name, values in devices.items() if name.startswith("n.xg.xpair.xa_")]
+    quad = [values for name, values in devices.items() if name.startswith(("n.xg.xquad.xm1_", "n.xg.xquad.xm2_"))]
     entry = corner("tt")["params"]
     omega = 2 * math.pi * entry["rf_frequency"]
 
@@ -394,7 +591,7 @@ def test_gain_against_hand_value(tmp_path):
     switching = switching_factor(figures["lo_gate_vpd"], slope)
 
     # AC coupling of the RF pin to the pair's gates, the drain overlap multiplied by the gain to SA
-    sizes = re.search(r"^xcouple_p rfp rfgp cap_cmim w=([\d.]+)u l=([\d.]+)u$", BENCH.read_text(), re.M)
+    sizes = re.search(r"^xcouple_p rfp rfgp cap_cmim w=([\d.]+)u l=([\d.]+)u$", COMMON.read_text(), re.M)
     assert sizes, "no coupling capacitor xcouple_p in the bench"
     width, length = float(sizes.group(1)), float(sizes.group(2))
     coupling_cap = (CAP_AREA * width * length + CAP_PERIMETER * 2 * (width + length)) * 1e-15

@@ -83,6 +83,64 @@ def test_device_lines_are_left_out_of_the_copy():
     assert "Cw7 D1__label4xn2 G1__label1xt0 0.4e-15" in extraction.lines
 
 
+# Internal nets of a block
+
+def test_internal_net_is_found_and_summed_with_its_pieces():
+    extraction = read_extraction(CASES / "block.spice", "block")
+    loads = net_loads(extraction, ["SA", "SB", "xloop_x"])
+    for net in ("SA", "SB", "xloop_x"):
+        print(f"  block {net}: {loads[net].total / FEMTO:.3f} fF, self {loads[net].self_capacitance / FEMTO:.3f} fF")
+    assert loads["SA"].internal and not loads["IFP"].internal
+    expected = {"tail": 4.0, "VSS": 3.0, "SB": 1.0, "xloop_x": 0.5, "IFP": 1.5}
+    assert {net: amount / FEMTO for net, amount in loads["SA"].split.items()} == pytest.approx(expected)
+    assert loads["SA"].total == pytest.approx(10.0 * FEMTO)
+    assert loads["SA"].self_capacitance == pytest.approx(2.0 * FEMTO)
+    assert loads["SB"].total == pytest.approx(9.79 * FEMTO)
+    assert loads["xloop_x"].total == pytest.approx(1.0 * FEMTO)
+    assert loads["IFP"].split["SA"] == pytest.approx(1.5 * FEMTO)
+
+
+def test_internal_net_is_named_as_asked():
+    extraction = read_extraction(CASES / "block.spice", "block")
+    upper, lower = net_loads(extraction, ["SA"]), net_loads(extraction, ["sa"])
+    print(f"SA {upper['SA'].total / FEMTO:.3f} fF, sa {lower['sa'].total / FEMTO:.3f} fF")
+    assert upper["SA"].total == lower["sa"].total
+    assert "sa" not in upper and "SA" not in lower
+
+
+@pytest.mark.parametrize("first, second, limit, met", [("SA", "SB", 2.0, False), ("SB", "SA", 2.0, False),
+                                                       ("SA", "SB", 2.2, True), ("SB", "SA", 2.2, True)])
+def test_internal_pair_in_both_orders(first, second, limit, met):
+    loads = net_loads(read_extraction(CASES / "block.spice", "block"), [first, second])
+    pair = Pair("block", first, second, loads[first].total, loads[second].total, limit)
+    print(f"{first} {pair.first_value / FEMTO:.2f} fF, {second} {pair.second_value / FEMTO:.2f} fF, "
+          f"{pair.percent:.3f} % against {limit} %")
+    assert pair.percent == pytest.approx(2.1)
+    assert pair.met == met
+
+
+def test_missing_internal_net_fails():
+    extraction = read_extraction(CASES / "block.spice", "block")
+    message = "block has no port or internal net SC, xloop_y, which a budget"
+    with pytest.raises(ParasiticsError, match=message) as caught:
+        net_loads(extraction, ["SA", "SC", "xloop_y"])
+    print(f"  {caught.value}")
+
+
+def test_port_is_not_found_in_another_case():
+    extraction = read_extraction(CASES / "block.spice", "block")
+    with pytest.raises(ParasiticsError, match="has no port or internal net vss"):
+        net_loads(extraction, ["vss"])
+
+
+def test_nets_that_differ_only_in_case_fail(tmp_path):
+    path = tmp_path / "cased.spice"
+    path.write_text(".subckt cased A VSS\nCw0 sa VSS 1.0e-15\nCw1 Sa A 1.0e-15\n.ends cased\n")
+    print("reading nets sa and Sa")
+    with pytest.raises(ParasiticsError, match="has the nets Sa, sa, which differ only in case, so SA is ambiguous"):
+        net_loads(read_extraction(path, "cased"), ["SA"])
+
+
 # Budgets
 
 def test_budget_just_under_passes_and_just_over_fails():
@@ -206,6 +264,33 @@ def test_command_fails_on_a_floating_net(tmp_path):
     done, out = command(tmp_path, ["floating"], cross="floating.D1")
     assert done.returncode == 1
     assert "| floating D1 | 6.00 | 5.50 | 9.09 | 5.00 | **differs** |" in out.read_text()
+
+
+def test_command_judges_a_block_with_internal_nets(tmp_path):
+    budgets = tmp_path / "budgets.toml"
+    budgets.write_text("matched_percent = 2.0\n\n[block]\nSA = 10.01\nSB = 9.78\n")
+    done, out = command(tmp_path, ["block"], budgets=budgets, cross="block.RFP",
+                        designs=[str(CASES / "block.toml")])
+    assert done.returncode == 1
+    text = out.read_text()
+    assert "| SA (internal) | 10.00 | 2.00 | 10.01 | met |" in text
+    assert "| SB (internal) | 9.79 | 0.00 | 9.78 | **missed** |" in text
+    assert "| SA / SB | 10.00 | 9.79 | 2.10 | 2.00 | **past** |" in text
+    for pair in ("| IFP / IFN | 2.50 | 2.50 | 0.00 |", "| LOP / LON | 2.00 | 2.00 | 0.00 |",
+                 "| RFP / RFN | 2.00 | 2.00 | 0.00 |"):
+        assert pair in text
+    assert "| block RFP | 2.00 | 2.00 | 0.00 | 5.00 | agrees |" in text
+    assert "2 items missed:" in text
+
+
+def test_command_refuses_a_budget_on_a_missing_internal_net(tmp_path):
+    budgets = tmp_path / "budgets.toml"
+    budgets.write_text("matched_percent = 2.0\n\n[block]\nSC = 10.0\n")
+    done, out = command(tmp_path, ["block"], budgets=budgets, cross="block.RFP",
+                        designs=[str(CASES / "block.toml")])
+    assert done.returncode == 2
+    assert "block.spice: block has no port or internal net SC, which a budget or matched pair names" in done.stderr
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("cells, designs, budgets, message", [

@@ -27,6 +27,7 @@ def load(path):
     if not isinstance(cells, dict) or not cells:
         raise DesignError(f"{path}: no [cell.NAME] tables")
 
+    resolve(path, cells)
     primitives = {}
     for name, params in cells.items():
         if not isinstance(params, dict):
@@ -36,3 +37,20 @@ def load(path):
             raise DesignError(f"{path}: [cell.{name}] kind {kind!r} is not one of {', '.join(sorted(KINDS))}")
         primitives[name] = KINDS[kind](name, params, source=str(path))
     return primitives
+
+
+def resolve(path, cells):
+    """Give each block role that names another cell of the file that cell's parameters."""
+    for name, params in cells.items():
+        block = KINDS.get(params.get("kind")) if isinstance(params, dict) else None
+        for role, spec in getattr(block, "roles", {}).items():
+            other = params.get(role)
+            if not isinstance(other, str):
+                continue
+            table = cells.get(other)
+            if not isinstance(table, dict):
+                raise DesignError(f"{path}: [cell.{name}] {role} names {other!r}, which is no cell of the file")
+            if table.get("kind") != spec.kind.kind:
+                raise DesignError(f"{path}: [cell.{name}] {role} names {other!r}, a {table.get('kind')}, "
+                                  f"but the role needs a {spec.kind.kind}")
+            params[role] = {key: value for key, value in table.items() if key != "kind"}

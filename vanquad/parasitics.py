@@ -44,6 +44,7 @@ class Extraction:
     ports: list
     capacitors: list = field(default_factory=list)
     device_nets: set = field(default_factory=set)
+    nets: set = field(default_factory=set)
     lines: list = field(default_factory=list)
 
     @property
@@ -53,11 +54,12 @@ class Extraction:
 
 @dataclass
 class NetLoad:
-    """Wiring capacitance of one port net, in farads."""
+    """Wiring capacitance of one net, in farads."""
 
     net: str
     split: dict = field(default_factory=dict)
     self_capacitance: float = 0.0
+    internal: bool = False
 
     @property
     def total(self):
@@ -190,22 +192,58 @@ def element(extraction, where, tokens):
             raise ParasiticsError(f"{where}: {name} line {line!r} has a value that is negative or not finite")
         if kind == "c":
             extraction.capacitors.append((tokens[0], tokens[1], tokens[2], amount))
+        extraction.nets.update(net_of(node) for node in tokens[1:3])
     elif kind == "x":
         positional = [token for token in tokens if "=" not in token]
         if len(positional) < 4:
             raise ParasiticsError(f"{where}: device line {line!r} needs nodes and a model")
-        extraction.device_nets.update(net_of(node) for node in positional[1:-1])
+        nets = {net_of(node) for node in positional[1:-1]}
+        extraction.device_nets.update(nets)
+        extraction.nets.update(nets)
         return
     else:
         raise ParasiticsError(f"{where}: cannot read {line!r}; only C, R and X lines are expected")
     extraction.lines.append(line)
 
 
-def net_loads(extraction):
-    """Wiring capacitance of each port net, split by the net on the other side."""
-    loads = {port: NetLoad(port) for port in extraction.ports}
+def find_net(extraction, net):
+    """The extracted name of a port or internal net.
+
+    SPICE node names are case-insensitive, and Magic writes the internal nets of a block in
+    lower case (SA becomes sa), so a net that is not found as written is looked up without case.
+    """
+    if net in extraction.ports or net in extraction.nets:
+        return net
+    found = sorted(name for name in extraction.nets - set(extraction.ports) if name.lower() == net.lower())
+    if len(found) > 1:
+        raise ParasiticsError(f"{extraction.path}: {extraction.cell} has the nets {', '.join(found)}, "
+                              f"which differ only in case, so {net} is ambiguous")
+    if not found:
+        return None
+    return found[0]
+
+
+def net_loads(extraction, internal=()):
+    """Wiring capacitance of each port net and of the internal nets named, split by the net on the
+    other side.
+
+    An internal net is reported under the name given, such as SA for a block's own net or
+    xloop_x for a net inside its child XLOOP, and the pieces of each net are merged.
+    """
+    names = {port: port for port in extraction.ports}
+    missing = []
+    for net in internal:
+        found = find_net(extraction, net)
+        if found is None:
+            missing.append(net)
+        elif found not in extraction.ports:
+            names[found] = net
+    if missing:
+        raise ParasiticsError(f"{extraction.path}: {extraction.cell} has no port or internal net "
+                              f"{', '.join(missing)}, which a budget or matched pair names")
+    loads = {net: NetLoad(net, internal=net not in extraction.ports) for net in names.values()}
     for _, first, second, amount in extraction.capacitors:
-        first_net, second_net = net_of(first), net_of(second)
+        first_net, second_net = (names.get(net_of(node), net_of(node)) for node in (first, second))
         if first_net == second_net:
             if first_net in loads:
                 loads[first_net].self_capacitance += amount
@@ -215,8 +253,8 @@ def net_loads(extraction):
                 loads[own].split[other] = loads[own].split.get(other, 0.0) + amount
 
     # Refuse a port that carries devices but no wiring
-    for port, load in loads.items():
-        if port in extraction.device_nets and load.total <= 0:
+    for port in extraction.ports:
+        if port in extraction.device_nets and loads[port].total <= 0:
             raise ParasiticsError(f"{extraction.path}: port net {port} of {extraction.cell} has devices "
                                   "but no wiring capacitor to any other net")
     return loads
@@ -381,26 +419,27 @@ def cell_section(cell, primitive, extraction, loads, budgets, pairs):
              "| Net | Total fF | Self fF | Budget fF | Result |",
              "|---|---|---|---|---|"]
     limits = {budget.net: budget for budget in budgets}
-    for port, load in loads.items():
-        budget = limits.get(port)
+    for net, load in loads.items():
+        budget = limits.get(net)
         limit = f"{budget.limit:.2f}" if budget else ""
         result = verdict(budget.met, "met", "missed") if budget else ""
-        lines.append(f"| {port} | {femto(load.total)} | {femto(load.self_capacitance)} | {limit} | {result} |")
+        title = f"{net} (internal)" if load.internal else net
+        lines.append(f"| {title} | {femto(load.total)} | {femto(load.self_capacitance)} | {limit} | {result} |")
 
-    # List the split of each port to the other nets
-    others = list(extraction.ports)
+    # List the split of each net to the other nets
+    others = list(loads)
     others += sorted({other for load in loads.values() for other in load.split} - set(others))
     lines += ["", "Split to each other net, in fF:", "",
               "| Net | " + " | ".join(others) + " |",
               "|---|" + "---|" * len(others)]
-    for port, load in loads.items():
+    for net, load in loads.items():
         cells = [femto(load.split[other]) if other in load.split else "" for other in others]
-        lines.append(f"| {port} | " + " | ".join(cells) + " |")
+        lines.append(f"| {net} | " + " | ".join(cells) + " |")
 
     # List the matched pairs
     lines.append("")
     if not pairs:
-        lines += ["The primitive declares no matched nets.", ""]
+        lines += ["The cell declares no matched nets.", ""]
         return lines
     lines += ["| Pair | First fF | Second fF | Difference % | Limit % | Result |",
               "|---|---|---|---|---|---|"]
@@ -416,7 +455,8 @@ def report(command, revision, source, sections, cross, misses, stale=()):
              "# Wiring parasitics", "",
              "Each net's total is the sum of every extracted wiring capacitor with one terminal on a piece of "
              "the net and the other on a different net. A capacitor between two pieces of the same net carries "
-             "no signal current, so it is left out of the total and shown apart as self. A matched pair's "
+             "no signal current, so it is left out of the total and shown apart as self. Every port net is "
+             "listed, and an internal net where a budget or matched pair names it. A matched pair's "
              "difference is given in % of the larger side.", ""]
     for section in sections:
         lines += section
@@ -444,7 +484,8 @@ def report(command, revision, source, sections, cross, misses, stale=()):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vanquad.parasitics",
-                                     description="Report the wiring capacitance of every port net of the extracted cells.")
+                                     description="Report the wiring capacitance of every port net of the extracted "
+                                                 "cells, and of the internal nets that a budget or matched pair names.")
     parser.add_argument("config", help="signoff configuration whose run left the extracted netlists")
     parser.add_argument("--out", required=True, help="Markdown report to write")
     parser.add_argument("--designs", nargs="+", default=DESIGNS, metavar="design")
@@ -578,18 +619,13 @@ def read_inputs(arguments):
         if cell not in primitives:
             continue
         print(f"parasitics: reading {folder / (cell + '.spice')}", flush=True)
-        try:
-            extraction = read_extraction(folder / f"{cell}.spice", cell)
-            loads = net_loads(extraction)
-        except ParasiticsError as problem:
-            problems.append(str(problem))
-            continue
         primitive = primitives[cell]
         wanted = list(budgets.get(cell, {})) + [net for pair in primitive.matched_nets for net in pair]
-        strange = [net for net in wanted if net not in extraction.ports]
-        if strange:
-            problems.append(f"{extraction.path}: {cell} has no port {', '.join(strange)}, "
-                            "which a budget or matched pair names")
+        try:
+            extraction = read_extraction(folder / f"{cell}.spice", cell)
+            loads = net_loads(extraction, [net for net in dict.fromkeys(wanted) if net not in extraction.ports])
+        except ParasiticsError as problem:
+            problems.append(str(problem))
             continue
         empty = [net for net in wanted if loads[net].total <= 0]
         if empty:

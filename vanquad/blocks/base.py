@@ -67,6 +67,15 @@ class Placed:
             raise ValueError(f"{self.primitive.name} has no Metal2 bus {index} for {port}")
         return buses[index]
 
+    def nested(self, name):
+        """A child instance of a drawn block child, moved into this block's frame."""
+        inner = getattr(self.primitive, "placed", {})
+        if name not in inner:
+            raise ValueError(f"{self.primitive.name} places no instance {name}")
+        placed = inner[name]
+        return Placed(placed.instance, placed.primitive, placed.bounds, self.trans * placed.trans,
+                      placed.terminals, placed.guard)
+
 
 class Block(Primitive):
     """A cell that places primitive cells as its children, routes between them and writes a

@@ -45,6 +45,27 @@ def jumper(cell, x, first, second):
     return layout.box(cell, "Metal3", x - TRACK // 2, low - END, x - TRACK // 2 + TRACK, high + END)
 
 
+def dogleg(cell, first, first_end, second, second_end, x):
+    """Join the ends of two Metal2 buses of different children in Metal3, turning at x.
+
+    Each leg leaves its bus like a stub, and a Metal3 jog at x as wide as the narrower leg
+    joins the two heights.
+    """
+    legs = [stub(cell, bus, end, x) for bus, end in ((first, first_end), (second, second_end))]
+    width = min(leg.height() for leg in legs)
+    low, high = sorted(leg.center().y for leg in legs)
+    if high - low <= width:
+        return legs
+    jog = layout.box(cell, "Metal3", x - width // 2, low, x - width // 2 + width, high)
+    return legs + [jog]
+
+
+def riser(cell, metal, x, low, high, width=TRACK):
+    """Run a vertical bar of a metal at x from one height to another, ending END past each."""
+    low, high = sorted((low, high))
+    return layout.box(cell, metal, x - width // 2, low - END, x - width // 2 + width, high + END)
+
+
 def spread(bus, clearance, pitch):
     """Places along a bus at most a pitch apart, keeping clear of both ends."""
     left, right = bus.left + clearance, bus.right - clearance

@@ -67,7 +67,7 @@ Each matched primitive carries its own guard ring, a p+ ring in the substrate ar
 
 ![if_load](doc/pictures/if_load.png)
 
-`if_load`, 1.5 kohm per side in two rppd units with a 0.5 pF cap_cmim from each output to VSS.
+`if_load`, 2 kohm per side in two rppd units with a 0.5 pF cap_cmim from each output to VSS.
 
 ![bleeder_loop](doc/pictures/bleeder_loop.png)
 
@@ -75,11 +75,11 @@ Each matched primitive carries its own guard ring, a p+ ring in the substrate ar
 
 ![bleeder](doc/pictures/bleeder.png)
 
-`bleeder`, 16 um / 0.13 um per side in four instances of two 2 um fingers, in its n-well with an n+ ring.
+`bleeder`, 24 um / 0.13 um per side in six instances of two 2 um fingers, in its n-well with an n+ ring.
 
 ![tail_mirror](doc/pictures/tail_mirror.png)
 
-`tail_mirror`, 40 output units and one reference unit, with the cascode row above the mirror row and the rppd bias resistor at the top right.
+`tail_mirror`, 46 output units and one reference unit, with the cascode row above the mirror row and the rppd bias resistor at the top right.
 
 The pictures are made by `make pictures` (`python -m vanquad.picture`) from the built GDS, with the kit's layer colours.
 
@@ -140,6 +140,23 @@ A block places primitive cells as its children, routes between them in Metal3 an
 
 `cap_w` and `cap_l` size the cap_cmim from X (top plate) to VSS. Each side must be at least 1.14 um, and the area must lie between 1.3 and 5625 um2. The second sense pair is a mirror image of the first, so that OUTP and OUTN are routed as mirror images.
 
+`gilbert` is one double-balanced Gilbert cell of the down-converter, with the ports RFP RFN LOP LON IFP IFN IBIAS VREF IB VDD VSS. RFP, RFN, LOP and LON are the gates themselves, because the down-converter sets the RF common mode through resistors behind its coupling capacitors and the LO common mode through the polyphase's resistors.
+
+| Instance | Cell | Connections |
+|---|---|---|
+| XPAIR | diff_pair | D1=SA, D2=SB, G1=RFP, G2=RFN, S=TAIL |
+| XQUAD | switching_quad | OUTP=IFP, OUTN=IFN, LOP, LON, SA, SB |
+| XBLEEDER | bleeder | OUTA=SA, OUTB=SB, BIAS |
+| XTAIL | tail_mirror | IREF=IBIAS, OUT=TAIL |
+| XLOAD | if_load | OUTP=IFP, OUTN=IFN |
+| XLOOP | bleeder_loop | OUTP=IFP, OUTN=IFN, VREF, IB, BIAS |
+
+The pair stands upside down directly under the quad, so that its drain buses face the quad's source buses, and short vertical Metal3 straps join D1 to SA and D2 to SB at places mirrored about the cell's axis. The bleeder stands beside the pair, with its drains on the pair's drain buses through two short doglegs that are mirror images of each other. The IF load and the loop stand above on the same axis, so that the IF routes are mirror images, and the tail mirror below. A role of a block may name another cell of the same design file instead of giving a table (`pair = "diff_pair"`), so that the down-converter's cells are sized in one place.
+
+![gilbert](doc/pictures/gilbert.png)
+
+`gilbert`, with the tail mirror at the bottom, the pair and quad above it with the bleeder beside them, then the IF load and the loop.
+
 ## Benches
 
 Each bench is an ngspice deck in `benches/` that signoff runs at tt, ss_cold and ff_hot on the RC-extracted cells, and whose figures are judged by the stretch rows of `signoff/iq_downconverter.toml`.
@@ -148,10 +165,10 @@ Each bench is an ngspice deck in `benches/` that signoff runs at tt, ss_cold and
 |---|---|
 | `tail_mirror` | IOUT over IREF at 50 uA and the least output voltage of the tail mirror |
 | `if_load` | each load side's resistance at 1 mA, their mismatch, and one output's impedance at the IF and the LO frequency |
-| `gilbert` | one Gilbert cell from the six cells: conversion gain, LO-to-IF isolation, supply current, IF common mode against VREF, and the least Vds - 2 ID / gm of every device (through `benches/gilbert_headroom.py`) |
+| `gilbert` | the extracted Gilbert cell: conversion gain, LO-to-IF isolation, supply current, IF common mode against VREF, and the least Vds - 2 ID / gm of every device (through `benches/gilbert_headroom.py`) |
 | `bleeder_loop` | the common-mode loop's DC gain, unity-gain frequency and phase margin, broken at the replica gate by voltage injection |
 
-The gilbert bench drives the RF and the LO through `source_resistance` on each pin, with 0.5 V peak differential of LO at the quad gates, and adds 25 fF on each common-source node for the routing that the cell layout will add. IB (6 uA), VREF (0.79 V) and the RF and LO common modes come from ideal sources and kit-device replicas in the bench, which stand for the block's bias generator. Both benches run ngspice with KLU and 1 Tohm from every node to ground, because the tail mirror's RC view stalled the default solver. `runs/gilbert.md` gives the sizes, the figures at each corner and the levers tried.
+The gilbert bench drives the RF and the LO through `source_resistance` on each pin, with 0.5 V peak differential of LO at the quad gates. IB (6 uA), VREF (0.79 V) and the RF and LO common modes come from ideal sources and kit-device replicas in the bench, which stand for the block's bias generator. Its sources, load and control block are in `benches/gilbert_common.inc`, which `benches/gilbert_cells.sp` shares. That deck runs the six separate cells with 25 fF more on each common-source node, for the comparison with the cell's own routing, and is run from a scratch configuration rather than in CI. Both benches run ngspice with KLU and 1 Tohm from every node to ground, because the tail mirror's RC view stalled the default solver. `runs/gilbert.md` gives the sizes, the figures at each corner and the levers tried.
 
 ## Layout rules
 
@@ -166,12 +183,13 @@ Every device instance in the GDS carries its netlist name as the instance proper
 
 ## Wiring parasitics
 
-`make parasitics` (`python -m vanquad.parasitics`) reads the RC-extracted netlists that the last `signoff run` left in `build/signoff/iq_downconverter/netlists/`. For each port net it sums every wiring capacitor between that net and another net, and it gives each matched pair that the primitive declares (D1 and D2, G1 and G2, OUTP and OUTN, LOP and LON, SA and SB, OUTA and OUTB) with its difference in % of the larger side. The budgets are in `design/wiring_budgets.toml`.
+`make parasitics` (`python -m vanquad.parasitics`) reads the RC-extracted netlists that the last `signoff run` left in `build/signoff/iq_downconverter/netlists/`. For each port net it sums every wiring capacitor between that net and another net, and it gives each matched pair that the primitive declares (D1 and D2, G1 and G2, OUTP and OUTN, LOP and LON, SA and SB, OUTA and OUTB) with its difference in % of the larger side. A budget or a matched pair may also name an internal net of a block (SA and SB of gilbert), which the report finds in the extraction whatever its case, since Magic writes a block's internal nets in lower case. The budgets are in `design/wiring_budgets.toml`.
 
 | Budget | Limit |
 |---|---|
 | D1 and D2 of diff_pair | at most 15 fF each |
 | SA and SB of switching_quad | at most 10 fF each |
+| SA and SB of gilbert, the quad's common-source nodes with the pair drains, the bleeder drains and the routing | at most 38 fF each, 6.2 fF over the cells' own share |
 | every matched pair of every cell | within 2 % |
 
 The command also drives D1 of diff_pair with an AC source in ngspice, on the extracted netlist with its devices removed and every other port grounded, and fails when the simulated capacitance differs from the summed one by more than 5 %. It exits non-zero on a missed budget or pair, unless `signoff/pending` holds a row `vanquad:miss:wiring:CELL:NET` or `vanquad:miss:wiring:CELL:FIRST/SECOND` for it, and also on a pending row that names no miss. CI runs it after `signoff run`.
