@@ -1,8 +1,8 @@
-Made by `python -m vanquad.parasitics signoff/iq_downconverter.toml --out runs/parasitics.md` at commit 6cab98c, reading `build/signoff/iq_downconverter/netlists`, from signoff 1.6c run `iq_downconverter` with verdict OPEN.
+Made by `python -m vanquad.parasitics signoff/iq_downconverter.toml --out runs/parasitics.md` at commit 95fadd9, reading `build/signoff/iq_downconverter/netlists`, from signoff 1.6c run `iq_downconverter` with verdict OPEN.
 
 # Wiring parasitics
 
-Each net's total is the sum of every extracted wiring capacitor with one terminal on a piece of the net and the other on a different net. A capacitor between two pieces of the same net carries no signal current, so it is left out of the total and shown apart as self. A matched pair's difference is given in % of the larger side.
+Each net's total is the sum of every extracted wiring capacitor with one terminal on a piece of the net and the other on a different net. A capacitor between two pieces of the same net carries no signal current, so it is left out of the total and shown apart as self. Every port net is listed, and an internal net where a budget or matched pair names it. A matched pair's difference is given in % of the larger side.
 
 ## diff_pair
 
@@ -67,47 +67,146 @@ Split to each other net, in fF:
 
 ## bleeder
 
-Kind `bleeder` from `design/iq_downconverter.toml`, read from `build/signoff/iq_downconverter/netlists/bleeder.spice`, which holds 38 wiring capacitors of 25.55 fF in all.
+Kind `bleeder` from `design/iq_downconverter.toml`, read from `build/signoff/iq_downconverter/netlists/bleeder.spice`, which holds 38 wiring capacitors of 36.59 fF in all.
 
 | Net | Total fF | Self fF | Budget fF | Result |
 |---|---|---|---|---|
-| OUTA | 8.35 | 0.00 |  |  |
-| OUTB | 8.35 | 0.00 |  |  |
-| BIAS | 10.18 | 0.00 |  |  |
-| VDD | 21.96 | 0.00 |  |  |
+| OUTA | 12.06 | 0.00 |  |  |
+| OUTB | 12.05 | 0.00 |  |  |
+| BIAS | 14.76 | 0.00 |  |  |
+| VDD | 31.44 | 0.00 |  |  |
 
 Split to each other net, in fF:
 
 | Net | OUTA | OUTB | BIAS | VDD | untied_substrate |
 |---|---|---|---|---|---|
-| OUTA |  | 2.92 | 0.29 | 5.13 | 0.01 |
-| OUTB | 2.92 |  | 0.28 | 5.13 | 0.01 |
-| BIAS | 0.29 | 0.28 |  | 9.54 | 0.07 |
-| VDD | 5.13 | 5.13 | 9.54 |  | 2.16 |
+| OUTA |  | 4.18 | 0.43 | 7.44 | 0.01 |
+| OUTB | 4.18 |  | 0.42 | 7.45 | 0.01 |
+| BIAS | 0.43 | 0.42 |  | 13.81 | 0.10 |
+| VDD | 7.44 | 7.45 | 13.81 |  | 2.74 |
 
 | Pair | First fF | Second fF | Difference % | Limit % | Result |
 |---|---|---|---|---|---|
-| OUTA / OUTB | 8.35 | 8.35 | 0.09 | 2.00 | within |
+| OUTA / OUTB | 12.06 | 12.05 | 0.09 | 2.00 | within |
 
 ## tail_mirror
 
-Kind `tail_mirror` from `design/iq_downconverter.toml`, read from `build/signoff/iq_downconverter/netlists/tail_mirror.spice`, which holds 67 wiring capacitors of 1374.86 fF in all.
+Kind `tail_mirror` from `design/iq_downconverter.toml`, read from `build/signoff/iq_downconverter/netlists/tail_mirror.spice`, which holds 67 wiring capacitors of 1572.17 fF in all.
 
 | Net | Total fF | Self fF | Budget fF | Result |
 |---|---|---|---|---|
-| IREF | 417.07 | 0.00 |  |  |
-| OUT | 487.47 | 0.00 |  |  |
-| VSS | 729.97 | 0.00 |  |  |
+| IREF | 477.68 | 0.00 |  |  |
+| OUT | 559.91 | 0.00 |  |  |
+| VSS | 833.46 | 0.00 |  |  |
 
 Split to each other net, in fF:
 
-| Net | IREF | OUT | VSS | b | n1 | n2 | net_68_21_43_18 |
+| Net | IREF | OUT | VSS | b | n1 | n2 | net_78_89_43_18 |
 |---|---|---|---|---|---|---|---|
-| IREF |  | 79.71 | 254.65 | 2.08 | 2.01 | 78.54 | 0.08 |
-| OUT | 79.71 |  | 56.13 | 27.23 | 5.32 | 319.08 |  |
-| VSS | 254.65 | 56.13 |  | 280.80 | 34.40 | 102.08 | 1.91 |
+| IREF |  | 91.66 | 291.51 | 2.09 | 2.01 | 90.33 | 0.08 |
+| OUT | 91.66 |  | 63.88 | 31.04 | 5.78 | 367.54 |  |
+| VSS | 291.51 | 63.88 |  | 320.50 | 38.76 | 116.90 | 1.91 |
 
-The primitive declares no matched nets.
+The cell declares no matched nets.
+
+## if_load
+
+Kind `if_load` from `design/iq_downconverter.toml`, read from `build/signoff/iq_downconverter/netlists/if_load.spice`, which holds 55 wiring capacitors of 47.26 fF in all.
+
+| Net | Total fF | Self fF | Budget fF | Result |
+|---|---|---|---|---|
+| OUTP | 11.72 | 0.00 |  |  |
+| OUTN | 11.70 | 0.00 |  |  |
+| VDD | 14.60 | 0.00 |  |  |
+| VSS | 32.72 | 0.00 |  |  |
+
+Split to each other net, in fF:
+
+| Net | OUTP | OUTN | VDD | VSS | net_0_5_0 | net_3_5_0 | net_6_5_0 | net_n2_5_0 | net_n2_5_7_445 | net_n5_5_0 | net_n5_5_7_445 | net_n8_5_0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| OUTP |  | 0.38 | 4.85 | 6.37 |  | 0.08 |  |  |  | 0.01 | 0.01 | 0.02 |
+| OUTN | 0.38 |  | 4.94 | 6.25 | 0.08 | 0.01 | 0.02 |  | 0.01 |  |  |  |
+| VDD | 4.85 | 4.94 |  | 4.38 | 0.04 | 0.04 | 0.04 | 0.12 | 0.01 | 0.12 | 0.01 | 0.04 |
+| VSS | 6.37 | 6.25 | 4.38 |  | 1.75 | 1.76 | 2.05 | 1.75 | 2.49 | 1.76 | 2.13 | 2.05 |
+
+| Pair | First fF | Second fF | Difference % | Limit % | Result |
+|---|---|---|---|---|---|
+| OUTP / OUTN | 11.72 | 11.70 | 0.21 | 2.00 | within |
+
+## bleeder_loop
+
+Kind `bleeder_loop` from `design/iq_downconverter.toml`, read from `build/signoff/iq_downconverter/netlists/bleeder_loop.spice`, which holds 145 wiring capacitors of 201.47 fF in all.
+
+| Net | Total fF | Self fF | Budget fF | Result |
+|---|---|---|---|---|
+| OUTP | 7.00 | 0.00 |  |  |
+| OUTN | 7.00 | 0.00 |  |  |
+| VREF | 14.02 | 0.00 |  |  |
+| IB | 25.11 | 0.00 |  |  |
+| BIAS | 41.27 | 0.00 |  |  |
+| VDD | 55.22 | 0.00 |  |  |
+| VSS | 105.57 | 0.00 |  |  |
+
+Split to each other net, in fF:
+
+| Net | OUTP | OUTN | VREF | IB | BIAS | VDD | VSS | t | x | y |
+|---|---|---|---|---|---|---|---|---|---|---|
+| OUTP |  | 0.01 | 2.88 |  |  | 0.01 | 4.04 | 0.03 | 0.02 | 0.02 |
+| OUTN | 0.01 |  | 2.88 |  | 0.02 | 0.01 | 4.03 | 0.03 | 0.04 | 0.00 |
+| VREF | 2.88 | 2.88 |  |  | 0.00 | 0.01 | 7.95 | 0.09 | 0.10 | 0.11 |
+| IB |  |  |  |  | 0.01 |  | 21.36 | 3.74 | 0.00 |  |
+| BIAS |  | 0.02 | 0.00 | 0.01 |  | 22.10 | 18.71 | 0.04 | 0.35 | 0.04 |
+| VDD | 0.01 | 0.01 | 0.01 |  | 22.10 |  | 4.61 |  | 7.52 | 20.95 |
+| VSS | 4.04 | 4.03 | 7.95 | 21.36 | 18.71 | 4.61 |  | 21.59 | 19.47 | 3.80 |
+
+| Pair | First fF | Second fF | Difference % | Limit % | Result |
+|---|---|---|---|---|---|
+| OUTP / OUTN | 7.00 | 7.00 | 0.03 | 2.00 | within |
+
+## gilbert
+
+Kind `gilbert` from `design/iq_downconverter.toml`, read from `build/signoff/iq_downconverter/netlists/gilbert.spice`, which holds 450 wiring capacitors of 1979.54 fF in all.
+
+| Net | Total fF | Self fF | Budget fF | Result |
+|---|---|---|---|---|
+| RFP | 13.63 | 0.00 |  |  |
+| RFN | 13.66 | 0.00 |  |  |
+| LOP | 9.19 | 0.00 |  |  |
+| LON | 9.05 | 0.00 |  |  |
+| IFP | 33.73 | 0.00 |  |  |
+| IFN | 34.05 | 0.00 |  |  |
+| IBIAS | 477.69 | 0.00 |  |  |
+| VREF | 14.03 | 0.00 |  |  |
+| IB | 25.23 | 0.00 |  |  |
+| VDD | 114.12 | 0.00 |  |  |
+| VSS | 1050.51 | 0.00 |  |  |
+| SA (internal) | 33.21 | 0.00 | 38.00 | met |
+| SB (internal) | 33.15 | 0.00 | 38.00 | met |
+
+Split to each other net, in fF:
+
+| Net | RFP | RFN | LOP | LON | IFP | IFN | IBIAS | VREF | IB | VDD | VSS | SA | SB | bias | net_0_5_38_86 | net_3_5_38_86 | net_6_5_38_86 | net_78_89_n63_99 | net_n2_5_38_86 | net_n2_5_46_305 | net_n5_5_38_86 | net_n5_5_46_305 | net_n8_5_38_86 | tail | xloop_t | xloop_x | xloop_y | xtail_b | xtail_n1 | xtail_n2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| RFP |  | 4.46 |  |  |  |  |  |  |  | 0.01 | 7.97 | 0.65 | 0.05 |  |  |  |  |  |  |  |  |  |  | 0.49 |  |  |  | 0.00 |  |  |
+| RFN | 4.46 |  |  |  |  |  |  |  |  | 0.01 | 8.01 | 0.06 | 0.62 |  |  |  |  |  |  |  |  |  |  | 0.49 |  |  |  | 0.00 |  |  |
+| LOP |  |  |  | 3.38 | 0.17 | 0.18 |  |  |  | 0.02 | 5.20 | 0.10 | 0.15 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| LON |  |  | 3.38 |  | 0.17 | 0.17 |  |  |  | 0.02 | 5.06 | 0.10 | 0.15 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| IFP |  |  | 0.17 | 0.17 |  | 2.05 |  | 2.88 | 0.15 | 5.25 | 18.11 | 2.99 | 1.55 | 0.00 |  | 0.08 |  |  | 0.00 | 0.02 | 0.03 | 0.03 | 0.07 | 0.00 | 0.10 | 0.03 | 0.03 |  |  |  |
+| IFN |  |  | 0.18 | 0.17 | 2.05 |  |  | 2.88 |  | 4.99 | 18.58 | 1.49 | 3.03 | 0.23 | 0.08 | 0.03 | 0.07 |  |  | 0.03 |  | 0.02 |  |  | 0.05 | 0.15 | 0.01 |  |  |  |
+| IBIAS |  |  |  |  |  |  |  |  |  |  | 291.52 |  |  |  |  |  |  | 0.08 |  |  |  |  |  | 91.67 |  |  |  | 2.09 | 2.01 | 90.33 |
+| VREF |  |  |  |  | 2.88 | 2.88 |  |  |  | 0.01 | 7.95 |  |  | 0.00 |  |  |  |  |  |  |  |  |  |  | 0.09 | 0.10 | 0.11 |  |  |  |
+| IB |  |  |  |  | 0.15 |  |  |  |  |  | 21.33 |  |  | 0.01 |  |  |  |  |  |  |  |  |  |  | 3.74 | 0.00 |  |  |  |  |
+| VDD | 0.01 | 0.01 | 0.02 | 0.02 | 5.25 | 4.99 |  | 0.01 |  |  | 20.37 | 7.52 | 7.52 | 39.48 | 0.04 | 0.04 | 0.04 |  | 0.12 | 0.01 | 0.12 | 0.01 | 0.04 | 0.00 |  | 7.52 | 20.96 | 0.01 |  |  |
+| VSS | 7.97 | 8.01 | 5.20 | 5.06 | 18.11 | 18.58 | 291.52 | 7.95 | 21.33 | 20.37 |  | 5.67 | 5.52 | 27.09 | 1.75 | 1.76 | 2.05 | 1.91 | 1.75 | 2.44 | 1.76 | 2.13 | 2.05 | 69.55 | 21.60 | 19.43 | 3.80 | 320.50 | 38.76 | 116.90 |
+| SA | 0.65 | 0.06 | 0.10 | 0.10 | 2.99 | 1.49 |  |  |  | 7.52 | 5.67 |  | 5.55 | 0.44 |  |  |  |  |  |  |  |  |  | 8.65 |  |  |  |  |  |  |
+| SB | 0.05 | 0.62 | 0.15 | 0.15 | 1.55 | 3.03 |  |  |  | 7.52 | 5.52 | 5.55 |  | 0.42 |  |  |  |  |  |  |  |  |  | 8.59 |  |  |  |  |  |  |
+
+| Pair | First fF | Second fF | Difference % | Limit % | Result |
+|---|---|---|---|---|---|
+| IFP / IFN | 33.73 | 34.05 | 0.95 | 2.00 | within |
+| LOP / LON | 9.19 | 9.05 | 1.56 | 2.00 | within |
+| RFP / RFN | 13.63 | 13.66 | 0.21 | 2.00 | within |
+| SA / SB | 33.21 | 33.15 | 0.18 | 2.00 | within |
 
 ## diff_pair_small
 
@@ -320,6 +419,54 @@ Split to each other net, in fF:
 | OUTP / OUTN | 6.71 | 6.71 | 0.08 | 2.00 | within |
 | LOP / LON | 9.07 | 8.92 | 1.62 | 2.00 | within |
 | SA / SB | 6.87 | 6.78 | 1.38 | 2.00 | within |
+
+## if_load_small
+
+Kind `if_load` from `design/variants.toml`, read from `build/signoff/iq_downconverter/netlists/if_load_small.spice`, which holds 47 wiring capacitors of 18.99 fF in all.
+
+| Net | Total fF | Self fF | Budget fF | Result |
+|---|---|---|---|---|
+| OUTP | 6.09 | 0.00 |  |  |
+| OUTN | 6.10 | 0.00 |  |  |
+| VDD | 8.15 | 0.00 |  |  |
+| VSS | 11.43 | 0.00 |  |  |
+
+Split to each other net, in fF:
+
+| Net | OUTP | OUTN | VDD | VSS | net_0_5_0 | net_2_0 | net_3_5_0 | net_n1_0 | net_n1_0_5 | net_n2_5_0 | net_n2_5_0_5 | net_n4_0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| OUTP |  | 0.36 | 2.56 | 3.15 |  | 0.01 |  |  |  |  | 0.02 |  |
+| OUTN | 0.36 |  | 2.74 | 2.97 | 0.01 |  |  |  | 0.02 |  | 0.00 |  |
+| VDD | 2.56 | 2.74 |  | 2.60 | 0.00 | 0.00 | 0.00 | 0.01 | 0.03 | 0.01 | 0.19 | 0.00 |
+| VSS | 3.15 | 2.97 | 2.60 |  | 0.05 | 0.05 | 0.08 | 0.05 | 1.25 | 0.05 | 1.11 | 0.08 |
+
+| Pair | First fF | Second fF | Difference % | Limit % | Result |
+|---|---|---|---|---|---|
+| OUTP / OUTN | 6.09 | 6.10 | 0.12 | 2.00 | within |
+
+## if_load_large
+
+Kind `if_load` from `design/variants.toml`, read from `build/signoff/iq_downconverter/netlists/if_load_large.spice`, which holds 155 wiring capacitors of 280.71 fF in all.
+
+| Net | Total fF | Self fF | Budget fF | Result |
+|---|---|---|---|---|
+| OUTP | 29.77 | 0.00 |  |  |
+| OUTN | 29.77 | 0.00 |  |  |
+| VDD | 62.23 | 0.00 |  |  |
+| VSS | 133.93 | 0.00 |  |  |
+
+Split to each other net, in fF:
+
+| Net | OUTP | OUTN | VDD | VSS | net_0_5_0 | net_0_5_n0_43 | net_10_5_0 | net_10_5_7_435 | net_15_5_0 | net_15_5_7_435 | net_20_5_0 | net_25_5_0 | net_30_5_0 | net_35_5_0 | net_5_5_0 | net_5_5_n0_43 | net_n14_5_0 | net_n14_5_n0_43 | net_n19_5_0 | net_n19_5_n0_43 | net_n24_5_0 | net_n24_5_7_435 | net_n29_5_0 | net_n29_5_7_435 | net_n34_5_0 | net_n39_5_0 | net_n4_5_0 | net_n4_5_7_435 | net_n9_5_0 | net_n9_5_7_435 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| OUTP |  | 0.37 | 18.57 | 8.99 |  | 0.40 |  | 0.02 |  |  |  | 0.16 |  |  |  | 0.40 |  | 0.46 |  | 0.40 |  |  |  |  |  |  |  |  |  |  |
+| OUTN | 0.37 |  | 18.57 | 8.92 |  | 0.40 |  |  |  | 0.02 | 0.16 |  |  |  |  | 0.49 |  | 0.45 |  | 0.40 |  |  |  |  |  |  |  |  |  |  |
+| VDD | 18.57 | 18.57 |  | 11.54 |  | 1.01 |  |  |  |  |  |  |  |  |  | 9.94 |  | 1.14 |  | 1.12 | 0.16 | 0.02 | 0.16 | 0.02 |  |  |  |  |  |  |
+| VSS | 8.99 | 8.92 | 11.54 |  | 3.04 | 5.14 | 3.04 | 4.72 | 3.04 | 8.25 | 3.04 | 3.04 | 3.36 | 3.47 | 3.04 | 5.13 | 3.04 | 6.40 | 3.04 | 5.16 | 3.04 | 4.54 | 3.04 | 5.87 | 3.36 | 3.47 | 3.04 | 4.53 | 3.04 | 4.56 |
+
+| Pair | First fF | Second fF | Difference % | Limit % | Result |
+|---|---|---|---|---|---|
+| OUTP / OUTN | 29.77 | 29.77 | 0.01 | 2.00 | within |
 
 ## Cross-check
 
