@@ -54,8 +54,10 @@ pending names the issue that will build its evidence.
      - high
      - The ``polyphase_cap_cut`` fault removes a capacitor of the second
        (output) stage, which left IRR at 12 to 22 dB at every corner.
-     - The schematic test that every single second-stage cut gives IRR
-       below 30 dB at the three corners is pending, issue 5. The fault
+     - ``tests/test_polyphase.py`` cuts each second-stage capacitor in turn
+       on the schematic and finds IRR of 15.7 to 20.5 dB at the three
+       corners, against 44.8 to 56.7 dB uncut (issue 5,
+       ``runs/polyphase.md``). The fault
        against ``spec:image_rejection`` needs the block and is pending, no
        issue yet.
    * - R3. CI runs past 60 minutes on a 2-core machine
@@ -87,9 +89,12 @@ pending names the issue that will build its evidence.
        With pmos bleeders and a 900 ohm load the same drive gave 8.4 dB at tt
        and 5.9 dB at ff 85 C on the schematic (vanquad architecture, section
        Gilbert cell).
-     - The polyphase bench, which prints the LO amplitude at the gates at
-       each corner, is pending, issue 5. The gilbert bench drives 0.5 V peak
-       differential onto the quad gates (issue 10), and its run
+     - The polyphase bench (issue 5) prints the LO amplitude at the gates:
+       0.467 to 0.470 V peak differential on the extracted polyphase with two
+       quads and 10 fF of routing per output, with resistors of 300 and 500
+       ohm (``runs/polyphase.md``). The gilbert bench drives 0.5 V peak
+       differential onto the quad gates (issue 10), slightly more than that
+       (``vanquad:miss:lo_gate_amplitude``), and its run
        through the real polyphase comes with the block (pending, no issue
        yet).
    * - R5. An LO common mode at VDD puts the quads in triode at ff_hot

@@ -34,6 +34,7 @@ After you change a generator or a design file, run `make netlists` and commit `n
 | `bleeder` | two pmos current sources A and B on one gate, each at least four repeated instances | OUTA OUTB BIAS VDD | ABBA order in one row in an n-well with an n+ ring, shorted dummies at both ends |
 | `tail_mirror` | self-biased low-voltage cascode mirror in nmos, reference side included, with an rppd bias resistor | IREF OUT VSS | mirror row and cascode row, each a common-centroid palindrome with dummies, in one p+ ring |
 | `if_load` | two rppd loads, each of repeated units in series, and a cap_cmim from each output to VSS | OUTP OUTN VDD VSS | units in ABBA and BAAB order in one row with dummies on VSS at both ends, capacitors mirrored on either side, p+ ring |
+| `polyphase` | N RC-CR stages of rppd and cap_cmim, the resistor of phase k from input k to output k and the capacitor from input k+1 to output k | IN1 to IN4, OUT1 to OUT4, VSS | a pinwheel, each phase the previous one turned 90 degrees about the centre, so that the four phases see equal wiring, in a p+ ring |
 | `guard_ring` | none | the tie net | closed ring of Activ, implant, Cont and Metal1, sized from what it encloses |
 
 The switches of the quad are connected as follows.
@@ -72,6 +73,10 @@ Each matched primitive carries its own guard ring, a p+ ring in the substrate ar
 ![bleeder_loop](doc/pictures/bleeder_loop.png)
 
 `bleeder_loop`, the common-mode loop of one Gilbert cell, with its five diff_pair children and the compensation capacitor.
+
+![polyphase](doc/pictures/polyphase.png)
+
+`polyphase`, two stages as a pinwheel, the first stage in the outer band and the outputs on the inner buses.
 
 ![bleeder](doc/pictures/bleeder.png)
 
@@ -167,8 +172,17 @@ Each bench is an ngspice deck in `benches/` that signoff runs at tt, ss_cold and
 | `if_load` | each load side's resistance at 1 mA, their mismatch, and one output's impedance at the IF and the LO frequency |
 | `gilbert` | the extracted Gilbert cell: conversion gain, LO-to-IF isolation, supply current, IF common mode against VREF, and the least Vds - 2 ID / gm of every device (through `benches/gilbert_headroom.py`) |
 | `bleeder_loop` | the common-mode loop's DC gain, unity-gain frequency and phase margin, broken at the replica gate by voltage injection |
+| `polyphase` | the LO amplitude at the quad gates, the I/Q gain and phase error at the LO frequency, and the image rejection they would allow, with the LO through `source_resistance` and two quads and 10 fF of routing on the outputs |
+
+`benches/irr_direct.sp` is a cross-check that `tests/test_irr_direct.py` runs at tt on the schematic: two gilbert cells, an ideal four-phase LO 3 degrees off quadrature and an ideal quarter-period line on the Q output give the image rejection directly, which must agree with `vanquad/iq.py` within 1 dB. `runs/polyphase.md` gives its figures and those of the polyphase bench.
 
 The gilbert bench drives the RF and the LO through `source_resistance` on each pin, with 0.5 V peak differential of LO at the quad gates. IB (6 uA), VREF (0.79 V) and the RF and LO common modes come from ideal sources and kit-device replicas in the bench, which stand for the block's bias generator. Its sources, load and control block are in `benches/gilbert_common.inc`, which `benches/gilbert_cells.sp` shares. That deck runs the six separate cells with 25 fF more on each common-source node, for the comparison with the cell's own routing, and is run from a scratch configuration rather than in CI. Both benches run ngspice with KLU and 1 Tohm from every node to ground, because the tail mirror's RC view stalled the default solver. `runs/gilbert.md` gives the sizes, the figures at each corner and the levers tried.
+
+## Image rejection
+
+`vanquad/iq.py` holds the error-sequence analysis of the HEMT Gilbert mixer report, section (A) 2. From the I-to-Q amplitude ratio r and the departure t of the I-to-Q phase from +90 degrees, the image lands on the wanted IF with the weight E_r = (1 - r e^(jt)) / (1 + r e^(jt)), and IRR = 1 / |E_r|^2. `iq.from_phasors(i, q)` takes the two IF phasors and gives the ratio, the signed phase error, the IRR, and the gain and phase errors as the locked rows define them. The phase is signed against +90 degrees, so IFIP-IFIN leading IFQP-IFQN by 90 degrees is no error and Q leading I is an error of 180 degrees. An exact match has no finite IRR and is printed as `unbounded`. `python -m vanquad.iq LOG` prints `irr_db` from the figures a bench printed, and fails on a missing or garbled figure.
+
+With the polyphase's connection OUT2 lags OUT1, so the I quad takes LOP from OUT1 and LON from OUT3, and the Q quad LOP from OUT4 and LON from OUT2.
 
 ## Layout rules
 
