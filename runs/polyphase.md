@@ -2,7 +2,7 @@
 
 The LO polyphase is two RC-CR stages of rppd and cap_cmim, 300 ohm with 108.2 fF and then 500 ohm with 48.6 fF per phase, with poles near 4.9 GHz and 6.5 GHz. In each stage the resistor of phase k runs from input k to output k and the capacitor from input k+1 to output k, which makes OUT2 lag OUT1. The I quad therefore takes LOP from OUT1 and LON from OUT3, and the Q quad LOP from OUT4 and LON from OUT2, so that the Q gates lead the I gates by 90 degrees and IFIP-IFIN leads IFQP-IFQN for RF above LO.
 
-The figures below come from a scratch configuration that listed the polyphase, its one-stage and three-stage variants and the quad, built from the working tree that became the commit adding the polyphase, with `signoff run --only drc,lvs,pex`, `signoff run --only spec` and `signoff sim polyphase --schematic`. The CI run of that commit renews the extracted figures in `spec/values.csv` of its build.
+The figures below come from a scratch configuration that listed the polyphase, its one-stage and three-stage variants and the quad, built from the working tree that became the commit adding the polyphase, with `signoff run --only drc,lvs,pex`, `signoff run --only spec` and `signoff sim polyphase --schematic`. The CI run of that commit, 6df8045 (`bash .ci/run` on a fresh clone, 4 min 49 s), gave the same extracted bench figures to the third decimal.
 
 ## Bench
 
