@@ -72,7 +72,7 @@ pending names the issue that will build its evidence.
        check. The measured CI time and the projected 2-core time go into
        ``runs/`` whenever a bench or the block changes.
      - ``runs/gilbert.md`` gives one gilbert transient on the extracted cell
-       at 49.8 s, which puts the 2-core projection at about 37 minutes as a
+       at 42.6 s, which puts the 2-core projection at about 33 minutes as a
        lower bound for the iq bench. The iq bench's own time is pending with
        the block.
    * - R4. Only about half the assumed LO swing reaches the quads
@@ -237,7 +237,7 @@ plan, under the finding's number.
        D1 and D2 and 6.8 and 6.7 fF on SA and SB at the block's sizes, with
        every matched pair of the block's cells within 2 %. The gilbert bench
        gives 6.75 dB at ff_hot on the extracted cells with 25 fF of routing
-       and 5.88 dB on the extracted Gilbert cell (``runs/gilbert.md``).
+       and 7.17 dB on the extracted Gilbert cell (``runs/gilbert.md``).
    * - R10. The planned bleeder cannot carry 0.8 mA, and one that can costs
        the ff_hot gain
      - An 8 um / 0.5 um pmos with 0.45 V of Vsd gives at most 0.29 mA. A
@@ -280,7 +280,7 @@ plan, under the finding's number.
        miss. At the block's sizes a common-source node now carries about
        19.7 fF of cell wiring (12.9 fF from the pair and 6.8 fF from the
        quad) against 49 fF before. In the Gilbert cell each common-source
-       node carries 33.2 fF with the bleeder's drains, 1.4 fF of it from the
+       node carries 35.1 fF with the bleeder's drains, 3.3 fF of it from the
        cell's routing, against a budget of 38 fF.
    * - R13. Bleeder mismatch is missing from the isolation budget
      - Single-instance 16 um / 0.13 um bleeders differ by a sigma of about

@@ -19,7 +19,7 @@ CELLS = {"pair": "diff_pair", "quad": "switching_quad", "bleeder": "bleeder", "t
 
 # Database units
 STRAP_MOST = 10000      # longest drain-to-source strap between the pair and the quad
-DOGLEG_MOST = 4000      # widest bleeder dogleg beside the pair
+LINK_MOST = 9000        # widest bleeder drain link beside the pair, from its first cut to its last
 STRAP_SLACK_MOST = 1500     # most that the SA and SB straps may differ in length
 OUTPUT_SLACK_MOST = 2500    # most that the IFP and IFN runs may differ in length
 
@@ -162,13 +162,13 @@ def test_rules_pass(drawn):
 def routes(block, gds):
     """The block's own conductor shapes on each matched net, as boxes by layer.
 
-    Each net is found from its label, or for SA and SB from the pair's drain buses, and only
+    Each net is found from its label, or for SA, SB and TAIL from the pair's buses, and only
     the shapes the block draws itself are kept, so the children's buses drop out.
     """
     netlist, layers, layout = wiring(gds, block.name)
     top = layout.cell(block.name)
     points = {text: (metal, point) for text, metal, point in labels(layout, block.name)}
-    for net, port in (("SA", "D1"), ("SB", "D2")):
+    for net, port in (("SA", "D1"), ("SB", "D2"), ("TAIL", "S")):
         points[net] = ("Metal2", block.placed["PAIR"].bus(port).center())
     found = {}
     for net, (metal, point) in points.items():
@@ -207,13 +207,15 @@ def mismatch(first, second, slack, mirror="x", axis=0):
     return problems
 
 
-def split(shapes, half):
-    """Shapes within half of the axis, and the rest."""
-    inner, outer = {}, {}
+def split(block, shapes):
+    """The strap shapes between the pair and the quad, and the bleeder drain link shapes, which
+    reach no further right than the link's landing on the pair's drain bus."""
+    edge = block.links["D1"]["landing"].right
+    straps, links = {}, {}
     for layer, boxes in shapes.items():
-        inner[layer] = [box for box in boxes if -half <= box.left and box.right <= half]
-        outer[layer] = [box for box in boxes if box not in inner[layer]]
-    return inner, outer
+        links[layer] = [box for box in boxes if box.right <= edge]
+        straps[layer] = [box for box in boxes if box not in links[layer]]
+    return straps, links
 
 
 def slack(block):
@@ -242,15 +244,14 @@ def test_quad_over_pair_with_short_straps(drawn):
         assert bleeder.outline.bottom < pair.bus("D1").bottom
 
         found = routes(block, gds)
-        half = quad.bus("SA").right
         for net in ("SA", "SB"):
-            straps, doglegs = split(found[net], half)
+            straps, links = split(block, found[net])
             lengths = [box.height() for box in straps["Metal3"]]
-            widths = [box.width() for box in doglegs["Metal3"]]
+            widths = [box.width() for box in links["Metal3"]]
             print(f"  {net}: straps {lengths} dbu at {[box.center().x for box in straps['Metal3']]}, "
-                  f"dogleg {widths} dbu wide")
+                  f"link {widths} dbu wide")
             assert lengths and all(length <= STRAP_MOST for length in lengths)
-            assert len(widths) == 1 and widths[0] <= DOGLEG_MOST
+            assert len(widths) == 1 and widths[0] <= LINK_MOST
 
 
 def test_matched_nets_are_mirror_images(drawn):
@@ -264,10 +265,9 @@ def test_matched_nets_are_mirror_images(drawn):
             print(f"{name}: {first}/{second}: {problems or 'mirror images'}")
             assert problems == []
 
-        # The straps mirror about the axis, the bleeder doglegs about the pair's source bus
-        half = block.placed["QUAD"].bus("SA").right
+        # The straps mirror about the axis, the bleeder drain links about the pair's source bus
         source = block.placed["PAIR"].bus("S").center().y
-        straps = [split(found[net], half) for net in ("SA", "SB")]
+        straps = [split(block, found[net]) for net in ("SA", "SB")]
         problems = mismatch(straps[0][0], straps[1][0], strap)
         problems += mismatch(straps[0][1], straps[1][1], 0, mirror="y", axis=source)
         print(f"{name}: SA/SB: {problems or 'mirror images'}")
@@ -288,8 +288,7 @@ def test_mirror_check_sees_a_moved_strap(drawn, tmp_path):
     moved = tmp_path / "moved.gds"
     layout.write(str(moved))
     found = routes(block, moved)
-    half = block.placed["QUAD"].bus("SA").right
-    inner = [split(found[net], half)[0] for net in ("SA", "SB")]
+    inner = [split(block, found[net])[0] for net in ("SA", "SB")]
     problems = mismatch(inner[0], inner[1], slack(block)[0])
     print(f"wider SB strap: {problems}")
     assert problems and all(problem.startswith("Metal3") for problem in problems)
@@ -322,16 +321,212 @@ def test_nested_child_in_the_block_frame(drawn):
         block.placed["PAIR"].nested("LD")
 
 
-def test_dogleg_turns_only_between_two_heights():
+# Wide routes
+
+# Least cuts at each change of layer on the routes that carry the bias currents
+LEAST_CUTS = {
+    "TAIL": {"Via2": 20, "Via3": 20, "Via4": 20, "TopVia1": 20},
+    "VDD": {"Via1": 10, "Via2": 100, "Via3": 50},
+    "VSS": {"Via1": 10, "Via2": 10, "Via3": 100},
+    "SA": {"Via2": 16},
+    "SB": {"Via2": 16},
+}
+
+
+def cut_counts(block, gds):
+    """The block's own cuts on each route that carries a bias current, by net and layer."""
+    found = routes(block, gds)
+    return {net: {layer: len(found[net][layer]) for layer in least} for net, least in LEAST_CUTS.items()}
+
+
+def test_bias_currents_run_through_arrays_of_cuts(drawn):
+    for name, (block, gds, _) in drawn.items():
+        counts = cut_counts(block, gds)
+        for net, least in LEAST_CUTS.items():
+            print(f"{name}: {net} cuts {counts[net]}")
+            assert all(counts[net][layer] >= least[layer] for layer in least), net
+        assert counts["SA"] == counts["SB"]
+
+
+def test_cut_count_sees_a_lone_cut(drawn, tmp_path):
+    block, gds, _ = drawn["gilbert"]
+    layout = read_gds(gds)
+    source = block.placed["PAIR"].bus("S")
+
+    # Keep one Via2 on the pair's source bus
+    cuts = layout.cell(block.name).shapes(kit.layer(layout, "Via2"))
+    doomed = [shape for shape in cuts.each() if shape.bbox().inside(source)][1:]
+    for shape in doomed:
+        cuts.erase(shape)
+    thinned = tmp_path / "thinned.gds"
+    layout.write(str(thinned))
+    counts = cut_counts(block, thinned)
+    print(f"one Via2 left on TAIL: {counts['TAIL']}")
+    assert counts["TAIL"]["Via2"] == 1
+
+
+def test_out_plate_contacts_stand_in_groups(drawn):
+    block, gds, _ = drawn["gilbert"]
+    out = block.tail_out(block.placed["TAIL"])
+    layout = read_gds(gds)
+    top = layout.cell(block.name)
+    centres = sorted(shape.bbox().center().x for shape in top.shapes(kit.layer(layout, "Via3")).each()
+                     if shape.bbox().center().y == out.center().y)
+    gaps = [second - first - 190 for first, second in zip(centres, centres[1:])]
+    print(f"OUT strap: {len(centres)} Via3 from {centres[0]} to {centres[-1]}, gaps {sorted(set(gaps))}")
+
+    # Gaps of 220 nm join cuts into one contact in Magic's extraction, wider ones keep them apart
+    assert set(gaps) <= {220, 290} and 290 in gaps
+    assert centres[0] - out.left < kit.um(1.0) and out.right - centres[-1] < kit.um(1.0)
+    assert max(second - first for first, second in zip(centres, centres[1:])) < kit.um(0.5)
+
+
+def own_shapes(block, gds, net, port, layer):
+    """The shapes a block draws itself on one layer of the net on a Metal2 bus of the pair."""
+    netlist, layers, layout = wiring(gds, block.name)
+    cluster = netlist.probe_net(layers["Metal2"], block.placed["PAIR"].bus(port).center())
+    own = db.Region(layout.cell(block.name).shapes(kit.layer(layout, layer)))
+    return netlist.shapes_of_net(cluster, layers[layer], True) & own
+
+
+def foreign_over_drains(block, gds):
+    """Metal3 to Metal5 that the block draws over the pair's and the bleeder's drain buses, on any
+    net but SA and SB."""
+    pair, bleeder = block.placed["PAIR"], block.placed["BLEEDER"]
+    drains = db.Region()
+    for box in (pair.bus("D1"), pair.bus("D2"), bleeder.bus("OUTA"), bleeder.bus("OUTB")):
+        drains.insert(box)
+    layout = read_gds(gds)
+    found = db.Region()
+    for layer in ("Metal3", "Metal4", "Metal5"):
+        own = db.Region(layout.cell(block.name).shapes(kit.layer(layout, layer)))
+        ours = own_shapes(block, gds, "SA", "D1", layer) + own_shapes(block, gds, "SB", "D2", layer)
+        found += (own - ours) & drains
+    return found
+
+
+def test_wide_routes_keep_off_the_drains(drawn):
+    for name, (block, gds, _) in drawn.items():
+        over = foreign_over_drains(block, gds)
+        assert over.is_empty(), f"{name}: other nets over the drains at {over.bbox()}"
+
+        # TAIL's TopMetal1 covers both pair drains alike
+        pair = block.placed["PAIR"]
+        top = own_shapes(block, gds, "TAIL", "S", "TopMetal1")
+        covered = [(top & db.Region(pair.bus(port))).area() for port in ("D1", "D2")]
+        print(f"{name}: nothing else over the drains; TAIL TopMetal1 over D1 and D2: {covered} dbu2")
+        assert covered[0] == covered[1] > 0
+
+
+def test_drain_check_sees_a_plate_over_a_drain(drawn, tmp_path):
+    block, gds, _ = drawn["gilbert"]
+    layout = read_gds(gds)
+    outa = block.placed["BLEEDER"].bus("OUTA")
+    layout.cell(block.name).shapes(kit.layer(layout, "Metal4")).insert(outa.enlarged(0, 100))
+    covered = tmp_path / "covered.gds"
+    layout.write(str(covered))
+    over = foreign_over_drains(block, covered)
+    print(f"Metal4 over OUTA: {over.bbox()}")
+    assert over.bbox() == outa
+
+
+def test_supplies_enter_where_their_current_is_drawn(drawn):
+    block, gds, _ = drawn["gilbert"]
+    layout = read_gds(gds)
+    pins = {text: (metal, point) for text, metal, point in labels(layout, block.name)}
+    bleeder = block.placed["BLEEDER"].outline
+    sheet = block.tail_sheet(layout.cell(block.name), block.placed["TAIL"])
+    print(f"VDD at {pins['VDD']}, bleeder {bleeder}; VSS at {pins['VSS']}, tail mirror plane {sheet}")
+    assert bleeder.bottom < pins["VDD"][1].y < bleeder.top and pins["VDD"][1].x < bleeder.left
+    assert sheet.contains(pins["VSS"][1]) and pins["VSS"][0] == "Metal4"
+
+
+# Cut arrays
+
+def cut_boxes(cell, name):
+    return sorted(shape.bbox() for shape in cell.shapes(kit.layer(cell.layout(), name)).each())
+
+
+@pytest.fixture
+def scratch():
+    # Keep the layout alive for as long as the test holds its cell
     target = kit.new_layout()
-    cell = target.create_cell("scratch")
-    low, high = db.Box(0, 0, 5000, 290), db.Box(8000, 600, 12000, 890)
-    shapes = routing.dogleg(cell, low, "right", high, "left", 6500)
-    print(f"dogleg: {shapes}")
-    assert len(shapes) == 3
-    assert shapes[2] == db.Box(6355, 145, 6645, 745)
-    level = routing.dogleg(cell, low, "right", db.Box(8000, 0, 12000, 290), "left", 6500)
-    assert len(level) == 2
+    yield target.create_cell("scratch")
+
+
+def spaces(values, size):
+    ordered = sorted(set(values))
+    return {second - first - size for first, second in zip(ordered, ordered[1:])}
+
+
+def test_cuts_keep_enclosure_and_array_space(scratch):
+    area = db.Box(0, 0, 3000, 2000)
+    count = routing.cuts(scratch, "Via3", area)
+    found = cut_boxes(scratch, "Via3")
+    print(f"array: {count} cuts, x spaces {spaces([box.left for box in found], 190)}, "
+          f"y spaces {spaces([box.bottom for box in found], 190)}")
+    assert count == len(found) == 28
+    assert all(box.inside(area.enlarged(-50, -50)) and box.width() == box.height() == 190 for box in found)
+    assert all(box.left % 5 == 0 and box.bottom % 5 == 0 for box in found)
+    assert spaces([box.left for box in found], 190) == {220}
+    assert spaces([box.bottom for box in found], 190) == {290}
+
+
+def test_cuts_along_a_bus(scratch):
+    assert routing.cuts(scratch, "Via2", db.Box(0, 0, 2000, 290)) == 5
+    found = cut_boxes(scratch, "Via2")
+    assert {box.center().y for box in found} == {145}
+    assert spaces([box.left for box in found], 190) == {220}
+    assert routing.cuts(scratch, "Via2", db.Box(0, 0, 280, 280)) == 0
+    upright = routing.cuts(scratch, "Via1", db.Box(0, 0, 290, 2000))
+    print(f"along a bus: 5 cuts, upright {upright}")
+    assert upright == 5 and {box.center().x for box in cut_boxes(scratch, "Via1")} == {145}
+
+
+def test_cuts_in_groups(scratch):
+    count = routing.cuts(scratch, "Via2", db.Box(0, 0, 5000, 290), group=2)
+    found = cut_boxes(scratch, "Via2")
+    gaps = [second.left - first.right for first, second in zip(found, found[1:])]
+    print(f"groups: {count} cuts, gaps {gaps}")
+    assert count == 10
+    assert gaps == [220, 290] * 4 + [220]
+
+
+def test_top_via_keeps_the_top_metal_enclosure(scratch):
+    area = db.Box(0, 0, 3000, 1640)
+    assert routing.cuts(scratch, "TopVia1", area) == 3
+    found = cut_boxes(scratch, "TopVia1")
+    assert all(box.inside(area.enlarged(-420, -420)) and box.width() == 420 for box in found)
+    assert spaces([box.left for box in found], 420) == {420}
+    bar = db.Box(0, 0, 3000, 620)
+    narrow = scratch.layout().create_cell("narrow")
+    assert routing.cuts(narrow, "TopVia1", bar, group=1, enclosure=100) == 3
+    found = cut_boxes(narrow, "TopVia1")
+    print(f"TopVia1 on a Metal5 bar: {found}")
+    assert all(box.inside(bar.enlarged(-100, -100)) for box in found)
+    assert min(spaces([box.left for box in found], 420)) > 420
+
+
+def test_stack_fills_every_layer(scratch):
+    area = db.Box(0, 0, 1000, 2780)
+    least = routing.stack(scratch, area, "Metal1", "Metal4")
+    counts = {name: len(cut_boxes(scratch, name)) for name in ("Via1", "Via2", "Via3")}
+    print(f"stack: {counts}")
+    assert least == 14 and counts == {"Via1": 14, "Via2": 14, "Via3": 14}
+    assert cut_boxes(scratch, "Metal2") == [area] and cut_boxes(scratch, "Metal3") == [area]
+    assert cut_boxes(scratch, "Metal1") == [] and cut_boxes(scratch, "Metal4") == []
+    with pytest.raises(ValueError, match="holds no cut"):
+        routing.stack(scratch, db.Box(0, 0, 250, 250), "Metal2", "Metal3")
+    with pytest.raises(ValueError, match="must climb"):
+        routing.stack(scratch, area, "Metal3", "Metal2")
+
+
+def test_plate_joins_neighbours_only(scratch):
+    area = db.Box(0, 0, 2000, 2000)
+    routing.plate(scratch, ["Metal4", "Metal5"], area)
+    assert len(cut_boxes(scratch, "Via4")) == 20
+    with pytest.raises(ValueError, match="not neighbours"):
+        routing.plate(scratch, ["Metal3", "Metal5"], area)
 
 
 # Parameters

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from vanquad import layout
+from vanquad import kit, layout
 
 # Database units throughout
 TRACK = 380     # Metal3 and Metal4 route width
@@ -10,6 +10,15 @@ END = 145       # route beyond a via centre, half the cut and its 50 nm end encl
 INSET = 250     # Via2 centre from the end of a bus
 VIA_PITCH = 410
 BRIDGE = 1000   # Metal1 bar between two rings
+
+# Cut size, least space, the space between the rows of an array of more than three rows and
+# three columns, and the enclosure that every cut keeps on all four sides, the larger metal's
+# end cap. The array space also keeps groups of cuts apart in Magic's extraction, which merges
+# Via1 to Via4 cuts up to 0.22 um apart and TopVia1 cuts up to 0.42 um apart into one contact.
+VIA = (kit.um(kit.RULES["via_size"]), kit.um(kit.RULES["via_space"]), 290, 50)
+CUT_RULES = {name: VIA for name in ("Via1", "Via2", "Via3", "Via4")}
+CUT_RULES["TopVia1"] = (kit.um(kit.RULES["topvia1_size"]), kit.um(0.42), 500,
+                        kit.um(kit.RULES["topvia1_topmetal1_enclosure"]))
 
 
 def stub(cell, bus, end, x):
@@ -43,21 +52,6 @@ def jumper(cell, x, first, second):
     for y in (low, high):
         layout.via(cell, "Via2", x, y)
     return layout.box(cell, "Metal3", x - TRACK // 2, low - END, x - TRACK // 2 + TRACK, high + END)
-
-
-def dogleg(cell, first, first_end, second, second_end, x):
-    """Join the ends of two Metal2 buses of different children in Metal3, turning at x.
-
-    Each leg leaves its bus like a stub, and a Metal3 jog at x as wide as the narrower leg
-    joins the two heights.
-    """
-    legs = [stub(cell, bus, end, x) for bus, end in ((first, first_end), (second, second_end))]
-    width = min(leg.height() for leg in legs)
-    low, high = sorted(leg.center().y for leg in legs)
-    if high - low <= width:
-        return legs
-    jog = layout.box(cell, "Metal3", x - width // 2, low, x - width // 2 + width, high)
-    return legs + [jog]
 
 
 def riser(cell, metal, x, low, high, width=TRACK):
@@ -104,3 +98,78 @@ def pin_box(route, end, reach):
     if end == "left":
         return db.Box(route.left, route.bottom, route.left + reach, route.top)
     return db.Box(route.right - reach, route.bottom, route.right, route.top)
+
+
+def centres(low, high, size, pitch):
+    """Centres of the most cuts at the pitch between two edges, the group centred on the grid."""
+    room = high - low - size
+    if room < 0:
+        return []
+    count = room // pitch + 1
+
+    # Keep 10 nm of slack, so that the snap to the grid below moves no cut out of the area
+    if room - (count - 1) * pitch < 10 and count > 1:
+        count -= 1
+    first = (low + high - (count - 1) * pitch) // 2
+    first -= first % 5
+    return [first + index * pitch for index in range(count)]
+
+
+def grouped(low, high, size, space, gap, group):
+    """Centres of cuts in groups of a given count at the least space, the groups a wider gap apart."""
+    span = (group - 1) * (size + space) + size
+    starts = centres(low, high, span, span + gap)
+    return [start - span // 2 + size // 2 + index * (size + space) for start in starts for index in range(group)]
+
+
+def cuts(cell, name, area, group=None, enclosure=None):
+    """Fill an area that two metals both cover with cuts of one via layer, and return the count.
+
+    Every cut keeps the end-cap enclosure on all four sides, so the area may be any overlap
+    of the two metals. An array of more than three rows and three columns spaces its rows by
+    the wider array rule. With a group count, the cuts along the longer side of the area
+    stand in groups that the array rule's space keeps apart. An enclosure may be given where
+    the area is the smaller metal and the larger one is known to reach further.
+    """
+    size, space, array_space, least = CUT_RULES[name]
+    enclosure = least if enclosure is None else enclosure
+    inner = area.enlarged(-enclosure, -enclosure)
+    along = (inner.left, inner.right) if inner.width() >= inner.height() else (inner.bottom, inner.top)
+    across = (inner.bottom, inner.top) if inner.width() >= inner.height() else (inner.left, inner.right)
+    if group:
+        places = grouped(*along, size, space, array_space, group)
+    else:
+        places = centres(*along, size, size + space)
+    rows = centres(*across, size, size + space)
+    if len(places) > 3 and len(rows) > 3:
+        rows = centres(*across, size, size + array_space)
+    for place in places:
+        for row in rows:
+            x, y = (place, row) if inner.width() >= inner.height() else (row, place)
+            layout.centred(cell, name, x, y, size, size)
+    return len(places) * len(rows)
+
+
+def stack(cell, area, bottom, top):
+    """Join two metals over an area with a pad of every metal between them and a full array of
+    every cut, and return the least cut count of any layer. The caller draws both end metals."""
+    first, last = layout.METALS.index(bottom), layout.METALS.index(top)
+    if first >= last:
+        raise ValueError(f"a stack must climb, not run from {bottom} to {top}")
+    for metal in layout.METALS[first + 1:last]:
+        layout.box(cell, metal, area.left, area.bottom, area.right, area.top)
+    counts = [cuts(cell, layout.CUTS[metal], area) for metal in layout.METALS[first:last]]
+    if min(counts) == 0:
+        raise ValueError(f"{area} holds no cut between {bottom} and {top}")
+    return min(counts)
+
+
+def plate(cell, metals, area, group=None):
+    """Draw one box on each of several metals over an area, and fill the cuts between neighbours."""
+    for metal in metals:
+        layout.box(cell, metal, area.left, area.bottom, area.right, area.top)
+    for lower, upper in zip(metals, metals[1:]):
+        if layout.METALS.index(upper) != layout.METALS.index(lower) + 1:
+            raise ValueError(f"{lower} and {upper} are not neighbours")
+        cuts(cell, layout.CUTS[lower], area, group)
+    return area

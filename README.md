@@ -156,7 +156,7 @@ A block places primitive cells as its children, routes between them in Metal3 an
 | XLOAD | if_load | OUTP=IFP, OUTN=IFN |
 | XLOOP | bleeder_loop | OUTP=IFP, OUTN=IFN, VREF, IB, BIAS |
 
-The pair stands upside down directly under the quad, so that its drain buses face the quad's source buses, and short vertical Metal3 straps join D1 to SA and D2 to SB at places mirrored about the cell's axis. The bleeder stands beside the pair, with its drains on the pair's drain buses through two short doglegs that are mirror images of each other. The IF load and the loop stand above on the same axis, so that the IF routes are mirror images, and the tail mirror below. A role of a block may name another cell of the same design file instead of giving a table (`pair = "diff_pair"`), so that the down-converter's cells are sized in one place.
+The pair stands upside down directly under the quad, so that its drain buses face the quad's source buses, and short vertical Metal3 straps join D1 to SA and D2 to SB at places mirrored about the cell's axis. The bleeder stands beside the pair, with its drains on the pair's drain buses through two short links that are mirror images of each other about the source bus. The IF load and the loop stand above on the same axis, so that the IF routes are mirror images, and the tail mirror below. The routes that carry mA (VDD, VSS, TAIL and the SA and SB links) are wide plates and bars up to TopMetal1 with cut arrays at every layer change, in groups of a few cuts 0.29 um apart, because Magic's extraction merges a continuous row of cuts into one contact at its middle. The VDD pin stands on the Metal4 spine beside the bleeder, and the VSS pin on the Metal4 pad over the tail mirror. A role of a block may name another cell of the same design file instead of giving a table (`pair = "diff_pair"`), so that the down-converter's cells are sized in one place.
 
 ![gilbert](doc/pictures/gilbert.png)
 

@@ -282,20 +282,22 @@ The rows name no `cell`, because the gilbert block has no layout yet. The bleede
 
 ## On the extracted Gilbert cell
 
-The gilbert bench now drives the `gilbert` cell (`benches/gilbert.sp`), and `benches/gilbert_cells.sp` keeps the six separate cells with 25 fF on each common-source node, on the same sources, load and control block (`benches/gilbert_common.inc`). The RF common-mode replica takes IBIAS x 46 / 32 instead of 1/32 of the measured tail current, which moved the RF common mode by less than 1 mV on the same cells. The figures below come from a scratch configuration that held the six cells and gilbert, built from `design/iq_downconverter.toml` at the working tree that became the next commit, with `signoff run --only spec` (extracted) and `signoff sim gilbert --schematic`.
+The gilbert bench now drives the `gilbert` cell (`benches/gilbert.sp`), and `benches/gilbert_cells.sp` keeps the six separate cells with 25 fF on each common-source node, on the same sources, load and control block (`benches/gilbert_common.inc`). The RF common-mode replica takes IBIAS x 46 / 32 instead of 1/32 of the measured tail current, which moved the RF common mode by less than 1 mV on the same cells.
+
+The first layout of the cell routed its supplies and its tail on single-via 0.38 um tracks. At the operating point the pieces of VDD then spread over 68 mV and those of TAIL over 95 mV, which put the tail output cascode at 0.17 V and the loop's steer in triode, and the cell gave 6.79, 7.27 and 5.88 dB at tt, ss_cold and ff_hot, with the IF common mode 28 and 61 mV off VREF at tt and ss_cold (CI run of commit 95fadd9). The routes that carry mA were then redrawn as wide plates with cut arrays, which brought the spread at tt to 3.7 mV on VDD, 1.2 mV on VSS and 5.8 mV on TAIL. SA and SB still spread by about 14 mV, of which about 8.5 mV lies inside the pair and the bleeder, whose drain buses are fed from their ends.
+
+The figures below come from a scratch configuration that held the six cells and gilbert, built from `design/iq_downconverter.toml` at the working tree that became the commit with the wide routes, with `signoff run --only spec` (extracted) and `signoff sim gilbert --schematic`. Each entry gives the conversion gain, the LO-to-IF isolation, the IF common mode less VREF over the second IF period, and the least Vds - 2 ID / gm.
 
 | View | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | schematic gilbert cell | 10.68 dB, 103.1 dB, -1.0 mV, +3 mV | 11.65 dB, 96.6 dB, -7.4 mV, +25 mV | 9.65 dB, 105.9 dB, +10.8 mV, -51 mV |
 | schematic, separate cells and 25 fF | 9.61 dB, 102.9 dB, -0.7 mV, +3 mV | 10.54 dB, 96.5 dB, -7.0 mV, +25 mV | 8.60 dB, 105.8 dB, +11.0 mV, -51 mV |
 | extracted, separate cells and 25 fF | 7.72 dB, 93.7 dB, -1.5 mV, -14 mV | 8.57 dB, 90.5 dB, -9.0 mV, +7 mV | 6.75 dB, 95.3 dB, +10.3 mV, -54 mV |
-| extracted gilbert cell | 6.79 dB, 77.4 dB, -28.1 mV, -98 mV | 7.27 dB, 77.4 dB, -61.3 mV, -160 mV | 5.88 dB, 77.3 dB, -8.6 mV, -116 mV |
+| extracted gilbert cell, first routing | 6.79 dB, 77.4 dB, -28.1 mV, -98 mV | 7.27 dB, 77.4 dB, -61.3 mV, -160 mV | 5.88 dB, 77.3 dB, -8.6 mV, -116 mV |
+| extracted gilbert cell, wide routes | 8.10 dB, 77.8 dB, -3.1 mV, -5.9 mV | 8.92 dB, 78.4 dB, -10.1 mV, +16.4 mV | 7.17 dB, 77.3 dB, +8.8 mV, -54.1 mV |
 
-Each entry gives the conversion gain, the LO-to-IF isolation, the IF common mode less VREF over the second IF period, and the least Vds - 2 ID / gm. The extracted cell draws 2.424 to 2.430 mA with IB left out. Its gain at ff_hot, 5.88 dB, stays above the block's 5 dB, but it is 0.9 to 1.3 dB below the separate extracted cells with their 25 fF allowance, although the common-source nodes carry only 33.2 fF each (`make parasitics`, 38 fF budget, against the cells' own 31.8 fF).
+The extracted cell draws 2.404 to 2.445 mA with IB left out. Its gain at ff_hot, 7.17 dB, is 2.2 dB above the block's 5 dB limit and 0.4 dB above the separate extracted cells with their 25 fF allowance. Each common-source node carries 35.1 fF of wiring (SA 35.08 fF, SB 34.90 fF, 0.5 % apart), against the cells' own 31.8 fF and the 38 fF budget. The headroom still misses 50 mV, now set by the tail mirror's cascodes at tt and ff_hot and by the loop's steer at ss_cold (`vanquad:miss:gilbert_headroom`). The isolation of about 77 dB, down from 94 dB on the separate cells, goes with the quad halves carrying currents 0.73 % apart, from a sub-mV offset between SA and SB.
 
-The cell's routing is the cause. At the operating point the pieces of VDD spread over 68 mV and those of TAIL over 95 mV, because the supply and tail routes are single-via 0.38 um tracks that carry mA. The tail output cascode then sees 0.17 V instead of 0.26 V, the loop drives BIAS to 0.22 V at tt and 0.135 V at ss_cold, where its steer goes into triode, and the loop settles slowly: 60 ns transients gave a settled common mode of -6.9 mV at tt and +3.1 mV at ff_hot, and -13.6 mV at ss_cold still moving at 60 ns. The quad halves carry 110.5 uA and 111.8 uA, 1.2 % apart, which goes with the isolation falling from 94 dB to 77 dB. This is listed as `vanquad:miss:gilbert_ir_drop`, and the headroom as `vanquad:miss:gilbert_headroom`.
+The gain hand check of design review R8 runs on the cell's schematic, without the 25 fF allowance. It gives 12.55 dB against the bench's 10.68 dB, a ratio of 1.241, inside the 25 % band by a small margin. The check passes because the smaller capacitance raises the bench's gain more than the hand value, not because the LO's loss at the common-source node is now modelled.
 
-The gain hand check of design review R8 now runs on the cell's schematic, without the 25 fF allowance. It gives 12.55 dB against the bench's 10.68 dB, a ratio of 1.241, inside the 25 % band by a small margin. The check passes because the smaller capacitance raises the bench's gain more than the hand value, not because the LO's loss at the common-source node is now modelled.
-
-One extracted run at tt took 49.8 s of ngspice and 62.6 s for the whole `signoff sim`. The 2-core projection of design review R3 with t = 0.83 minutes is 13 + 28.5 x 0.83, about 37 minutes, as a lower bound for the iq bench, which will hold two cells and the polyphase.
-
+One extracted run at tt took 42.6 s of ngspice with two runs sharing the machine. The 2-core projection of design review R3 with t = 0.71 minutes is 13 + 28.5 x 0.71, about 33 minutes, as a lower bound for the iq bench, which will hold two cells and the polyphase.
