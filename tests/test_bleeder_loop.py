@@ -6,7 +6,8 @@ import re
 import pytest
 
 from conftest import ROOT
-from test_gilbert import CAP_AREA, CAP_PERIMETER, assemble, corner, errors, design_cells, header, run_deck
+from decks import assemble, corner, errors, header, run_deck
+from test_gilbert import CAP_AREA, CAP_PERIMETER, design_cells
 
 import gilbert_headroom  # noqa: E402  (benches/ is on the path through test_gilbert)
 

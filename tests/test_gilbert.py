@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -12,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
+from decks import assemble, corner, errors, header, run_deck
 from vanquad import design
 
 BENCHES = ROOT / "benches"
@@ -19,8 +19,6 @@ BENCH = BENCHES / "gilbert.sp"
 CELLS_BENCH = BENCHES / "gilbert_cells.sp"
 COMMON = BENCHES / "gilbert_common.inc"
 HEADROOM = BENCHES / "gilbert_headroom.py"
-LIMITS = ROOT / "signoff" / "iq_downconverter.limits.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CELLS = ("diff_pair", "switching_quad", "bleeder", "tail_mirror", "if_load", "bleeder_loop")
 CELL_LINE = "xg rfgp rfgn lop lon outp outn iref vref ib vdd 0 gilbert"
 
@@ -35,30 +33,6 @@ CAP_PERIMETER = 0.04
 
 
 # Decks
-
-def corner(name):
-    """Return the corner table of the locked limits file."""
-    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
-    if name not in corners:
-        raise KeyError(f"{LIMITS} has no corner {name}")
-    return corners[name]
-
-
-def header(name):
-    """Write the model, temperature and parameter lines that signoff puts ahead of a deck."""
-    entry = corner(name)
-    models = KIT / "models"
-    lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{entry['process']}",
-        f".lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}",
-        f".lib {models}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
-        ".option seed=1",
-        f".temp {entry['temp']}",
-        f".param vdd={entry['vdd']}",
-    ]
-    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
-    return "\n".join(lines) + "\n"
-
 
 def design_cells(folder, scale=1.0, names=CELLS):
     """Write the subcircuits of the design file's cells with the project's generators; scale the bleeders' w."""
@@ -94,36 +68,6 @@ def deck_text(path):
             raise FileNotFoundError(f"{path.name} includes {match.group(1)}, which is not in {path.parent}")
         return included.read_text()
     return re.sub(r"^\.include\s+(\S+)\s*$", inline, path.read_text(), flags=re.M | re.I)
-
-
-def assemble(deck, corner_name, cells):
-    title, body = deck.split("\n", 1)
-    return "\n".join([title, header(corner_name), cells, body])
-
-
-def run_deck(folder, text, timeout=600):
-    """Run one deck in batch ngspice and return its exit code, its figures and its log."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the deck cannot run"
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parents[2]), PDK="ihp-sg13g2")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=timeout, env=environment)
-    log = result.stdout + result.stderr
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return result.returncode, figures, log
-
-
-def errors(log):
-    return [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
 
 
 def bench_param(name):

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from conftest import read_gds
+from decks import netlist_devices
 from vanquad import design, kit
 from vanquad.primitives import KINDS, DesignError
 from vanquad.primitives.if_load import IfLoad
@@ -24,24 +25,13 @@ def load(**changes):
     return IfLoad("if_load", {key: value for key, value in params.items() if value is not None})
 
 
-def read_devices(netlist):
-    devices = {}
-    for line in netlist.read_text().splitlines():
-        if line.startswith("X"):
-            fields = line.split()
-            values = dict(field.split("=") for field in fields if "=" in field)
-            nodes = [field for field in fields[1:] if "=" not in field]
-            devices[fields[0][1:]] = (tuple(nodes[:-1]), nodes[-1], values)
-    return devices
-
-
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("if_load")
     primitive = load()
     gds, netlist = primitive.write(folder / "gds", folder / "netlists", "tests")
     print(f"if_load drawn into {gds}")
-    return primitive, gds, netlist, read_devices(netlist)
+    return primitive, gds, netlist, netlist_devices(netlist)
 
 
 def test_registered():

@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import ROOT
-from test_gilbert import COMMON, assemble, bench_param, design_cells, errors, run_deck
+from decks import assemble, errors, run_deck
+from test_gilbert import COMMON, bench_param, design_cells
 from vanquad import iq
 
 BENCH = ROOT / "benches" / "irr_direct.sp"

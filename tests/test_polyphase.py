@@ -4,10 +4,8 @@ import cmath
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,6 +13,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, read_gds
+from decks import assemble, corner, netlist_devices, run_deck
 from vanquad import design, iq, kit
 from vanquad.primitives import KINDS, DesignError
 from vanquad.primitives.polyphase import PHASES, Polyphase
@@ -23,8 +22,6 @@ BENCHES = ROOT / "benches"
 BENCH = BENCHES / "polyphase.sp"
 POST = BENCHES / "polyphase_irr.py"
 DESIGN = ROOT / "design" / "iq_downconverter.toml"
-LIMITS = ROOT / "signoff" / "iq_downconverter.limits.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 sys.path.insert(0, str(BENCHES))
@@ -62,24 +59,13 @@ def changed(index, **changes):
     return stages
 
 
-def read_devices(netlist):
-    devices = {}
-    for line in netlist.read_text().splitlines():
-        if line.startswith("X"):
-            fields = line.split()
-            values = dict(field.split("=") for field in fields if "=" in field)
-            nodes = [field for field in fields[1:] if "=" not in field]
-            devices[fields[0][1:]] = (tuple(nodes[:-1]), nodes[-1], values)
-    return devices
-
-
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("polyphase")
     primitive = polyphase()
     gds, netlist = primitive.write(folder / "gds", folder / "netlists", "tests")
     print(f"polyphase drawn into {gds}")
-    return primitive, gds, netlist, read_devices(netlist)
+    return primitive, gds, netlist, netlist_devices(netlist)
 
 
 # Netlist
@@ -356,52 +342,6 @@ def test_design_file_errors(tmp_path):
 
 
 # Decks
-
-def corner(name):
-    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
-    if name not in corners:
-        raise KeyError(f"{LIMITS} has no corner {name}")
-    return corners[name]
-
-
-def header(name):
-    """Write the model, temperature and parameter lines that signoff puts ahead of a deck."""
-    entry = corner(name)
-    models = KIT / "models"
-    lines = [f".lib {models}/cornerMOSlv.lib mos_{entry['process']}",
-             f".lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}",
-             f".lib {models}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
-             f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
-    return "\n".join(lines) + "\n"
-
-
-def assemble(deck, corner_name, cells):
-    title, body = deck.split("\n", 1)
-    return "\n".join([title, header(corner_name), cells, body])
-
-
-def run_deck(folder, text, timeout=120):
-    """Run one deck in batch ngspice and return its exit code, its figures and its log."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the deck cannot run"
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parents[2]), PDK="ihp-sg13g2")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=timeout, env=environment)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return result.returncode, figures, log
-
 
 def bench_param(name):
     match = re.search(rf"^\.param {name} = (\S+)$", BENCH.read_text(), re.M)

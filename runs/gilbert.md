@@ -286,7 +286,7 @@ The gilbert bench now drives the `gilbert` cell (`benches/gilbert.sp`), and `ben
 
 The first layout of the cell routed its supplies and its tail on single-via 0.38 um tracks. At the operating point the pieces of VDD then spread over 68 mV and those of TAIL over 95 mV, which put the tail output cascode at 0.17 V and the loop's steer in triode, and the cell gave 6.79, 7.27 and 5.88 dB at tt, ss_cold and ff_hot, with the IF common mode 28 and 61 mV off VREF at tt and ss_cold (CI run of commit 95fadd9). The routes that carry mA were then redrawn as wide plates with cut arrays, which brought the spread at tt to 3.7 mV on VDD, 1.2 mV on VSS and 5.8 mV on TAIL. SA and SB still spread by about 14 mV, of which about 8.5 mV lies inside the pair and the bleeder, whose drain buses are fed from their ends.
 
-The figures below come from a scratch configuration that held the six cells and gilbert, built from `design/iq_downconverter.toml` at the working tree that became the commit with the wide routes, with `signoff run --only spec` (extracted) and `signoff sim gilbert --schematic`. Each entry gives the conversion gain, the LO-to-IF isolation, the IF common mode less VREF over the second IF period, and the least Vds - 2 ID / gm.
+The figures below come from a scratch configuration that held the six cells and gilbert, built from `design/iq_downconverter.toml` at the working tree that became the commit with the wide routes, with `signoff run --only spec` (extracted) and `signoff sim gilbert --schematic`. The CI run of that commit, 678327d (`bash .ci/run` on a fresh clone, 4 min 16 s), gave the same extracted figures for the gilbert cell to the second decimal. Each entry gives the conversion gain, the LO-to-IF isolation, the IF common mode less VREF over the second IF period, and the least Vds - 2 ID / gm.
 
 | View | tt | ss_cold | ff_hot |
 |---|---|---|---|
