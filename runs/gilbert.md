@@ -175,7 +175,7 @@ A lower LO common mode gains at ff_hot but takes the same voltage from the RF pa
 
 ## How the figures were made
 
-The cells were drawn into a scratch folder with `.venv/bin/python -m vanquad.views /tmp/run_gilbert/p2/design.toml --gds /tmp/run_gilbert/p2/views --netlists /tmp/run_gilbert/p2/views`, from a design file holding the sizes above. They passed drc, lvs and pex with `signoff run /tmp/run_gilbert/cfg_spec.toml --only drc,lvs,pex` (under the name gilbert_p2). You get the extracted figures with `signoff run /tmp/run_gilbert/cfg_spec.toml --only spec` and the schematic ones with `signoff sim /tmp/run_gilbert/cfg_spec.toml gilbert --schematic` and `signoff sim /tmp/run_gilbert/cfg_spec.toml bleeder_loop --schematic`, run from the project's root. The scratch configuration held the cells and benches below and the stretch rows proposed in the next section.
+The cells were drawn into a scratch folder (SCRATCH below) with `.venv/bin/python -m vanquad.views SCRATCH/design.toml --gds SCRATCH/views --netlists SCRATCH/views`, from a design file holding the sizes above. They passed drc, lvs and pex with `signoff run SCRATCH/cfg_spec.toml --only drc,lvs,pex`. You get the extracted figures with `signoff run SCRATCH/cfg_spec.toml --only spec` and the schematic ones with `signoff sim SCRATCH/cfg_spec.toml gilbert --schematic` and `signoff sim SCRATCH/cfg_spec.toml bleeder_loop --schematic`, run from the project's root. Now that the sizes are in `design/iq_downconverter.toml`, `signoff run signoff/iq_downconverter.toml` runs both benches on the committed cells. The scratch configuration held the cells and benches below and the stretch rows proposed in the next section.
 
 ```toml
 include = "signoff/iq_downconverter.limits.toml"
@@ -183,8 +183,8 @@ name = "gilbert_spec"
 
 [library]
 cells = ["diff_pair", "switching_quad", "bleeder", "tail_mirror", "if_load", "bleeder_loop"]
-layout = "/tmp/run_gilbert/p2/views/{cell}.gds"
-schematic = "/tmp/run_gilbert/p2/views/{cell}.spice"
+layout = "SCRATCH/views/{cell}.gds"
+schematic = "SCRATCH/views/{cell}.spice"
 parasitics = "rc"
 ```
 
