@@ -41,7 +41,7 @@ def design_cells(folder, scale=1.0, names=CELLS):
     cells = design.load(DESIGN)
     for name in names:
         cell = cells[name]
-        text = cell.netlist("tests") if hasattr(cell, "netlist") else cell.subcircuit().text("tests")
+        text = cell.netlist("tests")
         if name == "bleeder":
             text = scaled(text, scale)
         texts.append(text)

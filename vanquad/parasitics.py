@@ -263,12 +263,7 @@ def net_loads(extraction, internal=()):
 def read_budgets(path):
     """Return the matched-pair limit in % and the net budgets in fF by cell."""
     path = Path(path)
-    if not path.is_file():
-        raise ParasiticsError(f"{path}: budget file not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as problem:
-        raise ParasiticsError(f"{path}: not valid TOML ({problem})") from None
+    data = read_toml(path, "budget file")
 
     percent = data.pop("matched_percent", None)
     if not is_number(percent) or percent <= 0:
@@ -284,6 +279,15 @@ def read_budgets(path):
     return float(percent), budgets
 
 
+def read_toml(path, what):
+    if not path.is_file():
+        raise ParasiticsError(f"{path}: {what} not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise ParasiticsError(f"{path}: not valid TOML ({problem})") from None
+
+
 def is_number(item):
     return isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
 
@@ -291,12 +295,7 @@ def is_number(item):
 def read_configuration(path):
     """Return the run name and the cells of a signoff configuration."""
     path = Path(path)
-    if not path.is_file():
-        raise ParasiticsError(f"{path}: configuration not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as problem:
-        raise ParasiticsError(f"{path}: not valid TOML ({problem})") from None
+    data = read_toml(path, "configuration")
 
     name = data.get("name", path.stem)
     variables = data.get("vars", {})

@@ -1,12 +1,11 @@
 """Block base"""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from vanquad import kit, spice
-from vanquad.primitives.base import DesignError, Primitive, cell_options
+from vanquad.primitives.base import DesignError, Primitive
 from vanquad.primitives.matched import MatchedRow
 
 LABELS = [name for name in kit.LAYERS if name.endswith((".pin", ".text"))]
@@ -200,17 +199,6 @@ class Block(Primitive):
             lines += [device.line() for device in circuit.devices]
             lines.append(f".ends {circuit.name}")
         return "\n".join(lines) + "\n"
-
-    def write(self, gds_folder, netlist_folder, generator):
-        target = kit.new_layout()
-        cell = self.draw(target)
-        gds = Path(gds_folder) / f"{self.name}.gds"
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        target.write(str(gds), cell_options(cell))
-        netlist = Path(netlist_folder) / f"{self.name}.spice"
-        netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(self.netlist(generator))
-        return gds, netlist
 
 
 def subcircuits(primitive):

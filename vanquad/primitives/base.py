@@ -65,6 +65,10 @@ class Primitive:
     def subcircuit(self):
         raise NotImplementedError
 
+    def netlist(self, generator):
+        """The text of the netlist file."""
+        return self.subcircuit().text(generator)
+
     def write(self, gds_folder, netlist_folder, generator):
         layout = kit.new_layout()
         cell = self.draw(layout)
@@ -73,7 +77,7 @@ class Primitive:
         layout.write(str(gds), cell_options(cell))
         netlist = Path(netlist_folder) / f"{self.name}.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(self.subcircuit().text(generator))
+        netlist.write_text(self.netlist(generator))
         return gds, netlist
 
 
