@@ -2,6 +2,7 @@
 
 from vanquad.primitives.base import DesignError, Primitive
 from vanquad.primitives.bleeder import Bleeder
+from vanquad.primitives.coupler import Coupler
 from vanquad.primitives.diff_pair import DiffPair
 from vanquad.primitives.guard_ring import GuardRing
 from vanquad.primitives.if_load import IfLoad
@@ -11,6 +12,6 @@ from vanquad.primitives.switching_quad import SwitchingQuad
 from vanquad.primitives.tail_mirror import TailMirror
 
 KINDS = {kind.kind: kind for kind in (DiffPair, SwitchingQuad, GuardRing, Bleeder, TailMirror, IfLoad,
-                                      Polyphase, Resistor)}
+                                      Polyphase, Coupler, Resistor)}
 
 __all__ = ["DesignError", "KINDS", "Primitive"]
