@@ -14,7 +14,7 @@ from vanquad.primitives.resistor import RESISTOR_MAXIMUM, Row, ring_around, unit
 
 # Database units throughout
 BUS_SPLIT = 600         # between the ends of a P bus and its N image at x = 0
-MIM_SPARE = 600         # from the top plate strap to the MIM edge it crosses, MIM.e
+MIM_SPARE = 600         # from the top plate strap to the MIM corners beside it, MIM.e
 TAB_REACH = 1500        # IN tab beyond the bottom plate
 TAB_OVERLAP = 300       # IN tab over the bottom plate's margin
 
