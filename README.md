@@ -35,6 +35,8 @@ After you change a generator or a design file, run `make netlists` and commit `n
 | `tail_mirror` | self-biased low-voltage cascode mirror in nmos, reference side included, with an rppd bias resistor | IREF OUT VSS | mirror row and cascode row, each a common-centroid palindrome with dummies, in one p+ ring |
 | `if_load` | two rppd loads, each of repeated units in series, and a cap_cmim from each output to VSS | OUTP OUTN VDD VSS | units in ABBA and BAAB order in one row with dummies on VSS at both ends, capacitors mirrored on either side, p+ ring |
 | `polyphase` | N RC-CR stages of rppd and cap_cmim, the resistor of phase k from input k to output k and the capacitor from input k+1 to output k | IN1 to IN4, OUT1 to OUT4, VSS | a pinwheel, each phase the previous one turned 90 degrees about the centre, so that the four phases see equal wiring, in a p+ ring |
+| `coupler` | a cap_cmim from each input to its output, and an rppd resistor of repeated units in series from each output to CM | INP INN OUTP OUTN CM VSS | the P half on the left and its mirror image on the right, with the capacitors outside the resistor row, the outputs at the row's outer ends and CM in its middle, dummies at both ends, p+ ring |
+| `resistor` | one string of equal rppd units in series from PLUS to MINUS, with an optional tap | PLUS MINUS VSS, or PLUS TAP MINUS VSS | one row with dummies at both ends, the part with fewer units spread in mirrored pairs so that both parts share a centroid, p+ ring |
 | `guard_ring` | none | the tie net | closed ring of Activ, implant, Cont and Metal1, sized from what it encloses |
 
 The switches of the quad are connected as follows.
@@ -77,6 +79,14 @@ Each matched primitive carries its own guard ring, a p+ ring in the substrate ar
 ![polyphase](doc/pictures/polyphase.png)
 
 `polyphase`, two stages as a pinwheel, the first stage in the outer band and the outputs on the inner buses.
+
+![rf_coupler](doc/pictures/rf_coupler.png)
+
+`rf_coupler`, a 40 um by 40 um cap_cmim per pin and 20 kohm per side in two rppd units, with INP and INN on the Metal5 tabs at the outer sides.
+
+![vref_divider](doc/pictures/vref_divider.png)
+
+`vref_divider`, 15 rppd units of 14 kohm tapped after four, with the bus of every node above or below the row.
 
 ![bleeder](doc/pictures/bleeder.png)
 
@@ -124,6 +134,30 @@ The IF load takes its own parameters.
 | `capacitance`, or `cap_w` and `cap_l` | each cap_cmim as a typical value in fF, drawn square, or as its sides in um, from 6 to 75 um |
 
 The cap_cmim side follows from the kit's typical 1.5 fF per um2 and 0.04 fF per um of perimeter. Its bench (`benches/if_load.sp`) prints each side's resistance at 1 mA, their mismatch, and the impedance of one output at the IF and at the LO frequency, and `runs/primitives.md` gives the figures.
+
+The coupler takes its own parameters.
+
+| Parameter | Meaning |
+|---|---|
+| `resistance` or `unit_l` | the resistor from one output to CM as a typical value in ohm, or the length of one rppd unit in um, from 0.5 to 1000 um |
+| `w` | rppd width in um, from 0.5 to 1000 |
+| `units` | rppd units in series on each side, at least 1 |
+| `dummies` | dummy units at each end of the row, 1 by default |
+| `capacitance`, or `cap_w` and `cap_l` | each cap_cmim as a typical value in fF, drawn square, or as its sides in um, from 3.5 to 75 um |
+
+Each cap_cmim has its bottom plate on the input and its top plate on the output. The kit's cmim PCell draws the bottom plate in Metal5, nearer the substrate and 0.6 um wider than the MIM on every side, so the bottom plate carries the larger capacitance to substrate. It is put on the input, which the source drives, and the top plate on the output, the gate node that the signal must reach. The netlist names the top plate first (`XCP OUTP INP cap_cmim`), as the kit's model and LVS do. INP and INN are labelled on Metal5 tabs at the outer sides of the cell, OUTP and OUTN on their Metal2 buses next to the centre, and CM and VSS at x = 0. The cell is drawn as its P half and the mirror image of that half, so the P and N sides see the same wiring.
+
+The resistor takes its own parameters.
+
+| Parameter | Meaning |
+|---|---|
+| `resistance` or `unit_l` | one unit as a typical value in ohm, or its length in um, from 0.5 to 1000 um |
+| `w` | rppd width in um, from 0.5 to 1000 |
+| `units` | rppd units in series from PLUS to MINUS, at least 1 |
+| `tap` | units between PLUS and TAP, from 1 to `units` - 1, or 0 (the default) for no tap and no TAP port |
+| `dummies` | dummy units at each end of the row, 1 by default |
+
+Every unit is drawn alike, so TAP divides the string in the ratio of unit counts at every corner, and the voltage from TAP to MINUS is (`units` - `tap`) / `units` of the voltage across the string. The part with fewer units is spread over the row in pairs mirrored about its centre, with the centre unit when its count is odd, so that both parts share a centroid and a linear gradient across the row leaves the ratio alone. Only an odd part in an even row stays off, by half a unit pitch at its centre unit. `vref_divider` (PLUS on VDD and MINUS on VSS) gives VREF = 11/15 of VDD, 0.792 V at 1.08 V.
 
 The finger width is `w / (instances * fingers)`. It must be at least 0.15 um, on the 5 nm grid, and a multiple of 10 nm below 0.3 um, because the kit's PCell draws a narrower finger without contacts. A missing, unknown, mistyped or out-of-range parameter stops the build with the file, the cell and the key in the message.
 
