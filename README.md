@@ -145,7 +145,9 @@ The coupler takes its own parameters.
 | `dummies` | dummy units at each end of the row, 1 by default |
 | `capacitance`, or `cap_w` and `cap_l` | each cap_cmim as a typical value in fF, drawn square, or as its sides in um, from 3.5 to 75 um |
 
-Each cap_cmim has its bottom plate on the input and its top plate on the output. The kit's cmim PCell draws the bottom plate in Metal5, nearer the substrate and 0.6 um wider than the MIM on every side, so the bottom plate carries the larger capacitance to substrate. It is put on the input, which the source drives, and the top plate on the output, the gate node that the signal must reach. The netlist names the top plate first (`XCP OUTP INP cap_cmim`), as the kit's model and LVS do. INP and INN are labelled on Metal5 tabs at the outer sides of the cell, OUTP and OUTN on their Metal2 buses next to the centre, and CM and VSS at x = 0. The cell is drawn as its P half and the mirror image of that half, so the P and N sides see the same wiring.
+Each cap_cmim has its bottom plate on the input and its top plate on the output. The kit's cmim PCell draws the bottom plate in Metal5, nearer the substrate and reaching 0.6 um past the MIM on every side, so the bottom plate carries the larger capacitance to substrate. It is put on the input, which the source drives, and the top plate on the output, the gate node that the signal must reach. The netlist names the top plate first (`XCP OUTP INP cap_cmim`), as the kit's model and LVS do. INP and INN are labelled on Metal5 tabs at the outer sides of the cell, OUTP and OUTN on their Metal2 buses next to the centre, and CM and VSS at x = 0. The cell is drawn as its P half and the mirror image of that half, so the P and N sides see the same wiring.
+
+In the RC extraction of `rf_coupler` by `signoff run signoff/iq_downconverter.toml --only drc,lvs,pex` at commit daf2446, INP has 17.6 fF of wiring capacitance to VSS and OUTP 7.1 fF, which includes the OUTP bus and landing. `python -m vanquad.parasitics signoff/iq_downconverter.toml --out build/parasitics.md` on that run gives INP and INN 20.57 fF each and OUTP and OUTN 11.15 fF each in all, with no difference between the sides.
 
 The resistor takes its own parameters.
 
@@ -157,7 +159,7 @@ The resistor takes its own parameters.
 | `tap` | units between PLUS and TAP, from 1 to `units` - 1, or 0 (the default) for no tap and no TAP port |
 | `dummies` | dummy units at each end of the row, 1 by default |
 
-Every unit is drawn alike, so TAP divides the string in the ratio of unit counts at every corner, and the voltage from TAP to MINUS is (`units` - `tap`) / `units` of the voltage across the string. The part with fewer units is spread over the row in pairs mirrored about its centre, with the centre unit when its count is odd, so that both parts share a centroid and a linear gradient across the row leaves the ratio alone. Only an odd part in an even row stays off, by half a unit pitch at its centre unit. `vref_divider` (PLUS on VDD and MINUS on VSS) gives VREF = 11/15 of VDD, 0.792 V at 1.08 V.
+Every unit is drawn alike, so TAP divides the string in the ratio of unit counts at every corner, and the voltage from TAP to MINUS is (`units` - `tap`) / `units` of the voltage across the string. The part with fewer units is spread over the row in pairs mirrored about its centre, with the centre unit when its count is odd, so that both parts share a centroid and a linear gradient across the row leaves the ratio alone. Only an odd part in an even row stays off, by half a unit pitch at its centre unit. `vref_divider` (PLUS on VDD and MINUS on VSS) gives VREF = 11/15 of VDD, 0.792 V at 1.08 V. On its schematic, `python -m pytest tests/test_resistor.py -k corner -s` at commit daf2446 prints TAP / PLUS = 0.733333 at tt, ss_cold and ff_hot, while the string moves from 190.03 kohm at ff_hot to 227.41 kohm at ss_cold.
 
 The finger width is `w / (instances * fingers)`. It must be at least 0.15 um, on the 5 nm grid, and a multiple of 10 nm below 0.3 um, because the kit's PCell draws a narrower finger without contacts. A missing, unknown, mistyped or out-of-range parameter stops the build with the file, the cell and the key in the message.
 
