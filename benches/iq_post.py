@@ -1,0 +1,65 @@
+"""I/Q figures of the iq bench"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from vanquad import iq  # noqa: E402
+
+LOG = "run.log"
+LAST = ("i_amplitude", "i_phase_deg", "q_amplitude", "q_phase_deg")
+BEFORE = tuple(f"{name}_before" for name in LAST)
+GAINS = ("conversion_gain_db", "conversion_gain_db_before")
+
+
+def figures(text):
+    """Return the figures of the last IF period and the changes from the period before it."""
+    last = iq.from_figures(text, LAST)
+    before = iq.from_figures(text, BEFORE)
+    gains = iq.read_figures(text, GAINS)
+    if math.isinf(last.irr_db):
+        raise iq.IQError("I and Q match exactly in the printed digits, so the IRR has no finite value")
+    return {
+        "phase_error_deg": last.phase_error_magnitude_deg,
+        "phase_error_signed_deg": last.phase_error_deg,
+        "gain_error_db": last.gain_error_db,
+        "irr_db": last.irr_db,
+        "rf_above_lo_selected": int(last.selects_rf_above_lo),
+        "settle_phase_deg": abs(last.phase_error_deg - before.phase_error_deg),
+        "settle_gain_error_db": abs(20 * math.log10(last.ratio) - 20 * math.log10(before.ratio)),
+        "settle_gain_db": abs(gains["conversion_gain_db"] - gains["conversion_gain_db_before"]),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: SIGNOFF_DIR is not set, so the bench's log cannot be found", file=sys.stderr)
+        return 2
+    log = Path(folder) / LOG
+    if not log.is_file():
+        print(f"error: {log} is missing", file=sys.stderr)
+        return 1
+
+    # Read the phasors of both periods
+    try:
+        found = figures(log.read_text())
+    except iq.IQError as problem:
+        print(f"error: {log}: {problem}", file=sys.stderr)
+        return 1
+
+    # Print the balance of the last period and how far it moved from the one before
+    for name, value in found.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6f}")
+    if not found["rf_above_lo_selected"]:
+        print(f"error: Q leads I, so the recombined IF would select the image "
+              f"({found['phase_error_signed_deg']:.2f} degrees of phase error)", file=sys.stderr)
+        return 3
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
