@@ -27,13 +27,17 @@ PAD = (260, 290)     # Metal1 landing pad of a Via1 on a 0.16 um PCell strip
 
 @dataclass
 class Slot:
-    """One PCell instance: a named device, or a dummy with every terminal on the tie net."""
+    """One PCell instance: a named device, or a dummy with every terminal on the tie net.
+
+    A device may have its own gate count; otherwise it takes the row's.
+    """
 
     name: str
     drain: str
     gate: str
     source: str
     dummy: bool = False
+    fingers: int | None = None
 
 
 @dataclass
@@ -85,20 +89,26 @@ class MosRow:
         params = {"w": f"{width:.3f}u", "l": f"{self.length:.3f}u", "ng": count}
         return kit.pcell(target, self.pcell_name, params)
 
-    def device_width(self, dummy=False):
-        count = self.dummy_fingers if dummy else self.fingers
-        return round(self.finger_width * count, 4)
+    def count(self, slot):
+        """Gates of one slot."""
+        if slot.dummy:
+            return self.dummy_fingers
+        return self.fingers if slot.fingers is None else slot.fingers
+
+    def device_width(self, slot):
+        return round(self.finger_width * self.count(slot), 4)
 
     def draw(self, cell, enclosed=True):
         target = cell.layout()
-        masters = {False: self.master(target, self.fingers), True: self.master(target, self.dummy_fingers)}
-        shapes = {key: geometry(master) for key, master in masters.items()}
+        masters = {count: self.master(target, count) for count in dict.fromkeys(map(self.count, self.slots))}
+        shapes = {count: geometry(master) for count, master in masters.items()}
 
         # Place instances left to right
         x, y = self.origin
         for slot in self.slots:
-            activ, strips, fingers = shapes[slot.dummy]
-            instance = cell.insert(db.CellInstArray(masters[slot.dummy].cell_index(), db.Trans(x - activ.left, y)))
+            count = self.count(slot)
+            activ, strips, fingers = shapes[count]
+            instance = cell.insert(db.CellInstArray(masters[count].cell_index(), db.Trans(x - activ.left, y)))
             instance.set_property(kit.DEVICE_PROPERTY, slot.name)
             moved = activ.moved(x - activ.left, y)
             self.placed.append(Placed(
@@ -253,9 +263,8 @@ class MosRow:
     def devices(self, subcircuit):
         for slot in self.slots:
             nodes = (self.tie,) * 3 if slot.dummy else (slot.drain, slot.gate, slot.source)
-            fingers = self.dummy_fingers if slot.dummy else self.fingers
             subcircuit.mos(slot.name, self.model, *nodes, self.tie,
-                           self.device_width(slot.dummy), self.length, fingers)
+                           self.device_width(slot), self.length, self.count(slot))
 
 
 def geometry(master):
