@@ -13,11 +13,11 @@ from vanquad import design, kit
 from vanquad.primitives import KINDS, DesignError
 from vanquad.primitives.tail_mirror import TailMirror
 
-# The sizes proposed for design/iq_downconverter.toml
+# The sizes of design/iq_downconverter.toml
 PROPOSED = {
-    "kind": "tail_mirror", "model": "sg13_lv_nmos", "w": 32.0, "l": 1.0, "fingers": 2,
-    "cascode_w": 96.0, "cascode_l": 0.5, "cascode_fingers": 3, "reference": 1, "output": 40,
-    "resistance": 2500.0,
+    "kind": "tail_mirror", "model": "sg13_lv_nmos", "w": 32.0, "l": 1.0, "fingers": 4,
+    "cascode_w": 96.0, "cascode_l": 0.5, "cascode_fingers": 4, "reference": 2, "reference_fingers": 1,
+    "reference_cascode_fingers": 1, "output": 46, "resistance": 5000.0,
 }
 PIN_LAYERS = [(8, 2), (10, 2)]
 BENCH = ROOT / "benches" / "tail_mirror.sp"
@@ -59,10 +59,21 @@ def test_registered():
     assert KINDS["tail_mirror"] is TailMirror
 
 
+# Sizes of each kind of device at the design's sizes: two reference units of one finger, 46 output units of four
+SIZES = {
+    "MR": {"w": "8u", "l": "1u", "ng": "1"},
+    "MO": {"w": "32u", "l": "1u", "ng": "4"},
+    "DM": {"w": "32u", "l": "1u", "ng": "4"},
+    "MCR": {"w": "24u", "l": "0.5u", "ng": "1"},
+    "MCO": {"w": "96u", "l": "0.5u", "ng": "4"},
+    "DC": {"w": "96u", "l": "0.5u", "ng": "4"},
+}
+
+
 def test_netlist_devices_and_counts(built):
     primitive, _, netlist, devices = built
     lines = netlist.read_text().splitlines()
-    assert [line for line in lines if line.startswith(".subckt")] == [".subckt tail_mirror IREF OUT VSS"]
+    assert [line for line in lines if line.startswith(".subckt")] == [".subckt tail_mirror IREF B OUT VSS"]
     assert not any(" m=" in line for line in lines)
 
     counts = {}
@@ -70,20 +81,18 @@ def test_netlist_devices_and_counts(built):
         if name != "R1":
             counts[kind_of(name)] = counts.get(kind_of(name), 0) + 1
     print(f"device counts: {counts}")
-    assert counts == {"MR": 1, "MO": 40, "MCR": 1, "MCO": 40, "DM": 2, "DC": 2}
+    assert counts == {"MR": 2, "MO": 46, "MCR": 2, "MCO": 46, "DM": 2, "DC": 2}
 
     for name, (nodes, model, params) in devices.items():
         if name == "R1":
             continue
         assert model == "sg13_lv_nmos", name
         assert nodes == TERMINALS[kind_of(name)], name
-        cascode = kind_of(name) in ("MCR", "MCO", "DC")
-        expected = {"w": "96u", "l": "0.5u", "ng": "3"} if cascode else {"w": "32u", "l": "1u", "ng": "2"}
-        assert params == expected, name
+        assert params == SIZES[kind_of(name)], name
 
     nodes, model, params = devices["R1"]
     assert (nodes, model) == (("IREF", "B", "VSS"), "rppd")
-    assert params == {"w": "1u", "l": "9.4u", "b": "0"}
+    assert params == {"w": "1u", "l": "19.075u", "b": "0"}
     nets = {node for nodes, _, _ in devices.values() for node in nodes}
     assert nets == {"IREF", "OUT", "VSS", "N1", "N2", "B"}
 
@@ -92,16 +101,35 @@ def test_groups_declared(built):
     primitive, _, _, devices = built
     groups = primitive.groups()
     print(f"groups of {[len(group) for group in groups]} devices")
-    assert len(groups) == 2
-    assert sorted(groups[0]) == sorted(name for name in devices if kind_of(name) in ("MR", "MO"))
-    assert sorted(groups[1]) == sorted(name for name in devices if kind_of(name) in ("MCR", "MCO"))
+    assert [sorted({kind_of(name) for name in group}) for group in groups] == [["MO"], ["MR"], ["MCO"], ["MCR"]]
+    assert [len(group) for group in groups] == [46, 2, 46, 2]
     for group in groups:
         assert len({str(devices[name][2]) for name in group}) == 1
 
 
+def test_reference_takes_the_row_fingers_by_default():
+    primitive = mirror(reference_fingers=None, reference_cascode_fingers=None, reference=1, output=46, fingers=2,
+                       cascode_fingers=3)
+    mirror_row, cascode_row = primitive.rows()
+    counts = {(slot.name, row.count(slot)) for row in (mirror_row, cascode_row) for slot in row.slots
+              if slot.name in ("MR_1", "MCR_1")}
+    print(f"reference units {sorted(counts)}, groups of {[len(group) for group in primitive.groups()]}")
+    assert counts == {("MR_1", 2), ("MCR_1", 3)}
+    assert [len(group) for group in primitive.groups()] == [47, 47]
+    assert primitive.drawn_ratio == 46
+
+
+@pytest.mark.parametrize("changes, ratio", [({}, 92), ({"reference_fingers": 2, "reference_cascode_fingers": 2}, 46),
+                                            ({"reference": 4, "output": 44}, 44)])
+def test_drawn_ratio_counts_gates(changes, ratio):
+    primitive = mirror(**changes)
+    print(f"{changes}: drawn ratio {primitive.drawn_ratio}")
+    assert primitive.drawn_ratio == ratio
+
+
 @pytest.mark.parametrize("reference, output", [(1, 40), (2, 80), (4, 6), (3, 2), (2, 1), (1, 2)])
 def test_pattern_is_common_centroid(reference, output):
-    order = mirror(reference=reference, output=output, w=1.0, cascode_w=1.5).pattern()
+    order = mirror(reference=reference, output=output, w=2.0, cascode_w=3.0).pattern()
     print(f"{reference}:{output} -> {''.join(side[0].upper() for side in order)}")
     assert order == order[::-1]
     assert order.count("reference") == reference and order.count("output") == output
@@ -200,10 +228,18 @@ def test_every_instance_named(built):
     ({"output": 0}, r"output is 0, but must be at least 1"),
     ({"dummies": 0}, r"dummies is 0, but must be at least 1"),
     ({"cascode_fingers": 0}, r"cascode_fingers is 0, but must be at least 1"),
-    ({"output": 3}, r"output and reference are both odd"),
-    ({"w": 0.51}, r"\] w gives a finger width of 0.2550 um; under 0.3 um it must be a multiple of 10 nm"),
-    ({"cascode_w": 0.765}, r"cascode_w gives a finger width of 0.2550 um; under 0.3 um it must be a multiple"),
-    ({"w": 0.29}, r"\] w gives a finger width of 0.1450 um, below 0.15 um"),
+    ({"reference_fingers": 0}, r"\] reference_fingers is 0, but must be at least 1"),
+    ({"reference_cascode_fingers": 0}, r"reference_cascode_fingers is 0, but must be at least 1"),
+    ({"reference_fingers": 2}, r"reference_cascode_fingers gives the cascode row a unit ratio of 4/1 against the "
+                               r"mirror row's 4/2; fingers / reference_fingers must equal"),
+    ({"reference_cascode_fingers": 2}, r"reference_cascode_fingers gives the cascode row a unit ratio of 4/2 "
+                                       r"against the mirror row's 4/1"),
+    ({"cascode_fingers": 3}, r"unit ratio of 3/1 against the mirror row's 4/1"),
+    ({"reference_fingers": "1"}, r"reference_fingers must be int, not '1'"),
+    ({"output": 3, "reference": 1}, r"output and reference are both odd"),
+    ({"w": 1.02}, r"\] w gives a finger width of 0.2550 um; under 0.3 um it must be a multiple of 10 nm"),
+    ({"cascode_w": 1.02}, r"cascode_w gives a finger width of 0.2550 um; under 0.3 um it must be a multiple"),
+    ({"w": 0.58}, r"\] w gives a finger width of 0.1450 um, below 0.15 um"),
     ({"l": 0.125}, r"\] l is 0.125, below 0.13"),
     ({"cascode_l": 0.125}, r"cascode_l is 0.125, below 0.13"),
     ({"resistor_w": 0.495}, r"resistor_w is 0.495, below 0.5"),
@@ -221,8 +257,10 @@ def test_bad_parameter_fails_clearly(changes, message):
 
 
 @pytest.mark.parametrize("changes", [
-    {"w": 0.3}, {"w": 0.52}, {"l": 0.13}, {"cascode_l": 0.13}, {"resistor_w": 0.5, "resistance": 400.0},
+    {"w": 0.6}, {"w": 1.04}, {"l": 0.13}, {"cascode_l": 0.13}, {"resistor_w": 0.5, "resistance": 400.0},
     {"resistance": None, "resistor_l": 0.5}, {"output": 2}, {"reference": 2, "output": 3},
+    {"reference_fingers": 2, "reference_cascode_fingers": 2}, {"reference_fingers": 4, "reference_cascode_fingers": 4},
+    {"fingers": 2, "reference_fingers": 1, "cascode_fingers": 6, "reference_cascode_fingers": 3},
 ])
 def test_parameter_just_inside_limit(changes):
     primitive = mirror(**changes)
@@ -231,12 +269,12 @@ def test_parameter_just_inside_limit(changes):
 
 def test_resistance_sets_length():
     primitive = mirror()
-    print(f"2500 ohm at 1 um: {primitive.resistor_length} um, {primitive.resistor_value:.1f} ohm")
-    assert primitive.resistor_length == 9.4
-    assert abs(primitive.resistor_value - 2500.0) < 1.5
+    print(f"5000 ohm at 1 um: {primitive.resistor_length} um, {primitive.resistor_value:.1f} ohm")
+    assert primitive.resistor_length == 19.075
+    assert abs(primitive.resistor_value - 5000.0) < 1.5
     wide = mirror(resistor_w=2.0)
-    assert wide.resistor_length == 19.02
-    assert abs(wide.resistor_value - 2500.0) < 1.0
+    assert wide.resistor_length == 38.305
+    assert abs(wide.resistor_value - 5000.0) < 1.0
     drawn = mirror(resistance=None, resistor_l=12.0)
     assert drawn.resistor_length == 12.0
 
@@ -254,7 +292,7 @@ def test_design_file_errors(tmp_path):
 
 # Bench
 
-STANDIN = """.subckt tail_mirror IREF OUT VSS
+STANDIN = """.subckt tail_mirror IREF B OUT VSS
 rbias IREF VSS 10k
 bsink OUT VSS i = {current}
 .ends tail_mirror
@@ -275,26 +313,33 @@ def run_bench(tmp_path, current):
     return result.returncode, figures, log
 
 
-# Current of the drawn units at 50 uA, reached at 0.2 V
+# Current of the drawn units at the bench's IREF, reached at 0.2 V
 DRAWN = float(re.search(r"^let drawn = (\S+)$", BENCH.read_text(), re.M).group(1))
-SATURATING = f"{DRAWN * 50e-6:.6g} * min(v(OUT) / 0.2, 1)"
+IREF = float(re.search(r"^\.param ireference = ([\d.]+)u$", BENCH.read_text(), re.M).group(1)) * 1e-6
+SATURATING = f"{DRAWN * IREF:.6g} * min(v(OUT) / 0.2, 1)"
 
 
 def test_bench_structure():
     text = BENCH.read_text()
     title = text.splitlines()[0]
     assert title.strip() and title[0] not in "*.", title
-    assert "xdut iref out 0 tail_mirror" in text
+    assert "xdut iref b out 0 tail_mirror" in text
+    assert IREF == pytest.approx(25e-6)
     assert "vdd vdd 0 {vdd}" in text
     assert not re.search(r"^\s*\.(lib|include|model|subckt)\b", text, re.M | re.I)
 
 
 def test_bench_drawn_ratio_matches_design():
     drawn = float(re.search(r"^let drawn = (\S+)$", BENCH.read_text(), re.M).group(1))
-    cells = tomllib.loads(DESIGN.read_text()).get("cell", {})
-    params = cells.get("tail_mirror", PROPOSED)
-    print(f"bench ratio {drawn}, design ratio {params['output'] / params['reference']}")
-    assert drawn == params["output"] / params["reference"]
+    primitive = design.load(DESIGN)["tail_mirror"]
+    print(f"bench ratio {drawn}, design ratio {primitive.drawn_ratio}")
+    assert drawn == primitive.drawn_ratio
+
+
+def test_design_holds_the_proposed_sizes():
+    cells = tomllib.loads(DESIGN.read_text())["cell"]
+    print(f"design: {cells['tail_mirror']}")
+    assert cells["tail_mirror"] == PROPOSED
 
 
 def test_bench_figures(tmp_path):
@@ -330,7 +375,7 @@ def test_bench_least_vout_ignores_excursion_above_test_point(tmp_path):
 
 
 def test_bench_prints_no_least_vout_when_never_outside_band(tmp_path):
-    code, figures, log = run_bench(tmp_path, f"{DRAWN * 50e-6:.6g}")
+    code, figures, log = run_bench(tmp_path, f"{DRAWN * IREF:.6g}")
     assert "least_vout" not in figures
     assert "meas dc least_vout" in log and "failed" in log
     assert figures["ratio"] == pytest.approx(DRAWN, abs=1e-6)

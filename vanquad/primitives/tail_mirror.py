@@ -34,16 +34,18 @@ class TailMirror(Primitive):
 
     IREF feeds the cascode gates and, through the rppd resistor, the drain of the
     reference cascode, which is the mirror gate B. The mirror units and the cascode
-    units each form one matched row, common-centroid, with the ratio set by repeated
-    instances.
+    units each form one common-centroid row. The ratio is set by repeated instances
+    and by the gates of a reference unit against those of an output unit, all of one
+    finger width, so that every finger carries the same current.
     """
 
     kind = "tail_mirror"
     keys = {"model": str, "w": float, "l": float, "fingers": int,
             "cascode_w": float, "cascode_l": float, "cascode_fingers": int,
             "reference": int, "output": int}
-    optional = {"dummies": 1, "resistor_w": 1.0, "resistor_l": 0.0, "resistance": 0.0}
-    ports = ["IREF", "OUT", "VSS"]
+    optional = {"dummies": 1, "resistor_w": 1.0, "resistor_l": 0.0, "resistance": 0.0,
+                "reference_fingers": 0, "reference_cascode_fingers": 0}
+    ports = ["IREF", "B", "OUT", "VSS"]
     tie = "VSS"
 
     def __init__(self, name, params, source="design"):
@@ -59,11 +61,26 @@ class TailMirror(Primitive):
             raise self.error("model", "must be sg13_lv_nmos")
         self.grid("l", minimum=0.13)
         self.grid("cascode_l", minimum=0.13)
-        for key in ("fingers", "cascode_fingers", "dummies", "reference", "output"):
+
+        # Give a reference unit its row's gates unless the design says otherwise
+        for key, row in (("reference_fingers", "fingers"), ("reference_cascode_fingers", "cascode_fingers")):
+            if key not in self.given:
+                params[key] = params[row]
+        for key in ("fingers", "cascode_fingers", "reference_fingers", "reference_cascode_fingers", "dummies",
+                    "reference", "output"):
             if params[key] < 1:
                 raise self.error(key, f"is {params[key]}, but must be at least 1")
         if params["reference"] % 2 and params["output"] % 2:
             raise self.error("output", "and reference are both odd, so the row cannot be common-centroid")
+
+        # Both rows must copy the reference by one ratio, or the cascodes and the mirror run at different densities
+        mirror = (params["fingers"], params["reference_fingers"])
+        cascode = (params["cascode_fingers"], params["reference_cascode_fingers"])
+        if mirror[0] * cascode[1] != cascode[0] * mirror[1]:
+            raise self.error("reference_cascode_fingers",
+                             f"gives the cascode row a unit ratio of {cascode[0]}/{cascode[1]} against the mirror "
+                             f"row's {mirror[0]}/{mirror[1]}; fingers / reference_fingers must equal "
+                             f"cascode_fingers / reference_cascode_fingers")
         self.finger_width = finger_width(self, params["w"], 1)
         self.cascode_finger_width = finger_width(self, params["cascode_w"], 1, "cascode_w", "cascode_fingers")
         self.check_resistor()
@@ -86,6 +103,12 @@ class TailMirror(Primitive):
         self.resistor_length = round(length, 3)
 
     @property
+    def drawn_ratio(self):
+        """Output current over reference current as drawn, counted in mirror gates."""
+        params = self.params
+        return params["output"] * params["fingers"] / (params["reference"] * params["reference_fingers"])
+
+    @property
     def resistor_value(self):
         """Typical resistance in ohms of the drawn rppd."""
         width = self.params["resistor_w"]
@@ -101,7 +124,7 @@ class TailMirror(Primitive):
         middle = ["reference"] if reference % 2 else ["output"] if output % 2 else []
         return left + middle + left[::-1]
 
-    def slots(self, table, prefix):
+    def slots(self, table, prefix, reference_fingers):
         dummies = self.params["dummies"]
         tie = self.tie
         slots = [Slot(f"{prefix}{index}", tie, tie, tie, dummy=True) for index in range(dummies)]
@@ -109,7 +132,8 @@ class TailMirror(Primitive):
         for side in self.pattern():
             name, drain, gate, source = table[side]
             counts[side] = counts.get(side, 0) + 1
-            slots.append(Slot(f"{name}_{counts[side]}", drain, gate, source))
+            fingers = reference_fingers if side == "reference" else None
+            slots.append(Slot(f"{name}_{counts[side]}", drain, gate, source, fingers=fingers))
         slots += [Slot(f"{prefix}{index + dummies}", tie, tie, tie, dummy=True) for index in range(dummies)]
         return slots
 
@@ -117,14 +141,22 @@ class TailMirror(Primitive):
         params = self.params
         tie = self.tie
         mirror = MosRow(params["model"], self.finger_width, params["l"], params["fingers"], params["fingers"],
-                        self.slots(MIRROR, "DM"), [tie, "B", tie], [tie, "N1", "N2"])
+                        self.slots(MIRROR, "DM", params["reference_fingers"]), [tie, "B", tie], [tie, "N1", "N2"])
         cascode = MosRow(params["model"], self.cascode_finger_width, params["cascode_l"], params["cascode_fingers"],
-                         params["cascode_fingers"], self.slots(CASCODE, "DC"),
+                         params["cascode_fingers"], self.slots(CASCODE, "DC", params["reference_cascode_fingers"]),
                          [tie, "IREF", tie], [tie, "OUT", "B", "N1", "N2"])
         return mirror, cascode
 
     def groups(self):
-        return [[slot.name for slot in row.slots if not slot.dummy] for row in self.rows()]
+        """Each row's units, with its reference units apart from its output units where their gates differ."""
+        found = []
+        for row in self.rows():
+            sizes = {}
+            for slot in row.slots:
+                if not slot.dummy:
+                    sizes.setdefault(row.count(slot), []).append(slot.name)
+            found += sizes.values()
+        return found
 
     def draw(self, target):
         cell = target.create_cell(self.name)
@@ -155,7 +187,7 @@ class TailMirror(Primitive):
         for row in (mirror, cascode):
             row.route(cell, self.ring)
 
-        self.label(cell, mirror, cascode)
+        self.label(cell, mirror, cascode, risers)
         self.drawn = (mirror, cascode)
         return cell
 
@@ -235,17 +267,21 @@ class TailMirror(Primitive):
         strap = db.Box(out.left, middle - STRAP_HEIGHT // 2, out.right, middle + STRAP_HEIGHT // 2)
         stitched(cell, [strap], [out])
 
-    def label(self, cell, mirror, cascode):
-        """Label IREF where the resistor meets the gate bus, OUT in the middle of its bus, and VSS
-        in the middle of the mirror's outer gate-side tie bus.
+    def label(self, cell, mirror, cascode, risers):
+        """Label IREF where the resistor meets the gate bus, B where the left riser meets the mirror's
+        gate bus, OUT in the middle of its bus, and VSS in the middle of the mirror's outer gate-side
+        tie bus.
 
         No source lands on that tie bus, so the drop where the current gathers at the port is
-        shared by every mirror unit rather than favouring the one beneath the label.
+        shared by every mirror unit rather than favouring the one beneath the label. B is labelled
+        on the gate bus, away from the reference current's path, so that a level above which joins
+        two mirrors' B there adds no drop to either mirror's gates.
         """
         outer = min((bus.box for bus in mirror.side("top") if bus.net == self.tie), key=lambda box: box.bottom)
         out = next(bus.box for bus in cascode.side("bottom") if bus.net == "OUT")
         gate = next(bus.box for bus in cascode.side("top") if bus.net == "IREF")
-        places = [("IREF", gate, self.feed.x), ("OUT", out, 0), (self.tie, outer, 0)]
+        bias = next(bus.box for bus in mirror.side("top") if bus.net == "B")
+        places = [("IREF", gate, self.feed.x), ("B", bias, risers["B"][0]), ("OUT", out, 0), (self.tie, outer, 0)]
         for net, box, x in places:
             left = x - BUS // 2
             layout.pin(cell, "Metal2", db.Box(left, box.bottom, left + BUS, box.top), net)
@@ -261,8 +297,9 @@ class TailMirror(Primitive):
 
 
 def row_width(target, row):
-    activ = geometry(row.master(target, row.fingers))[0]
-    return len(row.slots) * activ.width() + (len(row.slots) - 1) * GAP
+    counts = [row.count(slot) for slot in row.slots]
+    widths = {count: geometry(row.master(target, count))[0].width() for count in set(counts)}
+    return sum(widths[count] for count in counts) + (len(row.slots) - 1) * GAP
 
 
 def reach(bus, x):
