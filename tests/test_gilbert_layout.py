@@ -27,7 +27,7 @@ CALLS = {
     "XPAIR": ["SA", "SB", "RFP", "RFN", "TAIL", "VSS", "gilbert_pair"],
     "XQUAD": ["IFP", "IFN", "LOP", "LON", "SA", "SB", "VSS", "gilbert_quad"],
     "XBLEEDER": ["SA", "SB", "BIAS", "VDD", "gilbert_bleeder"],
-    "XTAIL": ["IBIAS", "TAIL", "VSS", "gilbert_tail"],
+    "XTAIL": ["IBIAS", "TG", "TAIL", "VSS", "gilbert_tail"],
     "XLOAD": ["IFP", "IFN", "VDD", "VSS", "gilbert_load"],
     "XLOOP": ["IFP", "IFN", "VREF", "IB", "BIAS", "VDD", "VSS", "gilbert_loop"],
 }
@@ -79,7 +79,8 @@ def test_netlist_connections(drawn):
     bodies = subcircuits(text)
     print(f"netlist: {list(bodies)}")
     assert list(bodies)[0] == "gilbert"
-    assert bodies["gilbert"][0] == ["RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "VREF", "IB", "VDD", "VSS"]
+    assert bodies["gilbert"][0] == ["RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "TG", "VREF", "IB", "VDD",
+                                    "VSS"]
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
     # Check every call against the table and against its child's ports
@@ -144,7 +145,7 @@ def test_routing_joins_the_intended_nets(drawn):
         print(f"{name}:")
         nets = pieces(block, gds)
         assert sorted(nets) == sorted(["BIAS", "IB", "IBIAS", "IFN", "IFP", "LON", "LOP", "RFN", "RFP", "SA", "SB",
-                                       "TAIL", "VDD", "VREF", "VSS"])
+                                       "TAIL", "TG", "VDD", "VREF", "VSS"])
         check_pieces(nets)
 
 
@@ -153,7 +154,7 @@ def test_rules_pass(drawn):
         result = rules.check(gds, netlist, block.groups(), name)
         print(f"{name}: {result.devices} devices, {result.groups} groups, {len(result.violations)} violations")
         assert result.violations == []
-        assert result.groups == 12
+        assert result.groups == 14
         assert any(group[0].startswith("LOOP/SP/") for group in block.groups())
 
 

@@ -73,7 +73,7 @@ class Gilbert(Block):
     """
 
     kind = "gilbert"
-    ports = ["RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "VREF", "IB", "VDD", "VSS"]
+    ports = ["RFP", "RFN", "LOP", "LON", "IFP", "IFN", "IBIAS", "TG", "VREF", "IB", "VDD", "VSS"]
     matched_nets = [("IFP", "IFN"), ("LOP", "LON"), ("RFP", "RFN"), ("SA", "SB")]
     roles = {
         "pair": Role(DiffPair, NMOS),
@@ -88,7 +88,7 @@ class Gilbert(Block):
         Instance("QUAD", "quad", {"OUTP": "IFP", "OUTN": "IFN", "LOP": "LOP", "LON": "LON",
                                   "SA": "SA", "SB": "SB", "VSS": "VSS"}),
         Instance("BLEEDER", "bleeder", {"OUTA": "SA", "OUTB": "SB", "BIAS": "BIAS", "VDD": "VDD"}),
-        Instance("TAIL", "tail", {"IREF": "IBIAS", "OUT": "TAIL", "VSS": "VSS"}),
+        Instance("TAIL", "tail", {"IREF": "IBIAS", "B": "TG", "OUT": "TAIL", "VSS": "VSS"}),
         Instance("LOAD", "load", {"OUTP": "IFP", "OUTN": "IFN", "VDD": "VDD", "VSS": "VSS"}),
         Instance("LOOP", "loop", {"OUTP": "IFP", "OUTN": "IFN", "VREF": "VREF", "IB": "IB", "BIAS": "BIAS",
                                   "VDD": "VDD", "VSS": "VSS"}),
@@ -152,9 +152,9 @@ class Gilbert(Block):
         self.supply(cell, bleeder, load, loop)
         self.bias(cell, bleeder, load, loop)
 
-        # Label the loop's inputs on its own metal, and IBIAS on the Metal3 riser over the tail mirror's pin
+        # Label the loop's inputs on its own metal, and IBIAS and TG on the Metal3 risers over the tail mirror's pins
         for child, port, net, metal in ((loop, "VREF", "VREF", "Metal3"), (loop, "IB", "IB", "Metal4"),
-                                        (tail, "IREF", "IBIAS", "Metal3")):
+                                        (tail, "IREF", "IBIAS", "Metal3"), (tail, "B", "TG", "Metal3")):
             _, box = child.shapes(port)[0]
             middle_y = box.center().y
             if box.height() > PIN:
