@@ -5,11 +5,12 @@ Common-mode loop gain of one Gilbert cell
 * frequency. The source carries no DC, so the loop stays closed at its operating point.
 * The LO and the RF sit at their DC common modes. Every quad half passes its common-mode current to the load
 * whichever switch is on, so the LO does not change the loop's path.
-* IB, IBIAS, VREF and the references of the common-mode replicas are ideal, as in the gilbert bench.
+* IB, IBIAS, VREF and the references of the common-mode replicas are ideal, as in the gilbert bench. IBIAS takes
+* one cell's 25 uA, and the tail mirror's gate line stays on its own node.
 
 .param ib = 6u
 .param vref = 0.79
-.param ibias = 50u
+.param ibias = 25u
 .param tail_target = 0.28
 .param source_target = 0.55
 .param quad_current = 0.145m
@@ -23,7 +24,7 @@ vbias supply_bias 0 {vdd}
 xload outp outn vdd 0 if_load
 xquad outp outn lop lon sa sb 0 switching_quad
 xpair sa sb rfgp rfgn tail 0 diff_pair
-xtail iref tail_out 0 tail_mirror
+xtail iref tg tail_out 0 tail_mirror
 vtail tail tail_out 0
 xbleeder sa sb bias_load vdd bleeder
 xloop outp outn vref ib bias vdd 0 bleeder_loop

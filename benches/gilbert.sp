@@ -3,7 +3,7 @@ Gilbert cell conversion gain, LO isolation, current, IF common mode and headroom
 * bias, IF load and figures are in gilbert_common.inc, which the separate-cell deck gilbert_cells.sp shares.
 
 * Cell
-xg rfgp rfgn lop lon outp outn iref vref ib vdd 0 gilbert
+xg rfgp rfgn lop lon outp outn iref tg vref ib vdd 0 gilbert
 
 .include gilbert_common.inc
 

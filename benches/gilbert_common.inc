@@ -1,7 +1,8 @@
 * Gilbert bench drive, load and figures
 * The cell under test is instance xg, with the ports of the gilbert cell on the nodes rfgp rfgn lop lon outp outn
-* iref vref ib vdd 0. Its inner nets are probed as xg.sa, xg.tail and xg.bias, which the schematic and the
-* RC-extracted cell both carry. On the extracted cell each is one point of its net, and xg.tail lies at the tail
+* iref tg vref ib vdd 0. IBIAS takes one cell's 25 uA, half the block's reference, and the tail mirror's gate line
+* TG stays on its own node. The cell's inner nets are probed as xg.sa, xg.tail and xg.bias, which the schematic and
+* the RC-extracted cell both carry. On the extracted cell each is one point of its net, and xg.tail lies at the tail
 * mirror's end of a TAIL route that drops about 95 mV from the pair's sources.
 * IB, IBIAS, VREF and the references of the RF and LO common-mode replicas are ideal and stand for the block's
 * bias generator. They hang on a supply of their own, so that supply_current_ma is the cell's current from VDD.
@@ -15,8 +16,8 @@
 
 .param ib = 6u
 .param vref = 0.79
-.param ibias = 50u
-.param tail_ratio = 46
+.param ibias = 25u
+.param tail_ratio = 92
 .param pair_fingers = 32
 .param tail_target = 0.28
 .param source_target = 0.55
@@ -38,7 +39,8 @@ vvref vref 0 {vref}
 
 * RF common mode from one pair finger at the pair's current density, its source on the tail target
 * The tail node is inside the cell, so the finger takes IBIAS times the drawn tail ratio over the pair's fingers.
-* tail_ratio must equal output / reference of the tail mirror, and pair_fingers the pair's 3 um fingers.
+* tail_ratio must equal the tail mirror's drawn ratio, output * fingers / (reference * reference_fingers), and
+* pair_fingers the pair's 3 um fingers.
 * The mirror delivers within 1 % of the drawn ratio at the tail target, so this moved the RF common mode by less
 * than 1 mV against a replica of the measured tail current.
 irfcm supply_bias rfcm_diode {ibias * tail_ratio / pair_fingers}

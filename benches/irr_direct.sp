@@ -1,9 +1,9 @@
 Direct image rejection of two Gilbert cells with ideal IF recombination
-* Cross-check of the error-sequence analysis. Two gilbert cells share the RF input. The I cell takes the LO at 0
-* and 180 degrees and the Q cell at 90 and 270 degrees plus lo_phase_error, from ideal sources at the drive and
-* common mode of the gilbert bench, so that the IRR is finite. The deck runs the RF tone and then the image tone
-* at the same amplitude, and prints the recombined IF amplitude of each and their ratio as irr_direct_db. The I
-* and Q phasors of the RF run go to benches/irr_direct_post.py, which prints the computed IRR.
+* Cross-check of the error-sequence analysis. Two gilbert cells share the RF input and the tail reference. The I
+* cell takes the LO at 0 and 180 degrees and the Q cell at 90 and 270 degrees plus lo_phase_error, from ideal
+* sources at the drive and common mode of the gilbert bench, so that the IRR is finite. The deck runs the RF tone
+* and then the image tone at the same amplitude, and prints the recombined IF amplitude of each and their ratio as
+* irr_direct_db. The I and Q phasors of the RF run go to benches/irr_direct_post.py, which prints the computed IRR.
 * The recombination delays IFQP - IFQN by a quarter IF period on an ideal lossless line, driven by an ideal
 * source and terminated in its own impedance, and subtracts it from IFIP - IFIN. The line delays every frequency
 * by the same time without loss or reflection, so at the IF it turns Q by exactly -90 degrees. With I leading Q by
@@ -13,8 +13,8 @@ Direct image rejection of two Gilbert cells with ideal IF recombination
 
 .param ib = 6u
 .param vref = 0.79
-.param ibias = 50u
-.param tail_ratio = 46
+.param ibias = 25u
+.param tail_ratio = 92
 .param pair_fingers = 32
 .param tail_target = 0.28
 .param source_target = 0.55
@@ -31,16 +31,16 @@ Direct image rejection of two Gilbert cells with ideal IF recombination
 .csparam rf_amplitude = {rf_amplitude}
 
 * Cells
-xi rfgp rfgn loip loin ifip ifin irefi vref ibi vdd 0 gilbert
-xq rfgp rfgn loqp loqn ifqp ifqn irefq vref ibq vdd 0 gilbert
+xi rfgp rfgn loip loin ifip ifin iref tg vref ibi vdd 0 gilbert
+xq rfgp rfgn loqp loqn ifqp ifqn iref tg vref ibq vdd 0 gilbert
 
 * Supplies
 vdd vdd 0 {vdd}
 vbias supply_bias 0 {vdd}
 
-* Bias currents and the common-mode target, one set for each cell
-irefi supply_bias irefi {ibias}
-irefq supply_bias irefq {ibias}
+* Bias currents and the common-mode target. The two cells join their IBIAS and TG, as the block does, so that
+* their four tail reference units take one source of both cells' share.
+iref supply_bias iref {2 * ibias}
 iibi supply_bias ibi {ib}
 iibq supply_bias ibq {ib}
 vvref vref 0 {vref}
@@ -95,8 +95,8 @@ tqline qline 0 qdelayed 0 z0=50 td={line_delay}
 rqline qdelayed 0 50
 bsum ifsum 0 v = v(ifip) - v(ifin) - v(qdelayed)
 
-* Start the tail mirrors' references inside the supply
-.nodeset v(irefi)=0.6 v(irefq)=0.6
+* Start the tail mirrors' joined reference inside the supply
+.nodeset v(iref)=0.6
 
 .control
 set num_threads=1

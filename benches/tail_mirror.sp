@@ -1,22 +1,24 @@
 Tail mirror output sweep
-* IREF comes from an ideal 50 uA source on VDD, which stands for the chip's bias generator.
-* drawn must equal output / reference of the tail_mirror cell in design/iq_downconverter.toml.
+* IREF comes from an ideal 25 uA source on VDD, one cell's half of the block's IBIAS, which stands for the
+* chip's bias generator. B stays on the cell's own node.
+* drawn must equal output * fingers / (reference * reference_fingers) of the tail_mirror cell in
+* design/iq_downconverter.toml.
 
-.param ireference = 50u
+.param ireference = 25u
 .csparam ireference = {ireference}
 .csparam supply = {vdd}
 
 vdd vdd 0 {vdd}
 iref vdd iref {ireference}
 vout out 0 0
-xdut iref out 0 tail_mirror
+xdut iref b out 0 tail_mirror
 
 * Start the operating point with IREF inside the supply; from zero the rppd model can settle on a solution of -1e15 V
 .nodeset v(iref)=0.6
 
 .control
 set num_threads=1
-let drawn = 46
+let drawn = 92
 
 * Sweep OUT in 2.5 mV steps, so that 0.4 V and 0.6 V are points 160 and 240
 dc vout 0 $&supply 2.5m

@@ -162,8 +162,9 @@ en OUTN 0 SB 0 1
 .subckt diff_pair D1 D2 G1 G2 S VSS
 vs S VSS 0.3
 .ends diff_pair
-.subckt tail_mirror IREF OUT VSS
+.subckt tail_mirror IREF B OUT VSS
 rref IREF VSS 10k
+rgate B VSS 10k
 rout OUT VSS 1k
 .ends tail_mirror
 .subckt bleeder OUTA OUTB BIAS VDD

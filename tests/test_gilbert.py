@@ -20,7 +20,7 @@ CELLS_BENCH = BENCHES / "gilbert_cells.sp"
 COMMON = BENCHES / "gilbert_common.inc"
 HEADROOM = BENCHES / "gilbert_headroom.py"
 CELLS = ("diff_pair", "switching_quad", "bleeder", "tail_mirror", "if_load", "bleeder_loop")
-CELL_LINE = "xg rfgp rfgn lop lon outp outn iref vref ib vdd 0 gilbert"
+CELL_LINE = "xg rfgp rfgn lop lon outp outn iref tg vref ib vdd 0 gilbert"
 
 sys.path.insert(0, str(BENCHES))
 import gilbert_headroom  # noqa: E402
@@ -131,8 +131,8 @@ def test_cells_deck_wired_as_the_cell():
 def test_replicas_match_design():
     cells = design_table()
     roles = cells["gilbert"]
-    tail, pair, quad = cells[roles["tail"]], cells[roles["pair"]], cells[roles["quad"]]
-    ratio = tail["output"] / tail.get("reference", 1)
+    pair, quad = cells[roles["pair"]], cells[roles["quad"]]
+    ratio = design.load(DESIGN)[roles["tail"]].drawn_ratio
     fingers = 2 * pair["instances"] * pair["fingers"]
     pair_finger = pair["w"] / (pair["instances"] * pair["fingers"])
     quad_finger = quad["w"] / (quad["instances"] * quad["fingers"])
@@ -157,11 +157,12 @@ def test_deck_text_inlines_and_refuses_missing_file(tmp_path):
 TONES = "{cm} {sign} {a_if} * cos(2 * pi * {f_if} * time + {phase}) {sign} {a_lo} * cos(2 * pi * {f_lo} * time)"
 
 STAND_IN = """
-.subckt gilbert RFP RFN LOP LON IFP IFN IBIAS VREF IB VDD VSS
+.subckt gilbert RFP RFN LOP LON IFP IFN IBIAS TG VREF IB VDD VSS
 bp IFP VSS v = {plus}
 bn IFN VSS v = {minus}
 isupply VDD VSS {current}
 rref IBIAS VSS 10k
+rtg TG VSS 10k
 rib IB VSS 10k
 rsa SA VSS 1k
 rtail TAIL VSS 1k
@@ -183,8 +184,9 @@ rb OUTN SB 1k
 ra D1 S 1k
 rb D2 S 1k
 .ends diff_pair
-.subckt tail_mirror IREF OUT VSS
+.subckt tail_mirror IREF B OUT VSS
 rref IREF VSS 10k
+rgate B VSS 10k
 rout OUT VSS 1k
 .ends tail_mirror
 .subckt bleeder OUTA OUTB BIAS VDD
@@ -311,8 +313,8 @@ PAIR = ("n.xg.xpair.xa_1.nsg13", 1e-3, 0.30)
 QUAD = ("n.xg.xquad.xm1_1.nsg1", 5e-4, 0.15)
 
 # One device drawn in the cell's own subcircuit, as in the flat RC-extracted view
-NETLIST = """xg rfgp rfgn lop lon outp outn iref vref ib vdd 0 gilbert
-.subckt gilbert RFP RFN LOP LON IFP IFN IBIAS VREF IB VDD VSS
+NETLIST = """xg rfgp rfgn lop lon outp outn iref tg vref ib vdd 0 gilbert
+.subckt gilbert RFP RFN LOP LON IFP IFN IBIAS TG VREF IB VDD VSS
 X317 sa__a_1t0 RFP__label7xt0 tail__a_2t3 VSS__label0xt1 sg13_lv_nmos ad=0.57p w=3u l=0.13u pre_layout=0
 X318 xtail_n2__a_n1t1 IBIAS__label3xt11 tail__a_2t82 VSS__label0xt173 sg13_lv_nmos ad=6.08p w=32u l=0.5u pre_layout=0
 .ends gilbert

@@ -16,8 +16,8 @@ from vanquad import iq
 
 BENCH = ROOT / "benches" / "irr_direct.sp"
 POST = ROOT / "benches" / "irr_direct_post.py"
-CELL_LINES = ["xi rfgp rfgn loip loin ifip ifin irefi vref ibi vdd 0 gilbert",
-              "xq rfgp rfgn loqp loqn ifqp ifqn irefq vref ibq vdd 0 gilbert"]
+CELL_LINES = ["xi rfgp rfgn loip loin ifip ifin iref tg vref ibi vdd 0 gilbert",
+              "xq rfgp rfgn loqp loqn ifqp ifqn iref tg vref ibq vdd 0 gilbert"]
 Q_PHASES = ".param q_lop_amplitude = {lo_gate_amplitude}\n.param q_lon_amplitude = {-lo_gate_amplitude}\n"
 AGREEMENT_DB = 1.0
 
@@ -108,10 +108,11 @@ def test_delay_line_is_a_quarter_if_period():
 # Measurement logic on an ideal multiplier
 
 STAND_IN = """
-.subckt gilbert RFP RFN LOP LON IFP IFN IBIAS VREF IB VDD VSS
+.subckt gilbert RFP RFN LOP LON IFP IFN IBIAS TG VREF IB VDD VSS
 bp IFP VSS v = v(VREF) + {gain} * v(RFP, RFN) * v(LOP, LON)
 bn IFN VSS v = v(VREF) - {gain} * v(RFP, RFN) * v(LOP, LON)
 rref IBIAS VSS 10k
+rtg TG VSS 10k
 rib IB VSS 10k
 rdd VDD VSS 10k
 .ends gilbert
