@@ -32,7 +32,7 @@ After you change a generator or a design file, run `make netlists` and commit `n
 | `diff_pair` | two sides A and B, each at least four repeated instances | D1 D2 G1 G2 S, and VSS (nmos) or VDD (pmos) | ABBA order in one row, shorted dummies at both ends |
 | `switching_quad` | four switches M1 to M4 with crossed drains | OUTP OUTN LOP LON SA SB, and VSS or VDD | M1 M2 M3 M4 M4 M3 M2 M1 order, repeated, shorted dummies at both ends |
 | `bleeder` | two pmos current sources A and B on one gate, each at least four repeated instances | OUTA OUTB BIAS VDD | ABBA order in one row in an n-well with an n+ ring, shorted dummies at both ends |
-| `tail_mirror` | self-biased low-voltage cascode mirror in nmos, reference side included, with an rppd bias resistor | IREF OUT VSS | mirror row and cascode row, each a common-centroid palindrome with dummies, in one p+ ring |
+| `tail_mirror` | self-biased low-voltage cascode mirror in nmos, reference side included, with an rppd bias resistor | IREF B OUT VSS | mirror row and cascode row, each a common-centroid palindrome with dummies, in one p+ ring |
 | `if_load` | two rppd loads, each of repeated units in series, and a cap_cmim from each output to VSS | OUTP OUTN VDD VSS | units in ABBA and BAAB order in one row with dummies on VSS at both ends, capacitors mirrored on either side, p+ ring |
 | `polyphase` | N RC-CR stages of rppd and cap_cmim, the resistor of phase k from input k to output k and the capacitor from input k+1 to output k | IN1 to IN4, OUT1 to OUT4, VSS | a pinwheel, each phase the previous one turned 90 degrees about the centre, so that the four phases see equal wiring, in a p+ ring |
 | `guard_ring` | none | the tie net | closed ring of Activ, implant, Cont and Metal1, sized from what it encloses |
@@ -84,7 +84,7 @@ Each matched primitive carries its own guard ring, a p+ ring in the substrate ar
 
 ![tail_mirror](doc/pictures/tail_mirror.png)
 
-`tail_mirror`, 46 output units and one reference unit, with the cascode row above the mirror row and the rppd bias resistor at the top right.
+`tail_mirror`, 46 output units of four 8 um fingers and two reference units of one, with the cascode row above the mirror row and the rppd bias resistor at the top right.
 
 The pictures are made by `make pictures` (`python -m vanquad.picture`) from the built GDS, with the kit's layer colours.
 
@@ -105,13 +105,17 @@ The tail mirror takes its own parameters.
 
 | Parameter | Meaning |
 |---|---|
-| `w`, `l`, `fingers` | one mirror unit: total gate width, gate length and gates, in um |
-| `cascode_w`, `cascode_l`, `cascode_fingers` | one cascode unit |
-| `reference`, `output` | units in the reference side and in the output side, which set the ratio `output / reference` |
-| `dummies` | dummy units at each end of each row, 1 by default |
+| `w`, `l`, `fingers` | one mirror output unit: total gate width, gate length and gates, in um |
+| `cascode_w`, `cascode_l`, `cascode_fingers` | one cascode output unit |
+| `reference`, `output` | units in the reference side and in the output side |
+| `reference_fingers` | gates of one mirror reference unit, `fingers` by default |
+| `reference_cascode_fingers` | gates of one cascode reference unit, `cascode_fingers` by default |
+| `dummies` | dummy units at each end of each row, drawn as output units, 1 by default |
 | `resistance` or `resistor_l` | the rppd bias resistor, as a typical value in ohm or as a length in um, with `resistor_w` (1 um by default) |
 
-The rppd length follows from the kit's typical sheet resistance of 260 ohm per square, 35 ohm um at each contact end and 6 nm of extra width. With IREF into node A, the resistor drops IREF times R between the cascode gates and the mirror gates, which sets the mirror's drain voltage. The bench figures at the down-converter's sizes are in `runs/primitives.md`.
+Every finger of a row has the same width, `w / fingers` in the mirror row and `cascode_w / cascode_fingers` in the cascode row, so that the reference units and the output units run at one current density. The drawn ratio is `output * fingers / (reference * reference_fingers)`. Both rows must copy the reference by the same ratio, so `fingers / reference_fingers` must equal `cascode_fingers / reference_cascode_fingers`, and a design that breaks this is refused. The reference units are spread over the row as a palindrome, so their centroid and that of the output units both lie in the middle. At the down-converter's sizes the two reference units stand near the quarter points of each row.
+
+The rppd length follows from the kit's typical sheet resistance of 260 ohm per square, 35 ohm um at each contact end and 6 nm of extra width. The resistor runs from IREF, the cascode gates, to B, the mirror gates, and drops IREF times R between them, which sets the mirror's drain voltage. B is a port, so that two mirrors can share one reference. The down-converter joins the IREF and B of its two Gilbert cells, so that their four reference units and their two resistors in parallel form one reference for 50 uA, which both tails copy. One cell on its own takes 25 uA, and its 5000 ohm drops the same 125 mV. B is labelled on the mirror's gate bus at its left riser, away from the reference current's path. The bench figures at the down-converter's sizes are in `runs/primitives.md`.
 
 The IF load takes its own parameters.
 
@@ -145,18 +149,31 @@ A block places primitive cells as its children, routes between them in Metal3 an
 
 `cap_w` and `cap_l` size the cap_cmim from X (top plate) to VSS. Each side must be at least 1.14 um, and the area must lie between 1.3 and 5625 um2. The second sense pair is a mirror image of the first, so that OUTP and OUTN are routed as mirror images.
 
-`gilbert` is one double-balanced Gilbert cell of the down-converter, with the ports RFP RFN LOP LON IFP IFN IBIAS VREF IB VDD VSS. RFP, RFN, LOP and LON are the gates themselves, because the down-converter sets the RF common mode through resistors behind its coupling capacitors and the LO common mode through the polyphase's resistors.
+`gilbert` is one double-balanced Gilbert cell of the down-converter. Its ports are listed below in their netlist order.
+
+| Port | Use |
+|---|---|
+| RFP, RFN | RF input, the pair's gates |
+| LOP, LON | LO input, the quad's gates |
+| IFP, IFN | IF output |
+| IBIAS | tail reference current in, 25 uA for one cell, the cascode gates of the tail mirror |
+| TG | the tail mirror's gate line B, which the down-converter joins to the other cell's TG |
+| VREF | IF common-mode target of the loop |
+| IB | bias current of the loop's tail, 6 uA |
+| VDD, VSS | supply and ground |
+
+RFP, RFN, LOP and LON are the gates themselves, because the down-converter sets the RF common mode through resistors behind its coupling capacitors and the LO common mode through the polyphase's resistors. With the IBIAS and TG of both cells joined, the I and Q cells stay identical and share one tail reference of four units, so that no 50 uA reference is copied.
 
 | Instance | Cell | Connections |
 |---|---|---|
 | XPAIR | diff_pair | D1=SA, D2=SB, G1=RFP, G2=RFN, S=TAIL |
 | XQUAD | switching_quad | OUTP=IFP, OUTN=IFN, LOP, LON, SA, SB |
 | XBLEEDER | bleeder | OUTA=SA, OUTB=SB, BIAS |
-| XTAIL | tail_mirror | IREF=IBIAS, OUT=TAIL |
+| XTAIL | tail_mirror | IREF=IBIAS, B=TG, OUT=TAIL |
 | XLOAD | if_load | OUTP=IFP, OUTN=IFN |
 | XLOOP | bleeder_loop | OUTP=IFP, OUTN=IFN, VREF, IB, BIAS |
 
-The pair stands upside down directly under the quad, so that its drain buses face the quad's source buses, and short vertical Metal3 straps join D1 to SA and D2 to SB at places mirrored about the cell's axis. The bleeder stands beside the pair, with its drains on the pair's drain buses through two short links that are mirror images of each other about the source bus. The IF load and the loop stand above on the same axis, so that the IF routes are mirror images, and the tail mirror below. The routes that carry mA (VDD, VSS, TAIL and the SA and SB links) are wide plates and bars up to TopMetal1 with cut arrays at every layer change, in groups of a few cuts 0.29 um apart, because Magic's extraction merges a continuous row of cuts into one contact at its middle. The VDD pin stands on the Metal4 spine beside the bleeder, and the VSS pin on the Metal4 pad over the tail mirror. A role of a block may name another cell of the same design file instead of giving a table (`pair = "diff_pair"`), so that the down-converter's cells are sized in one place.
+The pair stands upside down directly under the quad, so that its drain buses face the quad's source buses, and short vertical Metal3 straps join D1 to SA and D2 to SB at places mirrored about the cell's axis. The bleeder stands beside the pair, with its drains on the pair's drain buses through two short links that are mirror images of each other about the source bus. The IF load and the loop stand above on the same axis, so that the IF routes are mirror images, and the tail mirror below. The routes that carry mA (VDD, VSS, TAIL and the SA and SB links) are wide plates and bars up to TopMetal1 with cut arrays at every layer change, in groups of a few cuts 0.29 um apart, because Magic's extraction merges a continuous row of cuts into one contact at its middle. The VDD pin stands on the Metal4 spine beside the bleeder, the VSS pin on the Metal4 pad over the tail mirror, and IBIAS and TG on Metal3 over the tail mirror's own pins. The tail mirror sets the cell's width. A role of a block may name another cell of the same design file instead of giving a table (`pair = "diff_pair"`), so that the down-converter's cells are sized in one place.
 
 ![gilbert](doc/pictures/gilbert.png)
 
@@ -168,15 +185,15 @@ Each bench is an ngspice deck in `benches/` that signoff runs at tt, ss_cold and
 
 | Bench | What it measures |
 |---|---|
-| `tail_mirror` | IOUT over IREF at 50 uA and the least output voltage of the tail mirror |
+| `tail_mirror` | IOUT over IREF at 25 uA, one cell's share, and the least output voltage of the tail mirror, with B on its own node |
 | `if_load` | each load side's resistance at 1 mA, their mismatch, and one output's impedance at the IF and the LO frequency |
 | `gilbert` | the extracted Gilbert cell: conversion gain, LO-to-IF isolation, supply current, IF common mode against VREF, and the least Vds - 2 ID / gm of every device (through `benches/gilbert_headroom.py`) |
 | `bleeder_loop` | the common-mode loop's DC gain, unity-gain frequency and phase margin, broken at the replica gate by voltage injection |
 | `polyphase` | the LO amplitude at the quad gates, the I/Q gain and phase error at the LO frequency, and the image rejection they would allow, with the LO through `source_resistance` and two quads and 10 fF of routing on the outputs |
 
-`benches/irr_direct.sp` is a cross-check that `tests/test_irr_direct.py` runs at tt on the schematic: two gilbert cells, an ideal four-phase LO 3 degrees off quadrature and an ideal quarter-period line on the Q output give the image rejection directly, which must agree with `vanquad/iq.py` within 1 dB. `runs/polyphase.md` gives its figures and those of the polyphase bench.
+`benches/irr_direct.sp` is a cross-check that `tests/test_irr_direct.py` runs at tt on the schematic: two gilbert cells with their IBIAS and TG joined on one 50 uA source, as in the down-converter, an ideal four-phase LO 3 degrees off quadrature and an ideal quarter-period line on the Q output give the image rejection directly, which must agree with `vanquad/iq.py` within 1 dB. `runs/polyphase.md` gives its figures and those of the polyphase bench.
 
-The gilbert bench drives the RF and the LO through `source_resistance` on each pin, with 0.5 V peak differential of LO at the quad gates. IB (6 uA), VREF (0.79 V) and the RF and LO common modes come from ideal sources and kit-device replicas in the bench, which stand for the block's bias generator. Its sources, load and control block are in `benches/gilbert_common.inc`, which `benches/gilbert_cells.sp` shares. That deck runs the six separate cells with 25 fF more on each common-source node, for the comparison with the cell's own routing, and is run from a scratch configuration rather than in CI. Both benches run ngspice with KLU and 1 Tohm from every node to ground, because the tail mirror's RC view stalled the default solver. `runs/gilbert.md` gives the sizes, the figures at each corner and the levers tried.
+The gilbert bench drives the RF and the LO through `source_resistance` on each pin, with 0.5 V peak differential of LO at the quad gates. IBIAS (25 uA, with TG on its own node), IB (6 uA), VREF (0.79 V) and the RF and LO common modes come from ideal sources and kit-device replicas in the bench, which stand for the block's bias generator. Its sources, load and control block are in `benches/gilbert_common.inc`, which `benches/gilbert_cells.sp` shares. That deck runs the six separate cells with 25 fF more on each common-source node, for the comparison with the cell's own routing, and is run from a scratch configuration rather than in CI. Both benches run ngspice with KLU and 1 Tohm from every node to ground, because the tail mirror's RC view stalled the default solver. `runs/gilbert.md` gives the sizes, the figures at each corner and the levers tried.
 
 ## Image rejection
 
@@ -191,7 +208,7 @@ With the polyphase's connection OUT2 lags OUT1, so the I quad takes LOP from OUT
 | Rule | What it requires |
 |---|---|
 | guard ring | every MOS device (gate poly over Activ) lies inside a closed ring of the right tap type, p+ in the substrate around nmos and n+ in the n-well around pmos, and the ring is wired to a port |
-| matched devices | the devices of each matched group that the primitive declares (the pair's two sides, the quad's four switches, the bleeder's two sides, the tail mirror's mirror units and cascode units) have equal W, L and ng, in the netlist and in the layout alike |
+| matched devices | the devices of each matched group that the primitive declares (the pair's two sides, the quad's four switches, the bleeder's two sides, the tail mirror's mirror units and cascode units, each row's reference units apart from its output units where their gates differ) have equal W, L and ng, in the netlist and in the layout alike |
 
 Every device instance in the GDS carries its netlist name as the instance property 1, so the matched-device rule measures each instance in the layout by name. A violation line names the cell, the rule and the devices, for example `switching_quad: matched: group 1, layout: M1_1 has W = 3 um but M2_1 has W = 6 um`.
 
