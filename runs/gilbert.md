@@ -301,3 +301,44 @@ The extracted cell draws 2.404 to 2.445 mA with IB left out. Its gain at ff_hot,
 The gain hand check of design review R8 runs on the cell's schematic, without the 25 fF allowance. It gives 12.55 dB against the bench's 10.68 dB, a ratio of 1.241, inside the 25 % band by a small margin. The check passes because the smaller capacitance raises the bench's gain more than the hand value, not because the LO's loss at the common-source node is now modelled.
 
 One extracted run at tt took 42.6 s of ngspice with two runs sharing the machine. The 2-core projection of design review R3 with t = 0.71 minutes is 13 + 28.5 x 0.71, about 33 minutes, as a lower bound for the iq bench, which will hold two cells and the polyphase.
+
+## Shared tail reference
+
+The two cells of the down-converter now share one tail reference, as design review R17 asks. Each cell's tail mirror holds two reference units in its rows, and the block joins the two cells' IBIAS and TG, so that four reference units and two resistors in parallel take the block's 50 uA. One cell on its own is fed 25 uA with TG on its own node, which is how every bench below runs it. Every unit is built of the same fingers, so that each finger carries 12.5 uA.
+
+| Part | Before | Now |
+|---|---|---|
+| mirror output unit | 32 um / 1 um, 2 fingers | 32 um / 1 um, 4 fingers of 8 um |
+| mirror reference unit | as the output unit, 1 unit | 8 um / 1 um, 1 finger, 2 units |
+| cascode output unit | 96 um / 0.5 um, 3 fingers | 96 um / 0.5 um, 4 fingers of 24 um |
+| cascode reference unit | as the output unit, 1 unit | 24 um / 0.5 um, 1 finger, 2 units |
+| drawn ratio | 46 from 50 uA | 92 from 25 uA |
+| rppd from IREF to B | 2500 ohm | 5000 ohm, 125 mV at 25 uA as before at 50 uA |
+| tail_mirror outline | 179.3 um x 65.0 um, 11653.5 um2 | 312.6 um x 49.0 um, 15312 um2 |
+| gilbert outline | 179.3 um x 161.5 um, 28962.5 um2 | 312.6 um x 145.5 um, 45485 um2 |
+
+The mirror row of 8 um fingers at 1 um length is now the widest part of the cell, and it sets the width of the gilbert cell. The two reference units stand near the quarter points of each row, where the existing common-centroid pattern places them.
+
+The tail mirror bench, extracted, against the figures of `runs/primitives.md` at commit 6df8045:
+
+| Corner | Ratio | Ratio error | Least output voltage | Before |
+|---|---|---|---|---|
+| tt | 92.23 | +0.25 % | 0.220 V | 46.12, +0.27 %, 0.213 V |
+| ss_cold | 91.95 | -0.05 % | 0.204 V | 45.97, -0.06 %, 0.195 V |
+| ff_hot | 93.06 | +1.15 % | 0.238 V | 46.68, +1.47 %, 0.233 V |
+
+The extracted gilbert cell, against the wide-routes row of the section On the extracted Gilbert cell (CI run of commit 678327d):
+
+| Corner | Gain | LO-IF isolation | Current (IB excluded) | CM error | Least headroom | Before |
+|---|---|---|---|---|---|---|
+| tt | 8.10 dB | 79.0 dB | 2.415 mA | -3.9 mV | -13.3 mV, tail output cascode | 8.10 dB, 77.8 dB, -3.1 mV, -5.9 mV |
+| ss_cold | 8.91 dB | 79.6 dB | 2.407 mA | -10.9 mV | +9.9 mV, tail output cascode | 8.92 dB, 78.4 dB, -10.1 mV, +16.4 mV |
+| ff_hot | 7.15 dB | 78.6 dB | 2.438 mA | +8.0 mV | -44.3 mV, tail reference cascode | 7.17 dB, 77.3 dB, +8.8 mV, -54.1 mV |
+
+The gain moved by at most 0.02 dB and the common mode by at most 0.8 mV, the current stays within the 2.404 to 2.445 mA drawn before, and the isolation rose by about 1.2 dB. The least headroom is still set by the tail mirror's cascodes. It fell by 7.4 mV at tt and by 6.5 mV at ss_cold, where the tail output cascode now comes below the loop's steer (16.5 mV), and rose by 9.8 mV at ff_hot. On the schematic at tt the cell gives 10.67 dB, 104.0 dB, -2.0 mV and -5.7 mV at the tail output cascode, against 10.68 dB, 103.1 dB, -1.0 mV and +3 mV before, so the drop at tt is in the schematic too and comes with the new devices rather than the layout. The operating point there puts the output cascode at 78 mV of Vds against 84 mV of 2 ID / gm. The common-mode loop bench gives 57.7, 54.2 and 61.2 degrees of phase margin and -1.7, -8.9 and +10.3 mV at tt, ss_cold and ff_hot.
+
+The wiring report from the same extraction gives SA 35.08 fF and SB 34.90 fF on the gilbert cell, as before, within the 38 fF budget. The tail mirror carries 1752.5 fF of wiring (1572.2 fF before) and the gilbert cell 2245.2 fF (2062.7 fF). `runs/parasitics.md` is left at its CI run.
+
+The extracted gilbert cell now holds 10,201 wiring resistors. Its tt deck took 95.7 s of ngspice on one thread with no other simulation of this worktree running, against 42.6 s before with two runs sharing the machine. With t = 1.6 minutes, the 2-core projection of design review R3 is 13 + 28.5 x 1.6, about 58 minutes, so the iq bench, which holds two cells and the polyphase, would pass 60 minutes unless the tail mirror's RC network is made leaner.
+
+The figures come from the working tree at commit cc0cdd4, in which only documents and pictures differed. The cells were built with `make views` and passed `make rules` and `signoff run signoff/iq_downconverter.toml --only drc,lvs,pex,rebuilt` for all 19 cells, and `--only faults` for its four faults. The benches ran with `signoff sim signoff/iq_downconverter.toml BENCH --corner CORNER` for the tail_mirror, gilbert and bleeder_loop benches at tt, ss_cold and ff_hot, and `signoff sim signoff/iq_downconverter.toml gilbert --corner tt --schematic`. The least device at each corner was read from the saved `gilbert_devices.txt` with the functions of `benches/gilbert_headroom.py`. The wiring figures come from `python -m vanquad.parasitics signoff/iq_downconverter.toml --out` a scratch file, and the run time from `ngspice -b run.sp` in a copy of the tt run folder.

@@ -27,7 +27,7 @@ The figures below come from `bash .ci/run` with `CI=true` and an empty HOME, run
 | ss_cold | 45.97 | -0.06 % | 0.195 V | +0.026 % | 52.3 ohm |
 | ff_hot | 46.68 | +1.47 % | 0.233 V | +0.031 % | 62.5 ohm |
 
-The tail mirror draws 46 output units against one reference unit from 50 uA. A hand check at tt on the schematic of the first sizing (40 units) put 2 ID / gm of the mirror and the cascode at 0.127 V and 0.080 V, whose sum of 0.207 V lay within 1 mV of the bench's 0.206 V on the same netlist, while the model's `vdss` gave 0.259 V. The IF load's 0.5 pF shunt is 52 to 63 ohm at the LO frequency with the 2 kohm load, not the 35 ohm the plan expected, and by hand (R / sqrt(1 + (2 pi f R C)^2) at 100 MHz) it costs 1.45 dB of IF gain with the 2 kohm load, against the 0.2 dB the plan expected for a 450 ohm load. The Gilbert cell's figures are in `runs/gilbert.md`, and the polyphase's in `runs/polyphase.md`.
+The tail mirror draws 46 output units against one reference unit from 50 uA. A hand check at tt on the schematic of the first sizing (40 units) put 2 ID / gm of the mirror and the cascode at 0.127 V and 0.080 V, whose sum of 0.207 V lay within 1 mV of the bench's 0.206 V on the same netlist, while the model's `vdss` gave 0.259 V. The IF load's 0.5 pF shunt is 52 to 63 ohm at the LO frequency with the 2 kohm load, not the 35 ohm the plan expected, and by hand (R / sqrt(1 + (2 pi f R C)^2) at 100 MHz) it costs 1.45 dB of IF gain with the 2 kohm load, against the 0.2 dB the plan expected for a 450 ohm load. The Gilbert cell's figures are in `runs/gilbert.md`, and the polyphase's in `runs/polyphase.md`. The tail mirror was since redrawn with two reference units of one finger for 25 uA and a drawn ratio of 92, and its figures at those sizes are in `runs/gilbert.md`, section Shared tail reference.
 
 ## Area and wiring
 
