@@ -7,7 +7,8 @@ I/Q down-converter conversion gain, I/Q balance, LO-to-IF isolation and core cur
 * periods at an 8 ps step. Every tone is a multiple of the IF, so each IF period holds whole cycles of all of them.
 * The figures come from Fourier sums over the last IF period, and the same sums over the period before it are
 * printed as well, so that benches/iq_post.py can show that the window has settled.
-* benches/iq_post.py turns the I and Q phasors into the phase error, the gain error and the image rejection.
+* benches/iq_post.py turns the I and Q phasors into the phase error, the gain error and the image rejection, and
+* gives the least headroom of the bias network and of each tail mirror from the operating point.
 
 .param ibias = 50u
 .param periods = 4
@@ -52,8 +53,9 @@ set num_threads=1
 option klu
 option rshunt=1e12
 
-* Report the bias network's levels at the operating point
+* Report the bias network's levels at the operating point, and keep every device's bias for the headroom
 op
+show n : ids gm gds vds vgs > iq_devices.txt
 let vref_v = v(xdut.vref)
 let rf_cm_v = v(xdut.rfcm)
 let lo_cm_v = v(xdut.locm)

@@ -6,10 +6,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import gilbert_headroom  # noqa: E402
 from vanquad import iq  # noqa: E402
 
 LOG = "run.log"
+DEVICES = "iq_devices.txt"
+BIAS = ("xdut.xrfrep", "xdut.xlorep", "xdut.xsink", "xdut.xmd", "xdut.xibs", "xdut.xlof")
+TAILS = ("xdut.xi.xtail", "xdut.xq.xtail")
 LAST = ("i_amplitude", "i_phase_deg", "q_amplitude", "q_phase_deg")
 BEFORE = tuple(f"{name}_before" for name in LAST)
 GAINS = ("conversion_gain_db", "conversion_gain_db_before")
@@ -34,6 +39,14 @@ def figures(text):
     }
 
 
+def headroom(text):
+    """Return the least Vds - 2 ID / gm of the bias network and of the two tail mirrors, with the device of each."""
+    devices = gilbert_headroom.parse(text)
+    bias = gilbert_headroom.headroom(devices, BIAS)
+    tails = gilbert_headroom.headroom(devices, TAILS)
+    return {"bias_headroom": bias[:2], "tail_headroom": tails[:2]}
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -44,16 +57,27 @@ def main():
         print(f"error: {log} is missing", file=sys.stderr)
         return 1
 
-    # Read the phasors of both periods
+    # Read the phasors of both periods and the operating point
+    listing = Path(folder) / DEVICES
+    if not listing.is_file():
+        print(f"error: {listing} is missing, so the deck wrote no operating point", file=sys.stderr)
+        return 1
     try:
         found = figures(log.read_text())
+        rooms = headroom(listing.read_text())
     except iq.IQError as problem:
         print(f"error: {log}: {problem}", file=sys.stderr)
+        return 1
+    except gilbert_headroom.HeadroomError as problem:
+        print(f"error: {listing}: {problem}", file=sys.stderr)
         return 1
 
     # Print the balance of the last period and how far it moved from the one before
     for name, value in found.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6f}")
+    for name, (room, device) in rooms.items():
+        print(f"headroom: {name} least at {device}")
+        print(f"{name}_mv = {room * 1e3:.2f}")
     if not found["rf_above_lo_selected"]:
         print(f"error: Q leads I, so the recombined IF would select the image "
               f"({found['phase_error_signed_deg']:.2f} degrees of phase error)", file=sys.stderr)

@@ -14,7 +14,7 @@ Direct image rejection of two Gilbert cells with ideal IF recombination
 .param ib = 6u
 .param vref = 0.79
 .param ibias = 25u
-.param tail_ratio = 92
+.param tail_ratio = 90
 .param pair_fingers = 32
 .param tail_target = 0.28
 .param source_target = 0.55

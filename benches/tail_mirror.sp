@@ -18,7 +18,7 @@ xdut iref b out 0 tail_mirror
 
 .control
 set num_threads=1
-let drawn = 92
+let drawn = 90
 
 * Sweep OUT in 2.5 mV steps, so that 0.4 V and 0.6 V are points 160 and 240
 dc vout 0 $&supply 2.5m

@@ -38,11 +38,25 @@ bloip loip VSS v = v(LOP)
 bloin loin VSS v = v(LON)
 bloqp loqp VSS v = v(LOP)
 bloqn loqn VSS v = v(LON)
-xi VSS standin_cell
+vlocal local VSS 1.0
+xrfrep local VSS standin_device
+xlorep local VSS standin_device
+xsink local VSS standin_device
+xmd local VSS standin_device
+xibs local VSS standin_device
+xlof local VSS standin_device
+xi local VSS standin_cell
+xq local VSS standin_cell
 .ends iq_downconverter
-.subckt standin_cell VSS
+.subckt standin_cell SUPPLY VSS
 rtail tail VSS 1k
+xtail SUPPLY VSS standin_device
 .ends standin_cell
+.subckt standin_device SUPPLY VSS
+rdrain SUPPLY drain 10k
+vgate gate VSS 0.7
+xm drain gate VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends standin_device
 """
 
 
@@ -120,6 +134,7 @@ def test_figures_on_known_tones(tmp_path):
     assert figures["settle_gain_db"] == pytest.approx(0.0, abs=0.005)
     for name in ("vref_v", "rf_cm_v", "lo_cm_v", "tail_v", "i_gate_vpd", "q_gate_vpd", "irr_db"):
         assert name in figures, name
+    assert figures["bias_headroom_mv"] == pytest.approx(figures["tail_headroom_mv"], abs=1e-6)
 
 
 @pytest.mark.parametrize("i_amp, q_amp", [(0.02, 0.021), (0.021, 0.02)])
@@ -223,9 +238,23 @@ def test_missing_block_fails(tmp_path):
     assert "conversion_gain_db" not in figures
 
 
+def test_post_fails_without_the_operating_point(tmp_path):
+    code, post_code, figures, log = run(tmp_path)
+    assert code == 0 and post_code == 0
+    listing = tmp_path / "iq_devices.txt"
+    text = listing.read_text()
+    listing.write_text(text.replace("xdut.xsink", "xdut.xgone"))
+    result, _ = post(tmp_path)
+    assert result.returncode != 0 and "no biased device under xdut.xsink" in result.stderr
+    listing.unlink()
+    result, _ = post(tmp_path)
+    assert result.returncode != 0 and "iq_devices.txt is missing" in result.stderr
+
+
 def test_post_fails_on_missing_or_garbled_log(tmp_path):
     result, figures = post(tmp_path)
     assert result.returncode != 0 and not figures
+    run_deck(tmp_path, assemble(BENCH.read_text(), "tt", stand_in()))
     good = "\n".join(f"{name} = 1.0" for name in ("i_amplitude", "q_amplitude", "conversion_gain_db",
                                                    "conversion_gain_db_before", "i_amplitude_before",
                                                    "q_amplitude_before"))

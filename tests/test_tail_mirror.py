@@ -17,7 +17,7 @@ from vanquad.primitives.tail_mirror import TailMirror
 PROPOSED = {
     "kind": "tail_mirror", "model": "sg13_lv_nmos", "w": 32.0, "l": 1.0, "fingers": 4,
     "cascode_w": 96.0, "cascode_l": 0.5, "cascode_fingers": 4, "reference": 2, "reference_fingers": 1,
-    "reference_cascode_fingers": 1, "output": 46, "resistance": 5000.0,
+    "reference_cascode_fingers": 1, "output": 45, "resistance": 5000.0,
 }
 PIN_LAYERS = [(8, 2), (10, 2)]
 BENCH = ROOT / "benches" / "tail_mirror.sp"
@@ -59,7 +59,7 @@ def test_registered():
     assert KINDS["tail_mirror"] is TailMirror
 
 
-# Sizes of each kind of device at the design's sizes: two reference units of one finger, 46 output units of four
+# Sizes of each kind of device at the design's sizes: two reference units of one finger, 45 output units of four
 SIZES = {
     "MR": {"w": "8u", "l": "1u", "ng": "1"},
     "MO": {"w": "32u", "l": "1u", "ng": "4"},
@@ -81,7 +81,7 @@ def test_netlist_devices_and_counts(built):
         if name != "R1":
             counts[kind_of(name)] = counts.get(kind_of(name), 0) + 1
     print(f"device counts: {counts}")
-    assert counts == {"MR": 2, "MO": 46, "MCR": 2, "MCO": 46, "DM": 2, "DC": 2}
+    assert counts == {"MR": 2, "MO": 45, "MCR": 2, "MCO": 45, "DM": 2, "DC": 2}
 
     for name, (nodes, model, params) in devices.items():
         if name == "R1":
@@ -102,7 +102,7 @@ def test_groups_declared(built):
     groups = primitive.groups()
     print(f"groups of {[len(group) for group in groups]} devices")
     assert [sorted({kind_of(name) for name in group}) for group in groups] == [["MO"], ["MR"], ["MCO"], ["MCR"]]
-    assert [len(group) for group in groups] == [46, 2, 46, 2]
+    assert [len(group) for group in groups] == [45, 2, 45, 2]
     for group in groups:
         assert len({str(devices[name][2]) for name in group}) == 1
 
@@ -119,7 +119,7 @@ def test_reference_takes_the_row_fingers_by_default():
     assert primitive.drawn_ratio == 46
 
 
-@pytest.mark.parametrize("changes, ratio", [({}, 92), ({"reference_fingers": 2, "reference_cascode_fingers": 2}, 46),
+@pytest.mark.parametrize("changes, ratio", [({}, 90), ({"reference_fingers": 2, "reference_cascode_fingers": 2}, 45),
                                             ({"reference": 4, "output": 44}, 44)])
 def test_drawn_ratio_counts_gates(changes, ratio):
     primitive = mirror(**changes)
@@ -224,7 +224,9 @@ def test_every_instance_named(built):
 @pytest.mark.parametrize("changes, message", [
     ({"model": "sg13_lv_pmos"}, r"model is sg13_lv_pmos, but .* sg13_lv_nmos only"),
     ({"model": "sg13_hv_nmos"}, r"model must be sg13_lv_nmos"),
-    ({"reference": 0}, r"reference is 0, but must be at least 1"),
+    ({"reference": -1}, r"reference is -1, but must be at least 0"),
+    ({"reference": 0}, r"resistance is given, but a tail mirror without reference units has no resistor"),
+    ({"reference": 0, "resistance": None, "resistor_l": 9.4}, r"resistor_l is given, but a tail mirror without"),
     ({"output": 0}, r"output is 0, but must be at least 1"),
     ({"dummies": 0}, r"dummies is 0, but must be at least 1"),
     ({"cascode_fingers": 0}, r"cascode_fingers is 0, but must be at least 1"),
@@ -394,3 +396,21 @@ def test_bench_fails_without_cell(tmp_path, monkeypatch):
     assert code != 0
     assert figures == {}
     assert "unknown subckt" in log
+
+
+def test_mirror_without_reference_copies_lines_drawn_elsewhere(tmp_path):
+    primitive = mirror(reference=0, output=1, resistance=None, fingers=1, w=8.0, cascode_fingers=1, cascode_w=24.0)
+    gds, netlist = primitive.write(tmp_path / "gds", tmp_path / "netlists", "tests")
+    text = netlist.read_text()
+    print(text)
+    assert re.search(r"^\.subckt tail_mirror IREF B OUT VSS$", text, re.M)
+    assert re.search(r"^XMO_1 N2 B VSS VSS sg13_lv_nmos w=8u l=1u ng=1$", text, re.M)
+    assert re.search(r"^XMCO_1 OUT IREF N2 VSS sg13_lv_nmos w=24u l=0.5u ng=1$", text, re.M)
+    assert not re.search(r"^X(MR|MCR|R1)", text, re.M)
+    assert "N1" not in text
+    drawn = read_gds(gds)
+    labels = {shape.text.string for layer in drawn.layer_indexes()
+              for shape in drawn.top_cell().shapes(layer).each() if shape.is_text()}
+    assert {"IREF", "B", "OUT", "VSS"} <= labels
+    with pytest.raises(ValueError, match="no reference units"):
+        primitive.drawn_ratio

@@ -67,9 +67,11 @@ class TailMirror(Primitive):
             if key not in self.given:
                 params[key] = params[row]
         for key in ("fingers", "cascode_fingers", "reference_fingers", "reference_cascode_fingers", "dummies",
-                    "reference", "output"):
+                    "output"):
             if params[key] < 1:
                 raise self.error(key, f"is {params[key]}, but must be at least 1")
+        if params["reference"] < 0:
+            raise self.error("reference", f"is {params['reference']}, but must be at least 0")
         if params["reference"] % 2 and params["output"] % 2:
             raise self.error("output", "and reference are both odd, so the row cannot be common-centroid")
 
@@ -83,7 +85,14 @@ class TailMirror(Primitive):
                              f"cascode_fingers / reference_cascode_fingers")
         self.finger_width = finger_width(self, params["w"], 1)
         self.cascode_finger_width = finger_width(self, params["cascode_w"], 1, "cascode_w", "cascode_fingers")
-        self.check_resistor()
+        if params["reference"]:
+            self.check_resistor()
+            return
+
+        # A mirror without reference units copies the gate lines of a reference drawn elsewhere
+        given = [key for key in ("resistor_l", "resistance") if key in self.given]
+        if given:
+            raise self.error(given[0], "is given, but a tail mirror without reference units has no resistor")
 
     def check_resistor(self):
         self.grid("resistor_w", minimum=RESISTOR_MINIMUM)
@@ -106,6 +115,8 @@ class TailMirror(Primitive):
     def drawn_ratio(self):
         """Output current over reference current as drawn, counted in mirror gates."""
         params = self.params
+        if not params["reference"]:
+            raise ValueError(f"{self.name} has no reference units, so it has no drawn ratio of its own")
         return params["output"] * params["fingers"] / (params["reference"] * params["reference_fingers"])
 
     @property
@@ -140,11 +151,12 @@ class TailMirror(Primitive):
     def rows(self):
         params = self.params
         tie = self.tie
+        inner = ["N1", "N2"] if params["reference"] else ["N2"]
         mirror = MosRow(params["model"], self.finger_width, params["l"], params["fingers"], params["fingers"],
-                        self.slots(MIRROR, "DM", params["reference_fingers"]), [tie, "B", tie], [tie, "N1", "N2"])
+                        self.slots(MIRROR, "DM", params["reference_fingers"]), [tie, "B", tie], [tie] + inner)
         cascode = MosRow(params["model"], self.cascode_finger_width, params["cascode_l"], params["cascode_fingers"],
                          params["cascode_fingers"], self.slots(CASCODE, "DC", params["reference_cascode_fingers"]),
-                         [tie, "IREF", tie], [tie, "OUT", "B", "N1", "N2"])
+                         [tie, "IREF", tie], [tie, "OUT"] + (["B"] if params["reference"] else []) + inner)
         return mirror, cascode
 
     def groups(self):
@@ -173,7 +185,11 @@ class TailMirror(Primitive):
         cascode.draw(cell, enclosed=False)
 
         risers = self.risers(cell, mirror, cascode)
-        self.resistor(cell, cascode, risers)
+        if self.params["reference"]:
+            self.resistor(cell, cascode, risers)
+        else:
+            gate = next(bus for bus in cascode.side("top") if bus.net == "IREF")
+            self.feed = db.Point(gate.box.right - BUS, gate.box.center().y)
         self.plates(cell, mirror, cascode)
 
         # Ring around every device and wire, with the tie buses carried onto it
@@ -205,6 +221,8 @@ class TailMirror(Primitive):
             places[net] = (left - offset, right + offset)
 
         landings = {"N1": [(mirror, "bottom"), (cascode, "bottom")], "B": [(mirror, "top"), (cascode, "bottom")]}
+        if not self.params["reference"]:
+            landings = {"B": [(mirror, "top")]}
         for net, ends in landings.items():
             for x in places[net][:1] if net == "B" else places[net]:
                 heights = []
@@ -290,6 +308,8 @@ class TailMirror(Primitive):
         circuit = spice.Subcircuit(self.name, self.ports)
         for row in self.rows():
             row.devices(circuit)
+        if not self.params["reference"]:
+            return circuit
         width = spice.number(self.params["resistor_w"])
         length = spice.number(self.resistor_length)
         circuit.add(spice.Device("R1", "rppd", ("IREF", "B", self.tie), {"w": width, "l": length, "b": "0"}))
