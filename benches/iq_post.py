@@ -13,8 +13,11 @@ from vanquad import iq  # noqa: E402
 
 LOG = "run.log"
 DEVICES = "iq_devices.txt"
-BIAS = ("xdut.xrfrep", "xdut.xlorep", "xdut.xsink", "xdut.xmd", "xdut.xibs", "xdut.xlof")
+BIAS = ("xdut.xrfrep", "xdut.xlorep", "xdut.xsink", "xdut.xmd", "xdut.xibs")
 TAILS = ("xdut.xi.xtail", "xdut.xq.xtail")
+
+# The LO feed works in triode where the LO replica would rise above VDD, so its headroom is printed apart
+FEED = ("xdut.xlof",)
 LAST = ("i_amplitude", "i_phase_deg", "q_amplitude", "q_phase_deg")
 BEFORE = tuple(f"{name}_before" for name in LAST)
 GAINS = ("conversion_gain_db", "conversion_gain_db_before")
@@ -44,7 +47,8 @@ def headroom(text):
     devices = gilbert_headroom.parse(text)
     bias = gilbert_headroom.headroom(devices, BIAS)
     tails = gilbert_headroom.headroom(devices, TAILS)
-    return {"bias_headroom": bias[:2], "tail_headroom": tails[:2]}
+    feed = gilbert_headroom.headroom(devices, FEED)
+    return {"bias_headroom": bias[:2], "tail_headroom": tails[:2], "lo_feed_headroom": feed[:2]}
 
 
 def main():

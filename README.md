@@ -215,6 +215,34 @@ The pair stands upside down directly under the quad, so that its drain buses fac
 
 `gilbert`, with the tail mirror at the bottom, the pair and quad above it with the bleeder beside them, then the IF load and the loop.
 
+`iq_downconverter` is the I/Q down-converter: two `gilbert` cells on one RF input, their quads driven in quadrature by the two-stage LO polyphase, and the bias network that makes every bias from IBIAS and VDD. It has no layout yet, so `make views` writes its netlist alone and `make rules` names it as a schematic-only cell. Its rows are judged on the schematic until the layout lands.
+
+| Port | Direction | Use |
+|---|---|---|
+| RFP, RFN | input | RF, AC-coupled on chip by 40 um by 40 um cap_cmim |
+| LOP, LON | input | LO, AC-coupled on chip by 40 um by 40 um cap_cmim into the polyphase inputs |
+| IFIP, IFIN | output | I-channel IF |
+| IFQP, IFQN | output | Q-channel IF |
+| IBIAS | input | 50 uA reference into the block |
+| VDD, VSS | supply | 1.08 V for every binding row |
+
+The I cell takes the polyphase's OUT1 and OUT3 and the Q cell OUT4 and OUT2, so IFIP-IFIN leads IFQP-IFQN by 90 degrees for RF above LO. Both cells share RFGP and RFGN behind the RF coupler, VREF, and their IBIAS and TG, so that the two reference units in each cell's tail mirror form one reference of four units that both tails copy.
+
+| Instance | Cell | Connections |
+|---|---|---|
+| XI, XQ | gilbert | RFP=RFGP, RFN=RFGN, LOP and LON from the polyphase, IBIAS, TG, VREF, IB=IBI or IBQ |
+| XPOLY | polyphase | IN1=IN2=LOCP, IN3=IN4=LOCN, OUT1=LOIP, OUT2=LOQN, OUT3=LOIN, OUT4=LOQP |
+| XRFC | coupler | RFP and RFN to RFGP and RFGN, CM=RFCM, 20 kohm per side |
+| XLOC | coupler | LOP and LON to LOCP and LOCN, CM=LOCM, 20 kohm per side |
+| XVR | resistor | VDD to VSS, VREF at the tap, 11/15 of VDD (0.792 V) from 400 kohm |
+| XRFF, XRFREP, XRFR | resistor, diff_pair, resistor | RF replica: 85 kohm from VDD to RFCM, a pair slice of four 0.15 um fingers per side as one diode from RFCM to RT, 215 kohm from RT to VSS |
+| XSINK | tail_mirror | one tail unit without reference units on IBIAS and TG, sinking 12.5 uA from PD |
+| XMD | diff_pair (pmos) | the mirror diode on PD, 32 gates of 1 um / 1 um |
+| XIBS | diff_pair (pmos) | IB of the I and Q loops, 16 gates each, about 6.3 uA |
+| XLOF, XLOREP, XLOR | diff_pair (pmos), diff_pair, resistor | LO replica: 8 pmos gates feed LOCM, a quad slice of four 0.15 um fingers per side as one diode from LOCM to LS, 260 kohm from LS to VSS |
+
+The RF common mode comes from a pair slice between two rppd from VDD. The pair's Vgs rises with the threshold, so the tail node sits lowest at ss_cold (0.20 V), where the quads leave the pair least room, and highest at ff_hot (0.30 V), where the tail mirror needs it. The tail mirror's least output voltage moves only from 0.20 to 0.24 V over the corners, so the plan's replica of a tail unit, whose Vgs follows the threshold, was dropped for the second rppd. The LO feed runs out of headroom just below VDD, so the LO common mode sits at 1.03 V at tt and 1.05 V at ss_cold, and the quad slice lowers it to 1.00 V at ff_hot, where the quad threshold is lowest. The bias network draws about 33 uA from VDD with both IB currents. `runs/iq.md` gives the figures at each corner.
+
 ## Benches
 
 Each bench is an ngspice deck in `benches/` that signoff runs at tt, ss_cold and ff_hot on the RC-extracted cells, and whose figures are judged by the stretch rows of `signoff/iq_downconverter.toml`.
@@ -226,10 +254,15 @@ Each bench is an ngspice deck in `benches/` that signoff runs at tt, ss_cold and
 | `gilbert` | the extracted Gilbert cell: conversion gain, LO-to-IF isolation, supply current, IF common mode against VREF, and the least Vds - 2 ID / gm of every device (through `benches/gilbert_headroom.py`) |
 | `bleeder_loop` | the common-mode loop's DC gain, unity-gain frequency and phase margin, broken at the replica gate by voltage injection |
 | `polyphase` | the LO amplitude at the quad gates, the I/Q gain and phase error at the LO frequency, and the image rejection they would allow, with the LO through `source_resistance` and two quads and 10 fF of routing on the outputs |
+| `iq` | the down-converter's six binding figures, its settling, and the least headroom of its bias network and tail mirrors (through `benches/iq_post.py`) |
 
 `benches/irr_direct.sp` is a cross-check that `tests/test_irr_direct.py` runs at tt on the schematic: two gilbert cells with their IBIAS and TG joined on one 50 uA source, as in the down-converter, an ideal four-phase LO 3 degrees off quadrature and an ideal quarter-period line on the Q output give the image rejection directly, which must agree with `vanquad/iq.py` within 1 dB. `runs/polyphase.md` gives its figures and those of the polyphase bench.
 
 The gilbert bench drives the RF and the LO through `source_resistance` on each pin, with 0.5 V peak differential of LO at the quad gates. IBIAS (25 uA, with TG on its own node), IB (6 uA), VREF (0.79 V) and the RF and LO common modes come from ideal sources and kit-device replicas in the bench, which stand for the block's bias generator. Its sources, load and control block are in `benches/gilbert_common.inc`, which `benches/gilbert_cells.sp` shares. That deck runs the six separate cells with 25 fF more on each common-source node, for the comparison with the cell's own routing, and is run from a scratch configuration rather than in CI. Both benches run ngspice with KLU and 1 Tohm from every node to ground, because the tail mirror's RC view stalled the default solver. `runs/gilbert.md` gives the sizes, the figures at each corner and the levers tried.
+
+The iq bench (`benches/iq.sp`) drives the down-converter as the specification sets: the RF and the LO each as two opposite phases behind `source_resistance` on each pin, `if_load_resistance` across each IF pair with `if_load_capacitance` from each pin, and IBIAS from an ideal 50 uA source on a supply of its own, so that the current from VDD is the core current. It runs four IF periods (40 ns) at an 8 ps step from the operating point and takes Fourier sums over the last two periods. `benches/iq_post.py` turns the I and Q phasors of the last period into the phase error, the gain error and the IRR with `vanquad/iq.py`, fails when Q leads I, and prints how far the phase error and the gain moved from the period before (`settle_phase_deg`, `settle_gain_db`), which stretch rows hold to 0.1 degree and 0.05 dB at every corner and sample. It also gives the least Vds - 2 ID / gm of the bias network and of the tail mirrors. At an 8 ps step the linear interpolation of the waveform reads a 5.6 or 5.7 GHz tone about 0.8 % low, so the gain reads about 0.07 dB high, while the isolation, a ratio of two tones at the LO frequency, is unaffected.
+
+`tests/test_iq_bench.py` runs the deck and its post script on a stand-in block with known tones. `tests/test_iq_block.py` holds the block's cross-checks at tt on the schematic: the gain against the gilbert bench at the block's own gate amplitude and common modes, the core current against the cells' currents from the gilbert bench and the bias network's, the Q cell's LO pins exchanged (which must fail the sense), the direct IRR of `benches/irr_direct_block.sp` against the computed one, and the Q cell's bleeders drawn 5 % wide (design review R16).
 
 ## Image rejection
 
