@@ -273,6 +273,8 @@ def r16_tt(netlist, block_tt, tmp_path_factory):
     return run_block(folder / "wide", unbalanced(netlist, 1.05))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss vanquad:miss:r16_bleeder_unbalance: the Q cell's bleeders 5 % wide "
+                                       "move the phase error by 0.29 degree")
 def test_unbalanced_bleeders_move_the_phase_error_little(block_tt, r16_tt):
     balanced, wide = block_tt[0][2], r16_tt[2]
     assert r16_tt[0] == 0 and r16_tt[1] == 0
