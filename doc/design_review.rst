@@ -331,3 +331,79 @@ plan, under the finding's number.
      - The per-cell loop exists (issue 10). The block's phase_error and
        image_rejection rows under Monte Carlo with the 5 % bleeder unbalance
        test come with the block, no issue yet.
+
+Review of the block's bias network (issue 14)
+=============================================
+
+The plan's Bias section was read against the requirements before the block
+was built (R17 to R21), and a fresh-seed Monte Carlo draw on the extracted
+gilbert cell found R22. The figures below come from the down-converter's
+schematic, with the gilbert cells, the polyphase and the bias network drawn by
+the project's generators, run by ``signoff run signoff/iq_downconverter.toml
+--only spec`` with six fixed-seed mismatch samples at each corner.
+``runs/iq.md`` names the commit of each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R17. One shared tail reference leaves no core-current margin under
+       mismatch
+     - The block probe drew 4.88 to 4.90 mA at ff_hot for the two cells, and
+       the shared reference's mismatch moves both tails together, so only
+       about half of six ff_hot samples would stay within 5.0 mA.
+     - high
+     - The reference is four units, two in the middle of each cell's tail
+       row, joined through IBIAS and TG. Each cell's tail was cut from 46 to
+       45 output units (2.25 mA), because with 46 one of six ff_hot samples
+       drew 4.990 mA. The bias network draws about 33 uA with both IB.
+     - The core_current row over its 18 samples: 4.66 to 4.84 mA, worst
+       4.840 mA at ff_hot, and the core-current budget in ``runs/iq.md``.
+   * - R18. The iq window is not shown settled at the slow corners
+     - The third IF period was shown settled at tt only.
+     - high
+     - The bench prints the figures of its last two IF periods, and two
+       stretch rows hold their change to 0.1 degree and 0.05 dB at every
+       corner and sample.
+     - iq_settle_phase and iq_settle_gain: at most 0.053 degree and
+       0.017 dB over the 18 schematic samples, worst at ss_cold. On the
+       extracted cells with the schematic bias network, 0.051 degree and
+       0.010 dB at tt and 0.031 degree and 0.014 dB at ss_cold.
+   * - R19. A settled iq bench may not fit the 60-minute CI on 2 cores
+     - 30 ns of transient on the extracted cells left 4 % of headroom in
+       the 2-core projection.
+     - high
+     - The bench runs 40 ns at an 8 ps step, the length at which the last
+       two periods agree at every corner. The rows are judged on the
+       schematic until the layout lands.
+     - ``runs/iq.md``: one run takes about 35 s on the schematic and about
+       270 s on the extracted cells, two runs in parallel, and the CI time
+       measured on two cores. The extracted figure takes the projection past
+       60 minutes, which the layout issue must bring down.
+   * - R20. The LO common mode of a fixed divider costs gain at ff_hot
+     - A divider holding 1.05 V at every corner costs 0.2 to 0.4 dB at
+       ff_hot.
+     - medium
+     - A quad slice fed from a pmos mirror sets the LO common mode, and its
+       feed runs out of headroom below VDD: 1.03 V at tt, 1.05 V at
+       ss_cold and 1.00 V at ff_hot. The RF and LO coupling capacitors are
+       40 um by 40 um of cap_cmim per pin.
+     - The conversion_gain row at ff_hot: 8.80 to 8.91 dB over six samples
+       on the schematic, 2.5 dB above the 8.0 dB that the extracted cells
+       gave at tt in the same bench.
+   * - R21. A single small RF common-mode replica moves the tail node
+     - One pair finger with about 15 mV of threshold sigma moves both
+       tails' nodes by up to 38 mV at ss_cold.
+     - low
+     - The RF replica is a pair slice of eight 0.15 um fingers between two
+       rppd. The tail node spreads by 7 mV over the six ss_cold samples
+       (0.200 to 0.207 V).
+     - The iq_tail_headroom stretch row at ss_cold over six samples: the
+       tail mirror's output cascode stays 36 to 43 mV short of 50 mV, the
+       same shortfall the gilbert cell shows on its own, listed as
+       ``vanquad:miss:gilbert_headroom``.

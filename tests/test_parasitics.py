@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from vanquad.parasitics import (Budget, CrossCheck, Pair, ParasiticsError, net_loads, read_budgets, read_extraction,
-                                simulate, value)
+from vanquad.parasitics import (Budget, CrossCheck, Pair, ParasiticsError, net_loads, read_budgets,
+                                read_configuration, read_extraction, simulate, value)
 
 CASES = Path(__file__).resolve().parent / "cases" / "parasitics"
 FEMTO = 1e-15
@@ -350,3 +350,12 @@ def test_missing_pending_list_fails(tmp_path):
     done, out = command(tmp_path, ["fragments"], "--pending", str(listing))
     assert done.returncode == 2
     assert "pending list not found" in done.stderr
+
+
+def test_cell_without_layout_is_left_out_by_name(tmp_path, capsys):
+    config = tmp_path / "cfg.toml"
+    config.write_text('name = "cases"\n\n[library]\ncells = ["fragments"]\n\n'
+                      '[[cell]]\nname = "block"\nlayout = ""\n\n[[cell]]\nname = "extra"\n')
+    name, cells = read_configuration(config)
+    assert (name, cells) == ("cases", ["fragments", "extra"])
+    assert "block: no layout yet" in capsys.readouterr().out

@@ -315,6 +315,13 @@ def read_configuration(path):
     cells = list(cells)
     for extra in extras:
         named = extra.get("name") if isinstance(extra, dict) else None
+
+        # A cell listed with an empty layout has no extraction to report yet
+        if isinstance(extra, dict) and extra.get("layout") == "":
+            if named in cells:
+                cells.remove(named)
+            print(f"parasitics: {named}: no layout yet, so no wiring to report")
+            continue
         if named not in cells:
             cells.append(named)
     if not cells or not all(isinstance(cell, str) and cell for cell in cells):
