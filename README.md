@@ -309,4 +309,4 @@ A design-level mis-size of one switch moves no binding row by more than a good d
 
 The figures of the latest run, with the command and commit that made them, are in `runs/primitives.md`.
 
-The down-converter's rows stay open until the block and its benches exist. `signoff/pending` lists them with everything else that is not built yet.
+The down-converter is listed as a `[[cell]]` with an empty layout, so signoff judges its six binding rows on the schematic (the items `ROW/schematic`) and keeps each row open until the layout lands. Stretch rows print the iq bench's settling and the headroom of the bias network and the tail mirrors under the same 18 samples. `signoff/pending` lists the open rows, with what holds each, and everything else that is not built yet. The block's figures are in `runs/iq.md`.

@@ -1,0 +1,83 @@
+# I/Q down-converter on its schematic
+
+The down-converter was assembled from two `gilbert` cells, the LO polyphase and a bias network of the library's primitives, and its six binding rows were judged on the schematic at tt, ss_cold and ff_hot with six fixed-seed mismatch samples each. Gain, isolation, gain error and core current are met on all 18 samples. The phase error and the image rejection miss on 2 of 18 samples each, worst at ff_hot, and the loop's input offset is the cause (design review R22). The block has no layout yet, so every binding row stays open until the layout issue extracts it.
+
+Unless a section says otherwise, the figures come from `signoff run signoff/iq_downconverter.toml --only spec` on the working tree of commit 26d690e (the iq bench as committed at 0c1a6f9, with the headroom figures added to its post script), on this 8-core machine.
+
+## Figures at each corner
+
+| Corner | Gain | Phase error | Gain error | IRR | LO-to-IF isolation | Core current |
+|---|---|---|---|---|---|---|
+| tt | 10.43 to 10.52 dB | 0.08 to 2.70 deg | 0.001 to 0.053 dB | 32.6 to 63.4 dB | 54.8 to 61.8 dB | 4.696 to 4.785 mA |
+| ss_cold | 11.85 to 11.98 dB | 0.01 to 1.55 deg | 0.028 to 0.105 dB | 36.6 to 51.8 dB | 55.4 to 63.6 dB | 4.661 to 4.771 mA |
+| ff_hot | 8.80 to 8.91 dB | 0.07 to 2.77 deg | 0.005 to 0.073 dB | 32.3 to 63.2 dB | 54.7 to 63.3 dB | 4.765 to 4.840 mA |
+| limit | at least 5.0 dB | at most 2.0 deg | at most 0.3 dB | at least 35.0 dB | at least 45.0 dB | at most 5.0 mA |
+
+Without mismatch the same bench gave a phase error of -0.64 degree at tt, and the isolation is then that of a matched block (119 dB), so every isolation figure above is set by mismatch.
+
+The bias network's levels over the six samples of each corner are given below.
+
+| Corner | RF common mode | LO common mode | VREF | Tail node | LO at the I gates |
+|---|---|---|---|---|---|
+| tt | 0.903 to 0.911 V | 1.027 to 1.035 V | 0.791 to 0.792 V | 0.245 to 0.252 V | 0.560 to 0.562 V |
+| ss_cold | 0.932 to 0.939 V | 1.047 to 1.052 V | 0.791 to 0.792 V | 0.200 to 0.207 V | 0.561 to 0.563 V |
+| ff_hot | 0.875 to 0.883 V | 0.994 to 1.009 V | 0.791 to 0.792 V | 0.293 to 0.300 V | 0.560 to 0.562 V |
+
+## Core-current budget
+
+The tail mirror of each cell was cut from 46 to 45 output units (2.25 mA), because with 46 units one of the six ff_hot samples drew 4.990 mA (`signoff sim signoff/iq_downconverter.toml iq --corner ff_hot` on the working tree before the cut). The shared reference moves both tails together, and its spread over six ff_hot samples was 75 uA.
+
+| Part | tt, no mismatch | Source |
+|---|---|---|
+| two gilbert cells, IB left out | 4.737 mA | the gilbert bench at the block's bias, `tests/test_iq_block.py` |
+| bias network with both IB | 32.7 uA | the block's current less its cells' |
+| core current | 4.770 mA | the iq bench |
+| worst of six ff_hot samples | 4.840 mA | the core_current row |
+| margin to 5.0 mA at ff_hot | 160 uA | |
+
+The block's core current equals the gilbert bench's two cells plus the bias network within 0.02 %.
+
+## Headroom
+
+The least Vds - 2 ID / gm at the operating point over the six samples of each corner:
+
+| Corner | Bias network, the LO feed aside | Tail mirrors | LO feed |
+|---|---|---|---|
+| tt | 66.6 to 72.0 mV, the sink's mirror device | -18.3 to -11.5 mV, output cascode | -109 to -93 mV |
+| ss_cold | 79.1 to 84.5 mV, the sink's mirror device | -43.1 to -35.7 mV, output cascode | -113 to -101 mV |
+| ff_hot | 53.5 to 58.8 mV, the sink's mirror device | -43.9 to -42.3 mV, reference cascode | -90 to -67 mV |
+
+The LO feed runs in triode by design: it is the element that runs out of headroom below VDD and holds the LO common mode there. The tail mirrors miss 50 mV by the same margins as the gilbert cell on its own (`vanquad:miss:gilbert_headroom`).
+
+## Settling and bench length
+
+The bench runs four IF periods (40 ns) at an 8 ps step and compares the last two. Over the 18 schematic samples the phase error moved by at most 0.053 degree and the gain by at most 0.017 dB between them, both at ss_cold, against 0.1 degree and 0.05 dB.
+
+The same bench was run by hand on a block built from the design file's RC-extracted cells (gilbert, polyphase and every bias cell, extracted by `signoff run signoff/iq_downconverter.toml --only pex` at 26d690e's working tree, with no routing between them), two runs in parallel with the repository's deck runner. It gave 8.04 dB and 9.44 dB at tt and ss_cold, a phase error of -0.51 and +0.57 degree, and settled within 0.051 degree and 0.010 dB at tt and 0.031 degree and 0.014 dB at ss_cold. No mismatch samples were run on the extracted cells. The two runs took 273 s of wall time together.
+
+## Run time and CI projection
+
+| Item | Time |
+|---|---|
+| one iq run on the schematic, three in parallel | about 33 s |
+| one iq run on the extracted cells, two in parallel | about 270 s |
+| `signoff run --only spec` on 8 cores | 196 s |
+| `bash .ci/run` on a fresh clone, pinned to two cores with `taskset -c 0,1` (commit 08bf09b) | 1049 s to the parasitics step, which then failed on the schematic-only block and was mended in 0c1a6f9 |
+
+With the rows judged on the schematic, CI on two cores takes about 18 minutes, of which the spec check takes 612 s. The design review R3 projection of 13 + 28.5 t minutes for t minutes per extracted iq transient gives 141 minutes at t = 4.5, so the extracted block needs a transient about five times faster before its rows can run in CI. The extracted gilbert cell alone now carries 10,008 resistors, most of them on the wider tail mirror.
+
+## Cross-checks
+
+All at tt on the schematic, in `tests/test_iq_block.py`.
+
+| Check | Result |
+|---|---|
+| gain against the gilbert bench at the block's gate amplitude (0.561 V) and common modes | 10.50 dB against 10.96 dB, within 0.5 dB |
+| core current against the cells' and the bias network's | 4.7703 mA against 4.7366 + 0.0327 mA |
+| Q cell's LO pins exchanged | the post script fails with Q leading I, phase error over 170 degrees |
+| direct IRR of `benches/irr_direct_block.sp` against the computed IRR | 44.25 dB against 45.92 dB, 1.67 dB apart (listed miss) |
+| the same with both Q gates loaded by a 2.6 um cap_cmim | 26.56 dB against 28.55 dB at 4.3 degrees of phase error (listed miss) |
+| Q cell's bleeders drawn 5 % wide (design review R16) | phase error -0.645 to -0.351 degree, 0.29 degree of shift against 0.2 (listed miss) |
+| LO-frequency tone read back on the I pair and on the Q pair, worse pair reported | on a stand-in block in `tests/test_iq_bench.py` |
+
+The direct IRR sits 1.7 to 2.0 dB below the computed one whether the I/Q error is the block's own 0.6 degree or a 4.3 degree skew of the Q LO. The image run's I/Q phase error is about 1.2 times the RF run's (0.70 against 0.58 degree without skew), so the error-sequence analysis of the RF run overstates the rejection that ideal recombination gives. The specification defines its image_rejection row by that analysis, so the row's figure is as the specification asks, but the two ways of measuring do not agree within 1 dB on this block. One account consistent with a ratio that does not depend on the size of the error is the RF current that the LO's second harmonic at the common-source node turns into image-frequency current (about 12 % in the gilbert bench's probe, `runs/gilbert.md`), which adds to one sideband's error and takes from the other's. That account was not tested here.
