@@ -1,14 +1,12 @@
 """Differential AC coupler"""
 
-import math
-
 import klayout.db as db
 
 from vanquad import kit, layout, spice
 from vanquad.primitives.base import Primitive
 from vanquad.primitives.if_load import (BUS, BUS_OVERHANG, CAP_AREA, CAP_PERIMETER, CUTS, LANDING, LANDING_CLEAR,
                                         PLATE_SPACE, RESISTOR_MINIMUM, STRAP_END, STRIP, TAB, TOP_VIA_PITCH, UNIT_GAP,
-                                        Unit, cuts, layer, rectangle)
+                                        Unit, cap_size, cuts, layer, rectangle)
 from vanquad.primitives.polyphase import CAP_SIDE_MAXIMUM, CAP_SIDE_MINIMUM
 from vanquad.primitives.resistor import RESISTOR_MAXIMUM, Row, ring_around, unit_length, unit_value
 
@@ -84,30 +82,7 @@ class Coupler(Primitive):
         self.unit_length = length
 
     def check_capacitor(self):
-        sides = [key for key in ("cap_w", "cap_l") if key in self.given]
-        if "capacitance" in self.given:
-            if sides:
-                raise self.error(sides[0], "and capacitance cannot both be given")
-            capacitance = self.params["capacitance"]
-            if capacitance <= 0:
-                raise self.error("capacitance", f"is {capacitance:g} fF, but must be positive")
-            perimeter = 4 * CAP_PERIMETER
-            side = (math.sqrt(perimeter ** 2 + 4 * CAP_AREA * capacitance) - perimeter) / (2 * CAP_AREA)
-            side = round(round(side / kit.GRID) * kit.GRID, 3)
-            if not CAP_SIDE_MINIMUM <= side <= CAP_SIDE_MAXIMUM:
-                raise self.error("capacitance", f"of {capacitance:g} fF needs a cap_cmim {side:.3f} um square, "
-                                                f"outside {CAP_SIDE_MINIMUM} to {CAP_SIDE_MAXIMUM} um")
-            self.cap_size = (side, side)
-            return
-        if len(sides) != 2:
-            raise self.error("capacitance", "or both cap_w and cap_l must be given")
-        for key in sides:
-            if self.params[key] <= 0:
-                raise self.error(key, f"is {self.params[key]:g}, but must be positive")
-            self.grid(key, minimum=CAP_SIDE_MINIMUM)
-            if self.params[key] > CAP_SIDE_MAXIMUM:
-                raise self.error(key, f"is {self.params[key]}, above {CAP_SIDE_MAXIMUM}")
-        self.cap_size = (self.params["cap_w"], self.params["cap_l"])
+        self.cap_size = cap_size(self, CAP_SIDE_MINIMUM, CAP_SIDE_MAXIMUM)
 
     @property
     def unit_value(self):

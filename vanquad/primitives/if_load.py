@@ -127,30 +127,7 @@ class IfLoad(Primitive):
         self.unit_length = round(length, 3)
 
     def check_capacitor(self):
-        sides = [key for key in ("cap_w", "cap_l") if key in self.given]
-        if "capacitance" in self.given:
-            if sides:
-                raise self.error(sides[0], "and capacitance cannot both be given")
-            capacitance = self.params["capacitance"]
-            if capacitance <= 0:
-                raise self.error("capacitance", f"is {capacitance:g} fF, but must be positive")
-            perimeter = 4 * CAP_PERIMETER
-            side = (math.sqrt(perimeter ** 2 + 4 * CAP_AREA * capacitance) - perimeter) / (2 * CAP_AREA)
-            side = round(round(side / kit.GRID) * kit.GRID, 3)
-            if not CAP_MINIMUM <= side <= CAP_MAXIMUM:
-                raise self.error("capacitance", f"of {capacitance:g} fF needs a cap_cmim {side:.3f} um square, "
-                                                f"outside {CAP_MINIMUM} to {CAP_MAXIMUM} um")
-            self.cap_size = (side, side)
-            return
-        if len(sides) != 2:
-            raise self.error("capacitance", "or both cap_w and cap_l must be given")
-        for key in sides:
-            if self.params[key] <= 0:
-                raise self.error(key, f"is {self.params[key]:g}, but must be positive")
-            self.grid(key, minimum=CAP_MINIMUM)
-            if self.params[key] > CAP_MAXIMUM:
-                raise self.error(key, f"is {self.params[key]}, above {CAP_MAXIMUM}")
-        self.cap_size = (self.params["cap_w"], self.params["cap_l"])
+        self.cap_size = cap_size(self, CAP_MINIMUM, CAP_MAXIMUM)
 
     @property
     def unit_value(self):
@@ -401,3 +378,31 @@ def cuts(cell, name, box):
         for row in range(across[1]):
             x, y = first_x + column * pitch, first_y + row * pitch
             rectangle(cell, name, db.Box(x, y, x + size, y + size))
+
+
+def cap_size(primitive, minimum, maximum):
+    """Return the sides in um of a cap_cmim given as capacitance (fF, drawn square) or as cap_w and cap_l,
+    with errors that name the primitive's key."""
+    sides = [key for key in ("cap_w", "cap_l") if key in primitive.given]
+    if "capacitance" in primitive.given:
+        if sides:
+            raise primitive.error(sides[0], "and capacitance cannot both be given")
+        capacitance = primitive.params["capacitance"]
+        if capacitance <= 0:
+            raise primitive.error("capacitance", f"is {capacitance:g} fF, but must be positive")
+        perimeter = 4 * CAP_PERIMETER
+        side = (math.sqrt(perimeter ** 2 + 4 * CAP_AREA * capacitance) - perimeter) / (2 * CAP_AREA)
+        side = round(round(side / kit.GRID) * kit.GRID, 3)
+        if not minimum <= side <= maximum:
+            raise primitive.error("capacitance", f"of {capacitance:g} fF needs a cap_cmim {side:.3f} um square, "
+                                                 f"outside {minimum} to {maximum} um")
+        return (side, side)
+    if len(sides) != 2:
+        raise primitive.error("capacitance", "or both cap_w and cap_l must be given")
+    for key in sides:
+        if primitive.params[key] <= 0:
+            raise primitive.error(key, f"is {primitive.params[key]:g}, but must be positive")
+        primitive.grid(key, minimum=minimum)
+        if primitive.params[key] > maximum:
+            raise primitive.error(key, f"is {primitive.params[key]}, above {maximum}")
+    return (primitive.params["cap_w"], primitive.params["cap_l"])
