@@ -328,9 +328,10 @@ plan, under the finding's number.
      - high
      - The per-cell common-mode loop holds each cell's quad current. With an
        ideal servo the phase error sigma fell to 0.10 to 0.15 degree.
-     - The per-cell loop exists (issue 10). The block's phase_error and
-       image_rejection rows under Monte Carlo with the 5 % bleeder unbalance
-       test come with the block, no issue yet.
+     - The per-cell loop exists (issue 10). On the block's schematic, the Q
+       cell's bleeders drawn 5 % wide move the phase error by 0.29 degree at
+       tt against 0.2 (``tests/test_iq_block.py``), listed as
+       ``vanquad:miss:r16_bleeder_unbalance``.
 
 Review of the block's bias network (issue 14)
 =============================================
@@ -407,3 +408,16 @@ the project's generators, run by ``signoff run signoff/iq_downconverter.toml
        tail mirror's output cascode stays 36 to 43 mV short of 50 mV, the
        same shortfall the gilbert cell shows on its own, listed as
        ``vanquad:miss:gilbert_headroom``.
+   * - R22. The common-mode loop's offset turns into I/Q phase error
+     - The loop's IF common-mode error spread from -41 to +42 mV over a
+       fresh-seed draw of the extracted gilbert cell, and the cell's IF phase
+       follows it at 0.08 to 0.14 degree per mV.
+     - high
+     - Not taken yet. The loop's sense devices are still 0.6 um / 0.13 um per
+       side, and the common-mode row of the bleeder_loop bench now runs six
+       samples at each corner, so that CI prints the offset.
+     - The bleeder_loop_if_cm_error stretch row: sigma 14.9, 14.4 and
+       15.6 mV at tt, ss_cold and ff_hot, listed as
+       ``vanquad:miss:loop_offset``. On the block's schematic the phase
+       error reaches 2.77 degrees and the IRR falls to 32.3 dB on 2 of 18
+       samples (``runs/iq.md``).

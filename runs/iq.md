@@ -66,6 +66,10 @@ The same bench was run by hand on a block built from the design file's RC-extrac
 
 With the rows judged on the schematic, CI on two cores takes about 18 minutes, of which the spec check takes 612 s. The design review R3 projection of 13 + 28.5 t minutes for t minutes per extracted iq transient gives 141 minutes at t = 4.5, so the extracted block needs a transient about five times faster before its rows can run in CI. The extracted gilbert cell alone now carries 10,008 resistors, most of them on the wider tail mirror.
 
+## Loop offset
+
+The bleeder_loop bench's common-mode row now runs six samples at each corner. `signoff sim signoff/iq_downconverter.toml bleeder_loop --corner C` at commit 36c142b gave an IF common-mode error of -25.9 to +12.7 mV at tt, -32.2 to +7.0 mV at ss_cold and -13.6 to +25.5 mV at ff_hot, a sigma of 14.9, 14.4 and 15.6 mV, with phase margins of 57.7, 53.2 and 61.3 degrees at the nominal point. The loop's sense devices were not resized in this issue, so the offset stays about five times design review R22's 3 mV, and it is the cause of the phase-error and IRR misses above. The gilbert cell's IF phase against its common-mode error over the same samples was not measured here.
+
 ## Cross-checks
 
 All at tt on the schematic, in `tests/test_iq_block.py`.
