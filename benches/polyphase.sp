@@ -6,13 +6,14 @@ LO polyphase amplitude and I/Q balance at the quad gates
 * the Q quad from OUT4 (LOP) and OUT2 (LON). The polyphase passes the sequence in which OUT2 lags OUT1, so the Q
 * gates lead the I gates by 90 degrees, which makes IFIP-IFIN lead IFQP-IFQN for RF above LO.
 * The quad drains and sources sit on ideal sources at the Gilbert cell's operating point, and route stands for
-* the block's wiring from the polyphase to each quad gate pair.
+* the block's wiring from the polyphase to each quad gate pair: 17.2 fF measured on the extracted block (each LO
+* net's 32.6 fF at most, less the polyphase's 6.2 fF and the Gilbert cell's 9.2 fF), rounded up to 18 fF.
 * The quad gate load depends on its bias, so the AC analysis runs at the DC operating point.
 
 .param lo_cm = 1.0
 .param drain_v = 0.79
 .param source_v = 0.53
-.param route = 10f
+.param route = 18f
 .csparam lo_frequency = {lo_frequency}
 .csparam lo_cm = {lo_cm}
 

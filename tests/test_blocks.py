@@ -14,7 +14,8 @@ from vanquad.layout import via_stack
 from vanquad.primitives import DesignError
 from vanquad.primitives.diff_pair import DiffPair
 
-CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1",
+              "TopVia2", "TopMetal2"]
 
 
 def loop_params():

@@ -126,18 +126,14 @@ def test_dummies_shorted_in_layout(primitives, built):
             assert len(landed) == 2, name
 
 
-def test_schematic_only_cells_write_a_netlist_and_no_layout(primitives, built):
-    only = [name for name, primitive in primitives.items() if getattr(primitive, "schematic_only", False)]
-    assert only == ["iq_downconverter"]
-    for name in only:
-        gds, netlist = built[name]
-        assert gds is None and netlist.is_file()
+def test_every_cell_writes_a_layout_and_a_netlist(built):
+    for name, (gds, netlist) in built.items():
+        assert gds is not None and gds.is_file(), name
+        assert netlist.is_file(), name
 
 
 def test_every_port_labelled_in_top_cell(primitives, built):
     for name, (gds, _) in built.items():
-        if gds is None:
-            continue
         layout = read_gds(gds)
         top = layout.cell(name)
         labels = {}

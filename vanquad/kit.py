@@ -51,6 +51,10 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
     "Vmim": (129, 0),
 }
 
@@ -64,6 +68,11 @@ RULES = {
     "topvia1_metal5_enclosure": 0.10,
     "topvia1_topmetal1_enclosure": 0.42,
     "topmetal1_width": 1.64,
+    "topvia2_size": 0.90,
+    "topvia2_space": 1.06,
+    "topvia2_enclosure": 0.50,
+    "topmetal2_width": 2.00,
+    "topmetal2_space": 2.00,
     "cmim_least_side": 1.14,
     "cmim_least_area": 1.30,
     "cmim_most_area": 5625.0,

@@ -32,7 +32,7 @@ def main(argv=None):
         if args.cells and name not in args.cells:
             continue
         gds, netlist = primitive.write(args.gds, args.netlists, generator)
-        print(f"views: {name}: {gds or 'no layout yet'} {netlist}")
+        print(f"views: {name}: {gds} {netlist}")
     return 0
 
 

@@ -1,17 +1,70 @@
 """I/Q down-converter"""
 
-from pathlib import Path
+import klayout.db as db
 
+from vanquad import kit, layout
 from vanquad.blocks.base import Block, Instance, Role
+from vanquad.blocks.routing import bridge, cuts, jumper, stack
 from vanquad.blocks.gilbert import Gilbert
 from vanquad.primitives.coupler import Coupler
 from vanquad.primitives.diff_pair import DiffPair
+from vanquad.primitives.guard_ring import WIDTH
 from vanquad.primitives.polyphase import Polyphase
 from vanquad.primitives.resistor import Resistor
 from vanquad.primitives.tail_mirror import TailMirror
 
 NMOS = {"model": "sg13_lv_nmos"}
 PMOS = {"model": "sg13_lv_pmos"}
+
+# Database units throughout
+CELL_X = 155000         # each cell's axis from the block's, which puts 3.6 um between the tails
+POLY_Y = 41800          # polyphase centre, which puts the LO lanes clear of the IF load and loop capacitors
+RF_COUPLER_Y = -60500   # RF coupler, turned over below the tails with its outputs on top
+LO_COUPLER_Y = 108000
+SINK = (-75000, -89000)
+LEFT, RIGHT, BOTTOM, TOP = -320000, 320000, -106000, 246000
+
+# Bias row above the cells, frame origins
+PLACES = {
+    "MD": (-115000, 112000), "IBS": (-115000, 127000), "LOF": (-83000, 142000),
+    "LOREP": (58000, 112000), "LOR": (92000, 116000), "RFREP": (114000, 112000),
+    "RFF": (140000, 112000), "RFR": (166000, 115000), "VR": (205000, 118000),
+}
+
+# Exposed ends of each tail mirror's VSS plane, in the cell's frame, between the Metal4 TAIL
+# plate and the riser at the end of the plane
+PLANE_ENDS = [(-149000, -104800), (104800, 149000)]
+PLANE = (-12300, -1300)
+
+TRACK = 380             # Metal3 to Metal5 routes
+TOP1 = 1640             # TopMetal1 routes
+TOP1_PAD = 1900         # TopMetal1 around a TopVia2, 0.5 um beyond the cut
+TOP2 = 2000             # TopMetal2 routes and pads
+RF_LINE = 500           # RF lines, as tall as the pair's gate buses they continue
+VSS_RAIL = (-12300, -1300)
+VDD_RAIL = 6000
+SUPPLY_RISER = 3000
+PIN = 1000
+LANE_SPACE = 4000       # between TopMetal2 lanes, a pad and the space beside it
+
+# Heights of the long runs
+VREF_Y = 100500
+LOCM_Y = 102000
+RT_Y = 104500
+IF_Y = {"IFP": 99000, "IFN": 103500}
+PD_Y = 119500
+IBQ_Y = 236000
+RFCM_Y = 185000
+RFCM_LOW = -53000
+TG_Y = -103000
+IBIAS_Y = -45000
+CHANNEL = {"TG": 311500, "PD": 313500, "RFCM": 313500}
+RF_JOG = {"RFGP": -52000, "RFGN": -54000}
+LO_INPUT = {"LOCP": 29500, "LOCN": -29500}
+LO_INPUT_TURN = {"LOCP": 29000, "LOCN": 31000}   # above the polyphase centre
+LOCN_LOW = 10000
+LOCN_TAP = -1000
+IF_TAKE = 73200         # top of each cell's IF lines in Metal5, beside the loop
 
 
 def diode(net, source, tie):
@@ -35,13 +88,18 @@ class IqDownconverter(Block):
     between two rppd from VDD, which puts the tail node low where the quads leave the pair
     little room (ss_cold) and high where the tail needs it (ff_hot).
 
-    The block has no layout yet, so only its netlist is written.
+    The two cells stand side by side as mirror images about x = 0, with their IF loads and
+    loops facing the axis. The polyphase stands on the axis between them at the quads' height,
+    the RF coupler below the tails and the LO coupler above the cells, so that the RF and LO
+    paths each have an axis of their own and share no route with the bias network, which
+    fills the top row beside the LO coupler and the sink beside the RF coupler.
     """
 
     kind = "iq_downconverter"
-    schematic_only = True
     ports = ["RFP", "RFN", "LOP", "LON", "IFIP", "IFIN", "IFQP", "IFQN", "IBIAS", "VDD", "VSS"]
-    matched_nets = [("RFP", "RFN"), ("LOP", "LON"), ("IFIP", "IFQP"), ("IFIN", "IFQN")]
+    matched_nets = [("RFP", "RFN"), ("LOP", "LON"), ("IFIP", "IFQP"), ("IFIN", "IFQN"), ("RFGP", "RFGN"),
+                    ("LOIP", "LOIN"), ("LOQP", "LOQN"), ("LOIP", "LOQP"), ("LOIN", "LOQN"), ("LOIP", "LOQN"),
+                    ("LOIN", "LOQP")]
     roles = {
         "cell": Role(Gilbert, {}),
         "polyphase": Role(Polyphase, {}),
@@ -84,12 +142,432 @@ class IqDownconverter(Block):
         Instance("LOF", "lo_feed", {"D1": "LOCM", "D2": "LOCM", "G1": "PD", "G2": "PD", "S": "VDD", "VDD": "VDD"}),
     ]
 
-    def draw(self, target):
-        raise NotImplementedError(f"{self.name}: the down-converter has no layout yet")
 
-    def write(self, gds_folder, netlist_folder, generator):
-        """Write the netlist only, and no GDS."""
-        netlist = Path(netlist_folder) / f"{self.name}.spice"
-        netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(self.netlist(generator))
-        return None, netlist
+    def place(self, cells):
+        places = {
+            "I": db.Trans(db.Vector(-CELL_X, 0)),
+            "Q": db.Trans(db.Trans.M90, db.Vector(CELL_X, 0)),
+            "POLY": db.Trans(db.Trans.M0, db.Vector(0, POLY_Y)),
+            "RFC": db.Trans(db.Trans.M0, db.Vector(0, RF_COUPLER_Y)),
+            "LOC": db.Trans(db.Vector(0, LO_COUPLER_Y)),
+            "SINK": db.Trans(db.Vector(*SINK)),
+        }
+        places.update({name: db.Trans(db.Vector(*place)) for name, place in PLACES.items()})
+        return places
+
+    def route(self, cell):
+        self.cell = cell
+        self.lo_routes()
+        self.lo_inputs()
+        self.rf_routes()
+        self.grounds()
+        self.supplies()
+        self.outputs()
+        self.bias_lines()
+        self.bias_row()
+        self.pins()
+
+    # Drawing helpers
+
+    def box(self, metal, left, bottom, right, top):
+        return layout.box(self.cell, metal, min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+
+    def run(self, metal, points, width=TRACK):
+        """Draw a Manhattan path through the points, each segment carried half a width past its ends."""
+        half = width // 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise ValueError(f"{metal} segment from {(x1, y1)} to {(x2, y2)} is not straight")
+            self.box(metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def climb(self, x, y, bottom, top):
+        """Stack single cuts from one metal to a higher one, with a pad on every metal between.
+
+        Above Metal5 the pads grow to hold the top vias: a TopMetal1 pad encloses a TopVia2
+        by 0.5 um, and TopMetal2 is drawn by the caller, as every other end metal is.
+        """
+        metals = layout.METALS + ["TopMetal2"]
+        first, last = metals.index(bottom), metals.index(top)
+        for index in range(first, last):
+            lower = metals[index]
+            if lower == "TopMetal1":
+                size = kit.um(kit.RULES["topvia2_size"])
+                layout.centred(self.cell, "TopVia2", x, y, size, size)
+            else:
+                layout.via(self.cell, layout.CUTS[lower], x, y)
+        for metal in metals[first + 1:last]:
+            pad = {"Metal5": 620, "TopMetal1": TOP1_PAD}.get(metal, TRACK)
+            layout.centred(self.cell, metal, x, y, pad, pad)
+
+    def port(self, name, port):
+        """Centre of the first shape of a child port, in the block's frame."""
+        return self.placed[name].shapes(port)[0][1].center()
+
+    def bus_y(self, name, port, index=0):
+        return self.placed[name].bus(port, index).center().y
+
+    # LO
+
+    def lo_routes(self):
+        """Join the polyphase outputs to the quad gates with four routes of one length.
+
+        Each route climbs from its output bus to TopMetal1, runs vertically in TopMetal1 to its
+        lane, horizontally in TopMetal2 to the column of its quad gate and vertically in
+        TopMetal1 again, and drops to the gate's Metal4 pad. The verticals and the lanes sit on
+        different metals, so the routes cross freely. The polyphase's top plate straps leave
+        OUT1 and OUT2 free to rise only and OUT3 and OUT4 to fall only. OUT4 runs in its lane
+        at its gate's height and sets the length; OUT1 and OUT2 rise far enough to match it,
+        into lanes between the IF load capacitors and the loop's, and OUT3 dips below its gate.
+        """
+        targets = {"OUT1": ("I", "LOP"), "OUT3": ("I", "LON"), "OUT2": ("Q", "LON"), "OUT4": ("Q", "LOP")}
+        rising = ("OUT1", "OUT2")
+        starts = {out: self.port("POLY", out) for out in targets}
+        ends = {out: self.port(*target) for out, target in targets.items()}
+
+        def reach(out):
+            return abs(ends[out].x - starts[out].x)
+
+        length = reach("OUT4") + abs(starts["OUT4"].y - ends["OUT4"].y)
+        lanes = {"OUT4": ends["OUT4"].y}
+        for out in targets:
+            start, end = starts[out], ends[out]
+            if out in rising:
+                lanes[out] = (length - reach(out) + start.y + end.y) // 2
+                if lanes[out] < start.y:
+                    raise ValueError(f"{out} is longer than OUT4 and cannot rise to match it")
+            elif out != "OUT4":
+                lanes[out] = (start.y + end.y + reach(out) - length) // 2
+                if lanes[out] > end.y:
+                    raise ValueError(f"{out} is longer than OUT4 and cannot dip to match it")
+
+        # Lanes that share a stretch of x must keep a pad and a space apart
+        spans = {out: sorted((starts[out].x, ends[out].x)) for out in targets}
+        for first in targets:
+            for second in targets:
+                (a, b), (c, d) = spans[first], spans[second]
+                near = a - LANE_SPACE < d and c - LANE_SPACE < b
+                if first < second and near and abs(lanes[first] - lanes[second]) < LANE_SPACE:
+                    raise ValueError(f"LO lanes of {first} and {second} are closer than {LANE_SPACE} dbu")
+
+        self.lo_lengths = {}
+        for out in targets:
+            start, end, lane = starts[out], ends[out], lanes[out]
+            self.climb(start.x, start.y, "Metal2", "TopMetal1")
+            self.climb(end.x, end.y, "Metal4", "TopMetal1")
+            for x, y in ((start.x, start.y), (end.x, end.y), (start.x, lane), (end.x, lane)):
+                layout.centred(self.cell, "TopMetal1", x, y, TOP1_PAD, TOP1_PAD)
+            for x in (start.x, end.x):
+                self.climb(x, lane, "TopMetal1", "TopMetal2")
+            for x, y in ((start.x, start.y), (end.x, end.y)):
+                if lane != y:
+                    self.run("TopMetal1", [(x, y), (x, lane)], TOP1)
+            self.run("TopMetal2", [(start.x, lane), (end.x, lane)], TOP2)
+            self.lo_lengths[out] = abs(lane - start.y) + reach(out) + abs(lane - end.y)
+        if len(set(self.lo_lengths.values())) > 1:
+            raise ValueError(f"LO routes differ in length: {self.lo_lengths}")
+
+    def lo_inputs(self):
+        """Feed the polyphase's inputs from the LO coupler: LOCP in Metal4 straight down to IN1 on
+        the top side and round the right to IN2, LOCN in Metal5 round the left to IN4 and under
+        the polyphase to IN3 on the bottom side."""
+        ins = {port: self.port("POLY", port) for port in ("IN1", "IN2", "IN3", "IN4")}
+        for net, port, metal in (("LOCP", "OUTP", "Metal4"), ("LOCN", "OUTN", "Metal5")):
+            out = self.port("LOC", port)
+            side, turn = LO_INPUT[net], POLY_Y + LO_INPUT_TURN[net]
+            self.climb(out.x, out.y, "Metal2", metal)
+            if net == "LOCP":
+                top, right = ins["IN1"], ins["IN2"]
+                self.run(metal, [(out.x, out.y), (out.x, top.y)])
+                self.run(metal, [(out.x, turn), (side, turn), (side, right.y), (right.x, right.y)])
+                ends = [(out.x, top.y), (right.x, right.y)]
+            else:
+                bottom, left = ins["IN3"], ins["IN4"]
+                self.run(metal, [(out.x, out.y), (out.x, turn), (side, turn), (side, LOCN_LOW), (LOCN_TAP, LOCN_LOW),
+                                 (LOCN_TAP, bottom.y)])
+                self.run(metal, [(side, left.y), (left.x, left.y)])
+                ends = [(LOCN_TAP, bottom.y), (left.x, left.y)]
+            for x, y in ends:
+                self.climb(x, y, "Metal2", metal)
+
+    # RF
+
+    def rf_routes(self):
+        """Carry the RF coupler's outputs up between the tails and along the pairs' gate buses.
+
+        Each RF line continues a gate bus of the pair in Metal3, straight from the I pair to the
+        Q pair, so that the two cells' branches are mirror images about the axis where the
+        trunk meets them. The trunks stand one over the other on the axis, RFGN in Metal4 and
+        RFGP in Metal5, and leave the coupler's output buses through short Metal3 stubs.
+        """
+        for net, gate in (("RFGP", "G1"), ("RFGN", "G2")):
+            inner = self.placed["I"].nested("PAIR").bus(gate)
+            outer = self.placed["Q"].nested("PAIR").bus(gate)
+            y = inner.center().y
+            left, right = inner.right - 250, outer.left + 250
+            for x in (left, right):
+                layout.via(self.cell, "Via2", x, y)
+            self.box("Metal3", left - 145, inner.bottom, right + 145, inner.top)
+            self.rf_y = getattr(self, "rf_y", {})
+            self.rf_y[net] = y
+
+        for net, port, metal in (("RFGP", "OUTP", "Metal5"), ("RFGN", "OUTN", "Metal4")):
+            out = self.port("RFC", port)
+            jog = RF_JOG[net]
+            top = self.rf_y[net]
+            layout.via(self.cell, "Via2", out.x, out.y)
+            self.run("Metal3", [(out.x, out.y), (out.x, jog)])
+            self.climb(out.x, jog, "Metal3", metal)
+            self.run(metal, [(out.x, jog), (0, jog), (0, top)])
+            self.climb(0, top, "Metal3", metal)
+
+    # Supplies
+
+    def grounds(self):
+        """Tie every VSS ring together in Metal1 and feed the tails' VSS planes from a TopMetal2 rail.
+
+        The rail crosses both tails at their VSS planes and lands on each plane's exposed ends
+        through full via arrays, so that the tail current reaches the pins on the block's sides
+        without running along any ring.
+        """
+        placed = self.placed
+        tails = [placed[name].nested("TAIL") for name in ("I", "Q")]
+        bridge(self.cell, tails[0].ring, tails[1].ring, kit.um(WIDTH))
+        for other in ("RFC", "SINK"):
+            for tail in tails:
+                ring = placed[other].ring
+                if ring.right > tail.ring.left and ring.left < tail.ring.right:
+                    bridge(self.cell, ring, tail.ring, kit.um(WIDTH))
+
+        # Polyphase and LO coupler on a Metal1 strap down the axis
+        width = kit.um(WIDTH)
+        poly, lo = placed["POLY"].ring, placed["LOC"].ring
+        low = (tails[0].ring.bottom + tails[0].ring.top) // 2
+        self.box("Metal1", -500, low - 500, 500, poly.bottom + width)
+        self.box("Metal1", -500, poly.top - width, 500, lo.bottom + width)
+
+        # Bias row, ring to ring
+        row = ["LOC", "LOREP", "LOR", "RFREP", "RFF", "RFR", "VR"]
+        for first, second in zip(row, row[1:]):
+            bridge(self.cell, placed[first].ring, placed[second].ring, width)
+
+        # TopMetal2 rail over the tails' VSS planes
+        for name, tail in zip(("I", "Q"), tails):
+            for low_x, high_x in PLANE_ENDS:
+                area = db.Box(low_x, PLANE[0], high_x, PLANE[1]).transformed(placed[name].trans)
+                stack(self.cell, area, "Metal3", "TopMetal1")
+                self.box("TopMetal1", area.left, area.bottom, area.right, area.top)
+                self.top_cuts(area)
+        self.box("TopMetal2", LEFT, VSS_RAIL[0], RIGHT, VSS_RAIL[1])
+
+    def top_cuts(self, area):
+        """Fill an area of TopMetal1 and TopMetal2 with TopVia2 at the least pitch."""
+        size = kit.um(kit.RULES["topvia2_size"])
+        pitch = size + kit.um(kit.RULES["topvia2_space"])
+        inset = kit.um(kit.RULES["topvia2_enclosure"])
+        xs = range(area.left + inset + size // 2, area.right - inset - size // 2 + 1, pitch)
+        ys = range(area.bottom + inset + size // 2, area.top - inset - size // 2 + 1, pitch)
+        for x in xs:
+            for y in ys:
+                layout.centred(self.cell, "TopVia2", x // 5 * 5, y // 5 * 5, size, size)
+
+    def supplies(self):
+        """Lift each cell's VDD spine to the TopMetal1 rail along the top edge."""
+        for name in ("I", "Q"):
+            spine = self.placed[name].shapes("VDD")[0][1]
+            x = spine.center().x
+            area = db.Box(spine.left + 300, 91500, spine.right - 300, 94600)
+            stack(self.cell, area, "Metal4", "TopMetal1")
+            self.run("TopMetal1", [(x, area.center().y), (x, TOP - VDD_RAIL // 2)], SUPPLY_RISER)
+        self.box("TopMetal1", LEFT, TOP - VDD_RAIL, RIGHT, TOP)
+
+    def vdd_riser(self, x, y, bottom):
+        self.climb(x, y, bottom, "TopMetal1")
+        self.run("TopMetal1", [(x, y), (x, TOP - VDD_RAIL // 2)], TOP1)
+
+    # IF outputs
+
+    def outputs(self):
+        """Lift the top of each cell's IF lines, beside its loop, to TopMetal2 and run out to the block's side."""
+        self.if_ends = {}
+        for name, edge, nets in (("I", LEFT, ("IFIP", "IFIN")), ("Q", RIGHT, ("IFQP", "IFQN"))):
+            loop = self.placed[name].nested("LOOP")
+            for port, net in zip(("OUTP", "OUTN"), nets):
+                x = loop.shapes(port)[0][1].center().x
+                layout.centred(self.cell, "Metal5", x, IF_TAKE, 620, 620)
+                self.climb(x, IF_TAKE, "Metal5", "TopMetal2")
+                height = IF_Y["IFP" if port == "OUTP" else "IFN"]
+                self.run("TopMetal2", [(x, IF_TAKE), (x, height), (edge, height)], TOP2)
+                self.if_ends[net] = (edge, height)
+
+    # Bias lines between the rows and the cells
+
+    def bias_lines(self):
+        placed = self.placed
+
+        # IBIAS: both tails' reference pins, the sink's IREF and the pin on the bottom edge
+        pins = [self.port(name, "IBIAS") for name in ("I", "Q")]
+        iref = self.port("SINK", "IREF")
+        for pin in pins:
+            self.climb(pin.x, pin.y, "Metal3", "TopMetal1")
+        self.climb(iref.x, iref.y, "Metal2", "TopMetal1")
+        self.run("TopMetal1", [(pins[1].x, IBIAS_Y), (iref.x, IBIAS_Y), (iref.x, BOTTOM + TOP1 // 2)], TOP1)
+        for pin in pins:
+            self.run("TopMetal1", [(pin.x, pin.y), (pin.x, IBIAS_Y)], TOP1)
+        self.run("TopMetal1", [(iref.x, iref.y), (iref.x, IBIAS_Y)], TOP1)
+        self.ibias_pin = iref.x
+
+        # TG: both tails' B ends and the sink's B, in Metal4 round the bottom
+        left, right = (self.port(name, "TG") for name in ("I", "Q"))
+        gate = self.port("SINK", "B")
+        for point in (left, right):
+            self.climb(point.x, point.y, "Metal3", "Metal4")
+        self.climb(gate.x, gate.y, "Metal2", "Metal4")
+        self.run("Metal4", [(left.x, left.y), (-CHANNEL["TG"], left.y), (-CHANNEL["TG"], TG_Y),
+                            (CHANNEL["TG"], TG_Y), (CHANNEL["TG"], right.y), (right.x, right.y)])
+        self.run("Metal4", [(gate.x, gate.y), (gate.x, TG_Y)])
+
+        # PD: the sink's output up the left side to the mirror row
+        out = self.port("SINK", "OUT")
+        self.climb(out.x, out.y, "Metal2", "Metal5")
+        self.run("Metal5", [(out.x, out.y), (-CHANNEL["PD"], out.y), (-CHANNEL["PD"], PD_Y)])
+        self.climb(-CHANNEL["PD"], PD_Y, "Metal4", "Metal5")
+        riser = PLACES["MD"][0] + 20000
+        self.run("Metal4", [(-CHANNEL["PD"], PD_Y), (riser, PD_Y)])
+        self.climb(riser, PD_Y, "Metal3", "Metal4")
+
+        # RFCM: the RF replica's row down the right side to the RF coupler's CM bus
+        cm = placed["RFC"].shapes("CM")[0][1]
+        tap = db.Point(3000, cm.center().y)
+        self.climb(tap.x, tap.y, "Metal2", "Metal5")
+        self.run("Metal5", [(tap.x, tap.y), (tap.x, RFCM_LOW), (CHANNEL["RFCM"], RFCM_LOW),
+                            (CHANNEL["RFCM"], RFCM_Y)])
+        self.climb(CHANNEL["RFCM"], RFCM_Y, "Metal4", "Metal5")
+        feed = placed["RFF"].shapes("MINUS")[0][1].center()
+        self.run("Metal4", [(feed.x, RFCM_Y), (CHANNEL["RFCM"], RFCM_Y)])
+        self.climb(feed.x, RFCM_Y, "Metal3", "Metal4")
+        layout.via(self.cell, "Via2", feed.x, feed.y)
+        self.run("Metal3", [(feed.x, feed.y), (feed.x, RFCM_Y)])
+
+        # VREF: the divider's tap to both loops
+        tap = placed["VR"].shapes("TAP")[0][1].center()
+        layout.via(self.cell, "Via2", tap.x, tap.y)
+        self.run("Metal3", [(tap.x, tap.y), (tap.x, VREF_Y)])
+        loops = [self.port(name, "VREF") for name in ("I", "Q")]
+        self.run("Metal3", [(loops[0].x, VREF_Y), (tap.x, VREF_Y)])
+        for loop in loops:
+            self.climb(loop.x, VREF_Y, "Metal3", "Metal5")
+            self.climb(loop.x, loop.y, "Metal3", "Metal5")
+            self.run("Metal5", [(loop.x, loop.y), (loop.x, VREF_Y)])
+
+        # IBI and IBQ: the IB source's drains to the loops
+        source = placed["IBS"]
+        ib_i, ib_q = (self.port(name, "IB") for name in ("I", "Q"))
+        x = PLACES["IBS"][0] + 10000
+        y = self.bus_y("IBS", "D1")
+        self.climb(x, y, "Metal2", "Metal4")
+        self.run("Metal4", [(x, y), (ib_i.x, y)])
+        self.climb(ib_i.x, y, "Metal4", "Metal5")
+        self.climb(ib_i.x, ib_i.y, "Metal4", "Metal5")
+        self.run("Metal5", [(ib_i.x, y), (ib_i.x, ib_i.y)])
+        x = source.bus("D2").right - 400
+        y = self.bus_y("IBS", "D2")
+        self.climb(x, y, "Metal2", "Metal4")
+        self.run("Metal4", [(x, y), (x, IBQ_Y), (ib_q.x, IBQ_Y)])
+        self.climb(ib_q.x, IBQ_Y, "Metal4", "Metal5")
+        self.climb(ib_q.x, ib_q.y, "Metal4", "Metal5")
+        self.run("Metal5", [(ib_q.x, IBQ_Y), (ib_q.x, ib_q.y)])
+
+    # Bias rows
+
+    def riser(self, name, x, ports, metal="Metal3"):
+        """Join buses of one row with a Metal3 riser at x, a Via2 on each, and return its ends."""
+        heights = [self.bus_y(name, port, index) for port, index in ports]
+        for y in heights:
+            layout.via(self.cell, "Via2", x, y)
+        low, high = min(heights), max(heights)
+        self.run("Metal3", [(x, low), (x, high)])
+        return low, high
+
+    def bias_row(self):
+        placed = self.placed
+        both = [("S", 0), ("S", 1), ("VDD", 0), ("VDD", 1), ("VDD", 2)]
+
+        # PD mirror and IB source: the diode, the gates and the sources
+        x = PLACES["MD"][0] + 20000
+        self.riser("MD", x, [("D1", 0), ("D2", 0), ("G1", 0), ("G2", 0)])
+        low, high = self.riser("IBS", x, [("G1", 0), ("G2", 0)])
+        self.run("Metal3", [(x, PD_Y), (x, high)])
+        self.run("Metal3", [(x, self.bus_y("MD", "D2")), (x, PD_Y)])
+        gate = PLACES["IBS"][0] + 45000
+        self.riser("IBS", gate, [("G1", 0), ("G2", 0)])
+        self.riser("LOF", gate, [("G1", 0), ("G2", 0)])
+        self.run("Metal3", [(gate, self.bus_y("IBS", "G1")), (gate, self.bus_y("LOF", "G2"))])
+        for name in ("MD", "IBS", "LOF"):
+            x = PLACES[name][0] + 100
+            low, high = self.riser(name, x, both)
+            self.vdd_riser(x, high, "Metal3")
+
+        # LOCM: the LO feed's drains, the LO coupler's CM and the LO replica's diode
+        feed = placed["LOF"].bus("D1").right - 500
+        self.riser("LOF", feed, [("D1", 0), ("D2", 0)])
+        self.run("Metal3", [(feed, self.bus_y("LOF", "D2")), (feed, LOCM_Y)])
+        cm = placed["LOC"].shapes("CM")[0][1].center()
+        layout.via(self.cell, "Via2", 3000, cm.y)
+        replica = PLACES["LOREP"][0] + 1000
+        low, high = self.riser("LOREP", replica, [("D1", 0), ("D2", 0), ("G1", 0), ("G2", 0)])
+        self.run("Metal3", [(3000, cm.y), (3000, LOCM_Y)])
+        self.run("Metal3", [(feed, LOCM_Y), (replica, LOCM_Y), (replica, high)])
+
+        # LS: the LO replica's sources to the LO return resistor
+        x = PLACES["LOREP"][0] + 12000
+        low, high = self.riser("LOREP", x, [("S", 0), ("S", 1)])
+        plus = placed["LOR"].shapes("PLUS")[0][1].center()
+        turn = placed["LOR"].outline.left - 1000
+        layout.via(self.cell, "Via2", turn + 2000, plus.y)
+        self.run("Metal3", [(x, high), (turn, high), (turn, plus.y), (turn + 2000, plus.y)])
+
+        # RFCM and RT: the RF replica's diode to the feed resistor, its sources to the return resistor
+        x = PLACES["RFREP"][0] + 1000
+        low, high = self.riser("RFREP", x, [("D1", 0), ("D2", 0), ("G1", 0), ("G2", 0)])
+        feed = placed["RFF"].shapes("MINUS")[0][1].center()
+        self.run("Metal3", [(x, high), (x, RFCM_Y), (feed.x, RFCM_Y)])
+        x = PLACES["RFREP"][0] + 12000
+        low, high = self.riser("RFREP", x, [("S", 0), ("S", 1)])
+        plus = placed["RFR"].shapes("PLUS")[0][1].center()
+        layout.via(self.cell, "Via2", plus.x - 3000, plus.y)
+        self.run("Metal3", [(x, low), (x, RT_Y), (plus.x - 3000, RT_Y), (plus.x - 3000, plus.y)])
+
+        # Resistor ends on VDD and VSS
+        for name, port in (("RFF", "PLUS"), ("VR", "PLUS")):
+            bus = placed[name].shapes(port)[0][1]
+            x = bus.center().x + 5000
+            self.vdd_riser(x, bus.center().y, "Metal2")
+        for name, ends in (("RFR", ("MINUS", "VSS")), ("LOR", ("MINUS", "VSS")), ("VR", ("MINUS", "VSS"))):
+            first, second = (placed[name].shapes(port)[0][1] for port in ends)
+            x = first.center().x + (10000 if name == "RFR" else 14000)
+            for box in (first, second):
+                layout.via(self.cell, "Via2", x, box.center().y)
+            self.run("Metal3", [(x, first.center().y), (x, second.center().y)])
+
+    # Pins
+
+    def pins(self):
+        """Bring the RF and LO inputs to the bottom and top edges and label every port on its edge."""
+        for name, edge, nets in (("RFC", BOTTOM, ("RFP", "RFN")), ("LOC", TOP, ("LOP", "LON"))):
+            for port, net in zip(("INP", "INN"), nets):
+                tab = self.placed[name].shapes(port)[0][1]
+                x = tab.center().x
+                far = edge - PIN if edge == TOP else edge + PIN
+                self.box("Metal5", tab.left, tab.center().y, tab.right, edge)
+                layout.pin(self.cell, "Metal5", db.Box(tab.left, min(edge, far), tab.right, max(edge, far)), net)
+        for net, (edge, y) in self.if_ends.items():
+            inner = edge + PIN if edge == LEFT else edge - PIN
+            layout.pin(self.cell, "TopMetal2", db.Box(min(edge, inner), y - TOP2 // 2, max(edge, inner),
+                                                      y + TOP2 // 2), net)
+        for edge in (LEFT, RIGHT):
+            inner = edge + PIN if edge == LEFT else edge - PIN
+            layout.pin(self.cell, "TopMetal2", db.Box(min(edge, inner), VSS_RAIL[0], max(edge, inner), VSS_RAIL[1]),
+                       "VSS")
+        layout.pin(self.cell, "TopMetal1", db.Box(-PIN, TOP - VDD_RAIL, PIN, TOP), "VDD")
+        x = self.ibias_pin
+        layout.pin(self.cell, "TopMetal1", db.Box(x - TOP1 // 2, BOTTOM, x + TOP1 // 2, BOTTOM + PIN), "IBIAS")

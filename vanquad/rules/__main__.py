@@ -46,12 +46,9 @@ def main(argv=None):
         print("rules: error: no cell to check", file=sys.stderr)
         errors += 1
 
-    # Check each cell in turn; a block drawn as a schematic only has no layout to hold to either rule
+    # Check each cell in turn
     violations = 0
     for name in chosen:
-        if getattr(primitives[name], "schematic_only", False):
-            print(f"rules: {name}: schematic only, so no layout is checked (signoff/pending: vanquad:block:{name})")
-            continue
         try:
             result = check_primitive(primitives[name], args.gds, args.netlists)
         except RuleError as problem:

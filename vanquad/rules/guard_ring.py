@@ -9,7 +9,7 @@ from vanquad.rules.findings import Violation
 
 RULE = "guard ring"
 CONDUCTORS = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
-              "TopVia1", "TopMetal1"]
+              "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 LABELS = {name: name.split(".")[0] for name in kit.LAYERS if name.endswith((".pin", ".text"))}
 NEEDED = {"nmos": "p+", "pmos": "n+"}
 

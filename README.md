@@ -253,7 +253,7 @@ Each bench is an ngspice deck in `benches/` that signoff runs at tt, ss_cold and
 | `if_load` | each load side's resistance at 1 mA, their mismatch, and one output's impedance at the IF and the LO frequency |
 | `gilbert` | the extracted Gilbert cell: conversion gain, LO-to-IF isolation, supply current, IF common mode against VREF, and the least Vds - 2 ID / gm of every device (through `benches/gilbert_headroom.py`) |
 | `bleeder_loop` | the common-mode loop's DC gain, unity-gain frequency and phase margin, broken at the replica gate by voltage injection |
-| `polyphase` | the LO amplitude at the quad gates, the I/Q gain and phase error at the LO frequency, and the image rejection they would allow, with the LO through `source_resistance` and two quads and 10 fF of routing on the outputs |
+| `polyphase` | the LO amplitude at the quad gates, the I/Q gain and phase error at the LO frequency, and the image rejection they would allow, with the LO through `source_resistance` and two quads and 18 fF of routing on the outputs |
 | `iq` | the down-converter's six binding figures, its settling, and the least headroom of its bias network and tail mirrors (through `benches/iq_post.py`) |
 
 `benches/irr_direct.sp` is a cross-check that `tests/test_irr_direct.py` runs at tt on the schematic: two gilbert cells with their IBIAS and TG joined on one 50 uA source, as in the down-converter, an ideal four-phase LO 3 degrees off quadrature and an ideal quarter-period line on the Q output give the image rejection directly, which must agree with `vanquad/iq.py` within 1 dB. `runs/polyphase.md` gives its figures and those of the polyphase bench.

@@ -6,24 +6,24 @@ The figures below come from a scratch configuration that listed the polyphase, i
 
 ## Bench
 
-`benches/polyphase.sp` drives LOP and LON at `lo_amplitude` through `source_resistance` into IN1 = IN2 and IN3 = IN4, loads each output with one quad's LOP or LON (two switch gates, with the quad biased as in the gilbert bench) and 10 fF for the block's routing, and runs an AC analysis at the DC operating point.
+`benches/polyphase.sp` drives LOP and LON at `lo_amplitude` through `source_resistance` into IN1 = IN2 and IN3 = IN4, loads each output with one quad's LOP or LON (two switch gates, with the quad biased as in the gilbert bench) and 18 fF for the block's routing, and runs an AC analysis at the DC operating point. The routing allowance was 10 fF until the block's layout gave each route 17.2 fF (runs/parasitics.md); the gate amplitudes below are from `signoff sim polyphase` with 18 fF, on the working tree that added the layout, and the balance figures did not move, because the load is the same on every output.
 
 | Corner | View | LO at the gates (V peak differential) | I/Q gain error (dB) | I/Q phase error (deg) | IRR (dB) |
 |---|---|---|---|---|---|
-| tt | extracted | 0.4695 | +0.022 | -0.475 | 47.26 |
-| ss_cold | extracted | 0.4703 | -0.011 | +0.495 | 47.20 |
-| ff_hot | extracted | 0.4666 | +0.052 | +0.484 | 45.73 |
-| tt | schematic | 0.5497 | +0.0002 | -0.592 | 45.74 |
-| ss_cold | schematic | 0.5543 | +0.0016 | +0.167 | 56.73 |
-| ff_hot | schematic | 0.5410 | -0.0011 | +0.659 | 44.81 |
+| tt | extracted | 0.4430 | +0.022 | -0.475 | 47.26 |
+| ss_cold | extracted | 0.4436 | -0.011 | +0.495 | 47.20 |
+| ff_hot | extracted | 0.4408 | +0.052 | +0.484 | 45.73 |
+| tt | schematic | 0.5160 | +0.0002 | -0.592 | 45.74 |
+| ss_cold | schematic | 0.5198 | +0.0016 | +0.167 | 56.73 |
+| ff_hot | schematic | 0.5086 | -0.0011 | +0.659 | 44.81 |
 
-The values were centred on the extracted view. In a symmetric polyphase driven this way the gain error is zero and the phase error is 2 atan of the product of (1 - w R C) / (1 + w R C) over the stages, whatever the symmetric load, so with the RC spread between bcs and wcs (0.822 and 1.196 times typical) two stages cannot do better than about 0.5 degree at the extremes. Without the 10 fF allowance the gates get 0.503 to 0.508 V. The gilbert bench assumes 0.50 V, which is somewhat optimistic (`vanquad:miss:lo_gate_amplitude`).
+The values were centred on the extracted view. In a symmetric polyphase driven this way the gain error is zero and the phase error is 2 atan of the product of (1 - w R C) / (1 + w R C) over the stages, whatever the symmetric load, so with the RC spread between bcs and wcs (0.822 and 1.196 times typical) two stages cannot do better than about 0.5 degree at the extremes. Without the routing allowance the gates get 0.503 to 0.508 V. The gilbert bench assumes 0.50 V, which is somewhat optimistic (`vanquad:miss:lo_gate_amplitude`).
 
 With 30 mismatch samples per corner on the extracted view, the phase error had a sigma of 0.093 degree (worst sample 0.737 degree at ss_cold), the gain error a sigma of 0.01 dB, and IRR stayed at 43.6 dB or more.
 
 ## Hand calculation and capacitor cuts
 
-`tests/test_polyphase.py` solves the RC-CR network's nodal equations with complex numbers, for one stage and for two, with ideal 30 fF gate loads and the 10 fF allowance, and compares them with ngspice on the schematic netlist at 5.6 GHz. The hand model includes the rppd model's end capacitance (90 aF/um2 and 25 aF/um), without which the two-stage amplitude was 0.235 dB off. Two stages agreed within 0.006 dB and 0.002 degree, and one stage within 0.006 dB and 0.28 degree, against bounds of 0.2 dB and 0.5 degree.
+`tests/test_polyphase.py` solves the RC-CR network's nodal equations with complex numbers, for one stage and for two, with ideal 30 fF gate loads and the bench's routing allowance (10 fF when these figures were taken), and compares them with ngspice on the schematic netlist at 5.6 GHz. The hand model includes the rppd model's end capacitance (90 aF/um2 and 25 aF/um), without which the two-stage amplitude was 0.235 dB off. Two stages agreed within 0.006 dB and 0.002 degree, and one stage within 0.006 dB and 0.28 degree, against bounds of 0.2 dB and 0.5 degree.
 
 Each single cut of a second-stage capacitor (design review R2) on the schematic gives the IRR below in dB, against 45.7, 56.7 and 44.8 dB uncut at tt, ss_cold and ff_hot.
 
