@@ -66,3 +66,38 @@ def test_pin_marks_shape_and_label(cell):
     texts = [item.text.string for item in pin_layer.each() if item.is_text()]
     boxes = [item.bbox() for item in pin_layer.each() if item.is_box()]
     assert texts == ["D1"] and boxes == [shape]
+
+
+def test_rectangle_returns_its_box(cell):
+    shape = layout.rectangle(cell, "Metal4", db.Box(0, 0, 400, 900))
+    assert shape == db.Box(0, 0, 400, 900)
+    assert shapes(cell, "Metal4") == [shape]
+
+
+def test_empty_rectangle_refused(cell):
+    with pytest.raises(ValueError, match="empty TopMetal1 box"):
+        layout.rectangle(cell, "TopMetal1", db.Box(0, 0, 0, 100))
+
+
+def test_cut_array_keeps_enclosure_and_space(cell):
+    area = db.Box(0, 0, 1000, 310)
+    layout.cut_array(cell, "Via2", area)
+    cuts = sorted(shapes(cell, "Via2"), key=lambda cut: cut.left)
+    print(f"cut array: {len(cuts)} Via2 in {area}")
+    assert len(cuts) == 2
+    assert cuts[1].left - cuts[0].right == 220
+    for cut in cuts:
+        assert cut.width() == cut.height() == 190
+        assert min(cut.left - area.left, area.right - cut.right, cut.bottom - area.bottom, area.top - cut.top) >= 60
+
+
+def test_cut_array_needs_room_for_one_cut(cell):
+    layout.cut_array(cell, "TopVia1", db.Box(0, 0, 620, 620))
+    assert len(shapes(cell, "TopVia1")) == 1
+    with pytest.raises(ValueError, match="TopVia1 does not fit"):
+        layout.cut_array(cell, "TopVia1", db.Box(0, 0, 620, 615))
+
+
+def test_cut_array_of_unknown_layer_refused(cell):
+    with pytest.raises(KeyError):
+        layout.cut_array(cell, "Via9", db.Box(0, 0, 1000, 1000))

@@ -1,5 +1,6 @@
 """SG13G2 kit access"""
 
+import math
 import os
 import sys
 import tempfile
@@ -70,6 +71,23 @@ RULES = {
     "psd_activ_enclosure": 0.03,
     "nwell_ntap_enclosure": 0.24,
 }
+
+# rppd sheet resistance of res_typ in cornerRES.lib in ohms, and the end resistance times width
+# (rzspec) and width offset of resistors_mod.lib
+SHEET_RESISTANCE = 260.0
+END_RESISTANCE = 35.0
+WIDTH_OFFSET = 0.006
+
+# rppd_minW and rppd_minL, and rppd_maxW and rppd_maxL, of the PCell in um
+RESISTOR_MINIMUM = 0.5
+RESISTOR_MAXIMUM = 1000.0
+
+# cap_cmim of cap_typ in cornerCAP.lib and capacitors_mod.lib: CJ in fF per um2 and CJSW in fF per um
+CAP_AREA = 1.5
+CAP_PERIMETER = 0.04
+
+# Longest cap_cmim side in um, the square that MIM.g allows one device
+CAP_MAXIMUM = math.sqrt(RULES["cmim_most_area"])
 
 _library = None
 
@@ -149,3 +167,26 @@ def pcell(layout, name, params):
     if cell is None:
         raise KitError(f"the PCell {name} of {LIBRARY} could not be created with {params}")
     return cell
+
+
+def rppd_length(resistance, width):
+    """Length in um, on the grid, of an rppd of a typical resistance in ohms at a width in um."""
+    length = (resistance - 2 * END_RESISTANCE / width) * (width + WIDTH_OFFSET) / SHEET_RESISTANCE
+    return round(round(length / GRID) * GRID, 3)
+
+
+def rppd_value(width, length):
+    """Typical resistance in ohms of an rppd."""
+    return 2 * END_RESISTANCE / width + SHEET_RESISTANCE * length / (width + WIDTH_OFFSET)
+
+
+def cap_side(capacitance):
+    """Side in um, on the grid, of a square cap_cmim of a typical capacitance in fF."""
+    perimeter = 4 * CAP_PERIMETER
+    side = (math.sqrt(perimeter ** 2 + 4 * CAP_AREA * capacitance) - perimeter) / (2 * CAP_AREA)
+    return round(round(side / GRID) * GRID, 3)
+
+
+def cap_value(width, length):
+    """Typical capacitance in fF of a cap_cmim."""
+    return CAP_AREA * width * length + 2 * CAP_PERIMETER * (width + length)

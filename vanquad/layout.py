@@ -95,3 +95,37 @@ def extent(cell, names):
     for name in names:
         total += region(cell, name).bbox()
     return total
+
+
+# Cut size, space and enclosure of each via in the arrays that cut_array fills, in database units
+CUT_ARRAYS = {
+    "Via1": (190, 220, 60),
+    "Via2": (190, 220, 60),
+    "Via3": (190, 220, 60),
+    "Via4": (190, 220, 60),
+    "TopVia1": (420, 420, 100),
+}
+
+
+def rectangle(cell, name, shape):
+    """Draw a db.Box on a layer and return it."""
+    if shape.empty() or shape.width() <= 0 or shape.height() <= 0:
+        raise ValueError(f"empty {name} box {shape}")
+    cell.shapes(kit.layer(cell.layout(), name)).insert(shape)
+    return shape
+
+
+def cut_array(cell, name, area):
+    """Fill an area with as many cuts as fit at the pitch, centred, keeping the enclosure on every side."""
+    size, space, margin = CUT_ARRAYS[name]
+    pitch = size + space
+    across = [(area.width() - 2 * margin + space) // pitch, (area.height() - 2 * margin + space) // pitch]
+    if min(across) < 1:
+        raise ValueError(f"{name} does not fit in {area}")
+    step = kit.um(kit.GRID)
+    first_x = (area.center().x - ((across[0] - 1) * pitch + size) // 2) // step * step
+    first_y = (area.center().y - ((across[1] - 1) * pitch + size) // 2) // step * step
+    for column in range(across[0]):
+        for row in range(across[1]):
+            x, y = first_x + column * pitch, first_y + row * pitch
+            rectangle(cell, name, db.Box(x, y, x + size, y + size))

@@ -10,7 +10,8 @@ from vanquad.blocks.routing import (BRIDGE, CUT_RULES, END, TRACK, bridge, cuts,
 from vanquad.primitives.bleeder import Bleeder
 from vanquad.primitives.diff_pair import DiffPair
 from vanquad.primitives.guard_ring import WIDTH
-from vanquad.primitives.if_load import LANDING, IfLoad
+from vanquad.primitives.if_load import IfLoad
+from vanquad.primitives.passive import LANDING
 from vanquad.primitives.switching_quad import SwitchingQuad
 from vanquad.primitives.tail_mirror import STRAP_HEIGHT, TailMirror
 

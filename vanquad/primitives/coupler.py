@@ -4,11 +4,9 @@ import klayout.db as db
 
 from vanquad import kit, layout, spice
 from vanquad.primitives.base import Primitive
-from vanquad.primitives.if_load import (BUS, BUS_OVERHANG, CAP_AREA, CAP_PERIMETER, CUTS, LANDING, LANDING_CLEAR,
-                                        PLATE_SPACE, RESISTOR_MINIMUM, STRAP_END, STRIP, TAB, TOP_VIA_PITCH, UNIT_GAP,
-                                        Unit, cap_size, cuts, layer, rectangle)
-from vanquad.primitives.polyphase import CAP_SIDE_MAXIMUM, CAP_SIDE_MINIMUM
-from vanquad.primitives.resistor import RESISTOR_MAXIMUM, Row, ring_around, unit_length, unit_value
+from vanquad.primitives.passive import (BUS, BUS_OVERHANG, CAP_SIDE_MINIMUM, LANDING, LANDING_CLEAR, PLATE_SPACE,
+                                        STRAP_END, STRIP, TAB, TOP_VIA_PITCH, UNIT_GAP, Row, Unit, cap_size,
+                                        ring_around)
 
 # Database units throughout
 BUS_SPLIT = 600         # between the ends of a P bus and its N image at x = 0
@@ -52,9 +50,9 @@ class Coupler(Primitive):
 
     def check(self):
         params = self.params
-        self.grid("w", minimum=RESISTOR_MINIMUM)
-        if params["w"] > RESISTOR_MAXIMUM:
-            raise self.error("w", f"is {params['w']}, above {RESISTOR_MAXIMUM}")
+        self.grid("w", minimum=kit.RESISTOR_MINIMUM)
+        if params["w"] > kit.RESISTOR_MAXIMUM:
+            raise self.error("w", f"is {params['w']}, above {kit.RESISTOR_MAXIMUM}")
         if params["units"] < 1:
             raise self.error("units", f"is {params['units']}, but must be at least 1")
         if params["dummies"] < 1:
@@ -67,27 +65,27 @@ class Coupler(Primitive):
         if len(chosen) != 1:
             raise self.error("unit_l", "or resistance must be given, and not both")
         if chosen == ["unit_l"]:
-            self.grid("unit_l", minimum=RESISTOR_MINIMUM)
-            if self.params["unit_l"] > RESISTOR_MAXIMUM:
-                raise self.error("unit_l", f"is {self.params['unit_l']}, above {RESISTOR_MAXIMUM}")
+            self.grid("unit_l", minimum=kit.RESISTOR_MINIMUM)
+            if self.params["unit_l"] > kit.RESISTOR_MAXIMUM:
+                raise self.error("unit_l", f"is {self.params['unit_l']}, above {kit.RESISTOR_MAXIMUM}")
             self.unit_length = self.params["unit_l"]
             return
         width, units = self.params["w"], self.params["units"]
         resistance = self.params["resistance"]
-        length = unit_length(resistance / units, width)
-        if not RESISTOR_MINIMUM <= length <= RESISTOR_MAXIMUM:
+        length = kit.rppd_length(resistance / units, width)
+        if not kit.RESISTOR_MINIMUM <= length <= kit.RESISTOR_MAXIMUM:
             raise self.error("resistance", f"of {resistance:g} ohm in {units} units needs rppd units "
                                            f"{length:.3f} um long at {width} um wide, "
-                                           f"outside {RESISTOR_MINIMUM} to {RESISTOR_MAXIMUM} um")
+                                           f"outside {kit.RESISTOR_MINIMUM} to {kit.RESISTOR_MAXIMUM} um")
         self.unit_length = length
 
     def check_capacitor(self):
-        self.cap_size = cap_size(self, CAP_SIDE_MINIMUM, CAP_SIDE_MAXIMUM)
+        self.cap_size = cap_size(self, CAP_SIDE_MINIMUM, kit.CAP_MAXIMUM)
 
     @property
     def unit_value(self):
         """Typical resistance in ohms of one drawn unit."""
-        return unit_value(self.params["w"], self.unit_length)
+        return kit.rppd_value(self.params["w"], self.unit_length)
 
     @property
     def resistor_value(self):
@@ -97,8 +95,7 @@ class Coupler(Primitive):
     @property
     def capacitor_value(self):
         """Typical capacitance in fF of one drawn cap_cmim."""
-        width, length = self.cap_size
-        return CAP_AREA * width * length + 2 * CAP_PERIMETER * (width + length)
+        return kit.cap_value(*self.cap_size)
 
     def groups(self):
         """No group, because the matched-device rule measures MOS devices only."""
@@ -162,7 +159,7 @@ class Coupler(Primitive):
 
         self.capacitor(cell, sketch, left, mirror)
         for bus in self.buses:
-            rectangle(sketch, "Metal2", bus.box)
+            layout.rectangle(sketch, "Metal2", bus.box)
 
         # Ring the whole cell and tie the dummies to it, then draw the N half as the image of the P half
         content = sketch.bbox() + cell.bbox()
@@ -184,9 +181,9 @@ class Coupler(Primitive):
         target = cell.layout()
         width, length = self.cap_size
         master = kit.pcell(target, "cmim", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"})
-        plate = master.bbox_per_layer(layer(target, "Metal5"))
-        mim = master.bbox_per_layer(layer(target, "MIM"))
-        top_plate = master.bbox_per_layer(layer(target, "TopMetal1"))
+        plate = master.bbox_per_layer(kit.layer(target, "Metal5"))
+        mim = master.bbox_per_layer(kit.layer(target, "MIM"))
+        top_plate = master.bbox_per_layer(kit.layer(target, "TopMetal1"))
 
         # Centre the MIM on the row and its buses, as far as the strap to OUTP allows
         output = next(bus for bus in self.buses if bus.net == "OUTP")
@@ -209,21 +206,21 @@ class Coupler(Primitive):
 
         # Carry OUTP out to the landing, strap the top plate to it and climb down to the bus
         output.box = db.Box(x - LANDING[0] // 2, output.box.bottom, output.box.right, output.box.top)
-        rectangle(sketch, "TopMetal1", db.Box(top.right - STRIP, y - half, x + STRAP_END, y + half))
+        layout.rectangle(sketch, "TopMetal1", db.Box(top.right - STRIP, y - half, x + STRAP_END, y + half))
         pad = db.Box(x - LANDING[0] // 2, y - half, x + LANDING[0] // 2, y + half)
-        cut = CUTS["TopVia1"][0] // 2
+        cut = layout.CUT_ARRAYS["TopVia1"][0] // 2
         for offset in (-TOP_VIA_PITCH // 2, TOP_VIA_PITCH // 2):
-            rectangle(sketch, "TopVia1", db.Box(x - cut, y + offset - cut, x + cut, y + offset + cut))
+            layout.rectangle(sketch, "TopVia1", db.Box(x - cut, y + offset - cut, x + cut, y + offset + cut))
         for metal in ("Metal5", "Metal4", "Metal3"):
-            rectangle(sketch, metal, pad)
+            layout.rectangle(sketch, metal, pad)
         for via in ("Via4", "Via3"):
-            cuts(sketch, via, pad)
-        cuts(sketch, "Via2", pad & output.box)
+            layout.cut_array(sketch, via, pad)
+        layout.cut_array(sketch, "Via2", pad & output.box)
 
         # Reach out from the bottom plate to the INP pin
         centre = (mim.bottom + mim.top) // 10 * 5
         self.tab = db.Box(plate.left - TAB_REACH, centre - TAB // 2, plate.left + TAB_OVERLAP, centre + TAB // 2)
-        rectangle(sketch, "Metal5", self.tab)
+        layout.rectangle(sketch, "Metal5", self.tab)
 
     def label(self, cell, mirror):
         """Label INP on its tab and OUTP at the inner end of its bus with their images, and CM and

@@ -1,79 +1,18 @@
 """IF load"""
 
-import math
-from dataclasses import dataclass
-
 import klayout.db as db
 
 from vanquad import kit, layout, spice
 from vanquad.primitives.base import Primitive
 from vanquad.primitives.guard_ring import CLEARANCE, Ring
-from vanquad.primitives.tail_mirror import END_RESISTANCE, SHEET_RESISTANCE, WIDTH_OFFSET
-
-# cap_cmim of cap_typ in cornerCAP.lib and capacitors_mod.lib: CJ in fF per um2 and CJSW in fF per um
-CAP_AREA = 1.5
-CAP_PERIMETER = 0.04
-
-# rppd_minW and rppd_minL of the PCell
-RESISTOR_MINIMUM = 0.5
+from vanquad.primitives.passive import (BUS, BUS_CLEAR, BUS_OVERHANG, BUS_PITCH, LANDING, LANDING_CLEAR, PLATE_SPACE,
+                                        STRAP_END, STRIP, TAB, TOP_VIA_PITCH, UNIT_GAP, Bus, Unit, cap_size)
 
 # Each top plate strap is 2.1 um tall and sits one bus pitch off the plate's centre, which needs
-# a cap_cmim side of 6 um. MIM.g limits one device to 5625 um2.
+# a cap_cmim side of 6 um.
 CAP_MINIMUM = 6.0
-CAP_MAXIMUM = 75.0
-
-# Layers above Metal3
-UPPER = {
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-}
-
-# Cut size and space of each via, and its least enclosure on this cell's pads
-CUTS = {
-    "Via1": (190, 220, 60),
-    "Via2": (190, 220, 60),
-    "Via3": (190, 220, 60),
-    "Via4": (190, 220, 60),
-    "TopVia1": (420, 420, 100),
-}
-
-# Database units throughout
-UNIT_GAP = 1000         # between the bodies of neighbouring units
-STRIP = 1000            # widest Metal1 strip from a unit's pad
-BUS = 800
-BUS_PITCH = 1200
-BUS_CLEAR = 400         # from the units' implant to the first bus
-BUS_OVERHANG = 600
-LANDING = (1200, 2100)  # Metal3 to Metal5 pads under the top plate strap
-STRAP_END = 630         # TopMetal1 beyond the TopVia1 centre
-TOP_VIA_PITCH = 840
-PLATE_SPACE = 600       # Metal5 island to the bottom plate
-LANDING_CLEAR = 400     # landing pads to the ends of the other buses
-TAB = 2000              # bottom plate tab down to the VSS strap
 
 SIDES = {"A": "P", "B": "N"}
-
-
-@dataclass
-class Unit:
-    """One rppd instance: a side's unit with its bottom and top nets, or a dummy."""
-
-    name: str
-    bottom: str
-    top: str
-    dummy: bool = False
-    body: db.Box = None
-
-
-@dataclass
-class Bus:
-    side: str
-    net: str
-    box: db.Box
 
 
 class IfLoad(Primitive):
@@ -100,7 +39,7 @@ class IfLoad(Primitive):
 
     def check(self):
         params = self.params
-        self.grid("w", minimum=RESISTOR_MINIMUM)
+        self.grid("w", minimum=kit.RESISTOR_MINIMUM)
         if params["units"] < 2 or params["units"] % 2:
             raise self.error("units", f"is {params['units']}, but must be an even count of at least 2, "
                                       "so that both sides share one centroid")
@@ -114,26 +53,24 @@ class IfLoad(Primitive):
         if len(chosen) != 1:
             raise self.error("unit_l", "or resistance must be given, and not both")
         if chosen == ["unit_l"]:
-            self.grid("unit_l", minimum=RESISTOR_MINIMUM)
+            self.grid("unit_l", minimum=kit.RESISTOR_MINIMUM)
             self.unit_length = self.params["unit_l"]
             return
         width, units = self.params["w"], self.params["units"]
         resistance = self.params["resistance"]
-        length = (resistance / units - 2 * END_RESISTANCE / width) * (width + WIDTH_OFFSET) / SHEET_RESISTANCE
-        length = round(length / kit.GRID) * kit.GRID
-        if length < RESISTOR_MINIMUM:
+        length = kit.rppd_length(resistance / units, width)
+        if length < kit.RESISTOR_MINIMUM:
             raise self.error("resistance", f"of {resistance:g} ohm in {units} units needs rppd units "
-                                           f"{length:.3f} um long at {width} um wide, below {RESISTOR_MINIMUM} um")
-        self.unit_length = round(length, 3)
+                                           f"{length:.3f} um long at {width} um wide, below {kit.RESISTOR_MINIMUM} um")
+        self.unit_length = length
 
     def check_capacitor(self):
-        self.cap_size = cap_size(self, CAP_MINIMUM, CAP_MAXIMUM)
+        self.cap_size = cap_size(self, CAP_MINIMUM, kit.CAP_MAXIMUM)
 
     @property
     def unit_value(self):
         """Typical resistance in ohms of one drawn unit."""
-        width = self.params["w"]
-        return 2 * END_RESISTANCE / width + SHEET_RESISTANCE * self.unit_length / (width + WIDTH_OFFSET)
+        return kit.rppd_value(self.params["w"], self.unit_length)
 
     @property
     def resistor_value(self):
@@ -143,8 +80,7 @@ class IfLoad(Primitive):
     @property
     def capacitor_value(self):
         """Typical capacitance in fF of one drawn cap_cmim."""
-        width, length = self.cap_size
-        return CAP_AREA * width * length + 2 * CAP_PERIMETER * (width + length)
+        return kit.cap_value(*self.cap_size)
 
     def pattern(self):
         """Sides in row order, in blocks of ABBA and BAAB, dummies left out."""
@@ -225,7 +161,7 @@ class IfLoad(Primitive):
         self.capacitors(cell, left, right)
 
         for bus in self.buses:
-            rectangle(cell, "Metal2", bus.box)
+            layout.rectangle(cell, "Metal2", bus.box)
 
         # Draw the ring around everything, and tie the dummies and the bottom plates down to it
         content = cell.bbox()
@@ -251,10 +187,10 @@ class IfLoad(Primitive):
                     strip = db.Box(middle - half, min(bus.box.bottom for bus in buses), middle + half, pad.center().y)
                 else:
                     strip = db.Box(middle - half, pad.center().y, middle + half, max(bus.box.top for bus in buses))
-                rectangle(cell, "Metal1", strip)
+                layout.rectangle(cell, "Metal1", strip)
                 for bus in buses:
                     if bus.net == net:
-                        cuts(cell, "Via1", strip & bus.box)
+                        layout.cut_array(cell, "Via1", strip & bus.box)
 
     def capacitors(self, cell, left, right):
         """Stand the two capacitors mirrored beside the row, each top plate strapped in TopMetal1
@@ -262,8 +198,8 @@ class IfLoad(Primitive):
         target = cell.layout()
         width, length = self.cap_size
         master = kit.pcell(target, "cmim", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"})
-        plate = master.bbox_per_layer(layer(target, "Metal5"))
-        top_plate = master.bbox_per_layer(layer(target, "TopMetal1"))
+        plate = master.bbox_per_layer(kit.layer(target, "Metal5"))
+        top_plate = master.bbox_per_layer(kit.layer(target, "TopMetal1"))
 
         outputs = {bus.net: bus for bus in self.buses if bus.net in ("OUTP", "OUTN")}
         middle = (outputs["OUTP"].box.center().y + outputs["OUTN"].box.center().y) // 2
@@ -293,16 +229,16 @@ class IfLoad(Primitive):
                 strap = db.Box(top.right - STRIP, y - half, x + STRAP_END, y + half)
             else:
                 strap = db.Box(x - STRAP_END, y - half, top.left + STRIP, y + half)
-            rectangle(cell, "TopMetal1", strap)
+            layout.rectangle(cell, "TopMetal1", strap)
             pad = db.Box(x - LANDING[0] // 2, y - half, x + LANDING[0] // 2, y + half)
-            cut = CUTS["TopVia1"][0] // 2
+            cut = layout.CUT_ARRAYS["TopVia1"][0] // 2
             for offset in (-TOP_VIA_PITCH // 2, TOP_VIA_PITCH // 2):
-                rectangle(cell, "TopVia1", db.Box(x - cut, y + offset - cut, x + cut, y + offset + cut))
+                layout.rectangle(cell, "TopVia1", db.Box(x - cut, y + offset - cut, x + cut, y + offset + cut))
             for metal in ("Metal5", "Metal4", "Metal3"):
-                rectangle(cell, metal, pad)
+                layout.rectangle(cell, metal, pad)
             for via in ("Via4", "Via3"):
-                cuts(cell, via, pad)
-            cuts(cell, "Via2", pad & bus.box)
+                layout.cut_array(cell, via, pad)
+            layout.cut_array(cell, "Via2", pad & bus.box)
 
     def ties(self, cell, pads):
         """Tie the dummies and the bottom plates to the ring, and cover its bottom side with the VSS strap."""
@@ -313,22 +249,24 @@ class IfLoad(Primitive):
             middle = unit.body.center().x
             half = min(STRIP, pads[0].width()) // 20 * 10
             reach = self.ring.width // 2
-            rectangle(cell, "Metal1", db.Box(middle - half, pads[1].center().y, middle + half, inner.top + reach))
-            rectangle(cell, "Metal1", db.Box(middle - half, inner.bottom - reach, middle + half, pads[0].center().y))
+            layout.rectangle(cell, "Metal1", db.Box(middle - half, pads[1].center().y, middle + half,
+                                                    inner.top + reach))
+            layout.rectangle(cell, "Metal1", db.Box(middle - half, inner.bottom - reach, middle + half,
+                                                    pads[0].center().y))
 
         bottom = self.ring.sides()["bottom"]
         self.strap = db.Box(outer.left, bottom.bottom, outer.right, bottom.top)
-        rectangle(cell, "Metal2", self.strap)
-        cuts(cell, "Via1", self.strap)
+        layout.rectangle(cell, "Metal2", self.strap)
+        layout.cut_array(cell, "Via1", self.strap)
         for plate in self.plates:
             middle = (plate.left + plate.right) // 20 * 10
             tab = db.Box(middle - TAB // 2, bottom.bottom, middle + TAB // 2, plate.bottom + TAB // 2)
-            rectangle(cell, "Metal5", tab)
+            layout.rectangle(cell, "Metal5", tab)
             foot = tab & self.strap
             for metal in ("Metal4", "Metal3"):
-                rectangle(cell, metal, foot)
+                layout.rectangle(cell, metal, foot)
             for via in ("Via4", "Via3", "Via2"):
-                cuts(cell, via, foot)
+                layout.cut_array(cell, via, foot)
 
     def label(self, cell):
         """Label OUTP, OUTN and the middle VDD bus at x = 0, and VSS in the middle of its strap."""
@@ -349,60 +287,3 @@ class IfLoad(Primitive):
         for net in ("OUTP", "OUTN"):
             circuit.add(spice.Device("C" + net[-1], "cap_cmim", (net, self.tie), {"w": cap_w, "l": cap_l}))
         return circuit
-
-
-def layer(target, name):
-    if name in UPPER:
-        return target.layer(*UPPER[name])
-    return kit.layer(target, name)
-
-
-def rectangle(cell, name, box):
-    if box.empty() or box.width() <= 0 or box.height() <= 0:
-        raise ValueError(f"empty {name} box {box}")
-    cell.shapes(layer(cell.layout(), name)).insert(box)
-    return box
-
-
-def cuts(cell, name, box):
-    """Fill a box with as many cuts as fit at the least pitch, centred, keeping the cell's enclosure."""
-    size, space, margin = CUTS[name]
-    pitch = size + space
-    across = [(box.width() - 2 * margin + space) // pitch, (box.height() - 2 * margin + space) // pitch]
-    if min(across) < 1:
-        raise ValueError(f"{name} does not fit in {box}")
-    step = kit.um(kit.GRID)
-    first_x = (box.center().x - ((across[0] - 1) * pitch + size) // 2) // step * step
-    first_y = (box.center().y - ((across[1] - 1) * pitch + size) // 2) // step * step
-    for column in range(across[0]):
-        for row in range(across[1]):
-            x, y = first_x + column * pitch, first_y + row * pitch
-            rectangle(cell, name, db.Box(x, y, x + size, y + size))
-
-
-def cap_size(primitive, minimum, maximum):
-    """Return the sides in um of a cap_cmim given as capacitance (fF, drawn square) or as cap_w and cap_l,
-    with errors that name the primitive's key."""
-    sides = [key for key in ("cap_w", "cap_l") if key in primitive.given]
-    if "capacitance" in primitive.given:
-        if sides:
-            raise primitive.error(sides[0], "and capacitance cannot both be given")
-        capacitance = primitive.params["capacitance"]
-        if capacitance <= 0:
-            raise primitive.error("capacitance", f"is {capacitance:g} fF, but must be positive")
-        perimeter = 4 * CAP_PERIMETER
-        side = (math.sqrt(perimeter ** 2 + 4 * CAP_AREA * capacitance) - perimeter) / (2 * CAP_AREA)
-        side = round(round(side / kit.GRID) * kit.GRID, 3)
-        if not minimum <= side <= maximum:
-            raise primitive.error("capacitance", f"of {capacitance:g} fF needs a cap_cmim {side:.3f} um square, "
-                                                 f"outside {minimum} to {maximum} um")
-        return (side, side)
-    if len(sides) != 2:
-        raise primitive.error("capacitance", "or both cap_w and cap_l must be given")
-    for key in sides:
-        if primitive.params[key] <= 0:
-            raise primitive.error(key, f"is {primitive.params[key]:g}, but must be positive")
-        primitive.grid(key, minimum=minimum)
-        if primitive.params[key] > maximum:
-            raise primitive.error(key, f"is {primitive.params[key]}, above {maximum}")
-    return (primitive.params["cap_w"], primitive.params["cap_l"])

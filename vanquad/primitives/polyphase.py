@@ -1,6 +1,5 @@
 """RC-CR polyphase"""
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -8,16 +7,9 @@ import klayout.db as db
 from vanquad import kit, layout, spice
 from vanquad.primitives.base import Primitive
 from vanquad.primitives.guard_ring import CLEARANCE, Ring
-from vanquad.primitives.if_load import CAP_AREA, CAP_PERIMETER, RESISTOR_MINIMUM, cuts, rectangle
-from vanquad.primitives.tail_mirror import END_RESISTANCE, SHEET_RESISTANCE, WIDTH_OFFSET
+from vanquad.primitives.passive import CAP_SIDE_MINIMUM
 
 PHASES = 4
-
-# The 2.1 um TopMetal1 strap from a top plate crosses the MIM edge, and TopMetal1 beside a MIM
-# must keep 0.6 um from it (MIM.e), so a side must hold the strap with 0.6 um to spare on each
-# side, 3.3 um, rounded up to 3.5 um. MIM.g limits one device to 5625 um2.
-CAP_SIDE_MINIMUM = 3.5
-CAP_SIDE_MAXIMUM = 75.0
 
 STAGE_KEYS = {"resistance": float, "unit_l": float, "w": float, "units": int,
               "capacitance": float, "cap_w": float, "cap_l": float}
@@ -55,7 +47,7 @@ class Stage:
     @property
     def unit_value(self):
         """Typical resistance in ohms of one rppd unit."""
-        return 2 * END_RESISTANCE / self.w + SHEET_RESISTANCE * self.unit_length / (self.w + WIDTH_OFFSET)
+        return kit.rppd_value(self.w, self.unit_length)
 
     @property
     def resistor_value(self):
@@ -65,8 +57,7 @@ class Stage:
     @property
     def capacitor_value(self):
         """Typical capacitance in fF of one phase's cap_cmim."""
-        width, length = self.cap_size
-        return CAP_AREA * width * length + 2 * CAP_PERIMETER * (width + length)
+        return kit.cap_value(*self.cap_size)
 
 
 class Polyphase(Primitive):
@@ -123,7 +114,7 @@ class Polyphase(Primitive):
                 raise self.error(f"{key} {name}", f"must be {wanted.__name__}, not {value!r}")
             values[name] = value
 
-        width = self.on_grid(key, "w", values["w"], RESISTOR_MINIMUM)
+        width = self.on_grid(key, "w", values["w"], kit.RESISTOR_MINIMUM)
         units = values["units"]
         if units < 1:
             raise self.error(f"{key} units", f"is {units}, but must be at least 1")
@@ -143,18 +134,16 @@ class Polyphase(Primitive):
         if len(chosen) != 1:
             raise self.error(f"{key} unit_l", "or resistance must be given, and not both")
         if chosen == ["unit_l"]:
-            return self.on_grid(key, "unit_l", values["unit_l"], RESISTOR_MINIMUM)
+            return self.on_grid(key, "unit_l", values["unit_l"], kit.RESISTOR_MINIMUM)
 
         # Units stand in parallel, so each carries the stage's resistance times their count
         width, units, resistance = values["w"], values["units"], values["resistance"]
-        unit = resistance * units
-        length = (unit - 2 * END_RESISTANCE / width) * (width + WIDTH_OFFSET) / SHEET_RESISTANCE
-        length = round(length / kit.GRID) * kit.GRID
-        if length < RESISTOR_MINIMUM:
+        length = kit.rppd_length(resistance * units, width)
+        if length < kit.RESISTOR_MINIMUM:
             raise self.error(f"{key} resistance", f"of {resistance:g} ohm in {units} parallel units needs rppd "
                                                   f"units {length:.3f} um long at {width} um wide, "
-                                                  f"below {RESISTOR_MINIMUM} um")
-        return round(length, 3)
+                                                  f"below {kit.RESISTOR_MINIMUM} um")
+        return length
 
     def cap_size(self, key, values):
         sides = [name for name in ("cap_w", "cap_l") if name in values]
@@ -164,12 +153,10 @@ class Polyphase(Primitive):
             capacitance = values["capacitance"]
             if capacitance <= 0:
                 raise self.error(f"{key} capacitance", f"is {capacitance:g} fF, but must be positive")
-            perimeter = 4 * CAP_PERIMETER
-            side = (math.sqrt(perimeter ** 2 + 4 * CAP_AREA * capacitance) - perimeter) / (2 * CAP_AREA)
-            side = round(round(side / kit.GRID) * kit.GRID, 3)
-            if not CAP_SIDE_MINIMUM <= side <= CAP_SIDE_MAXIMUM:
+            side = kit.cap_side(capacitance)
+            if not CAP_SIDE_MINIMUM <= side <= kit.CAP_MAXIMUM:
                 raise self.error(f"{key} capacitance", f"of {capacitance:g} fF needs a cap_cmim {side:.3f} um "
-                                                       f"square, outside {CAP_SIDE_MINIMUM} to {CAP_SIDE_MAXIMUM} um")
+                                                       f"square, outside {CAP_SIDE_MINIMUM} to {kit.CAP_MAXIMUM} um")
             return (side, side)
         if len(sides) != 2:
             raise self.error(f"{key} capacitance", "or both cap_w and cap_l must be given")
@@ -177,8 +164,8 @@ class Polyphase(Primitive):
             if values[name] <= 0:
                 raise self.error(f"{key} {name}", f"is {values[name]:g}, but must be positive")
             self.on_grid(key, name, values[name], CAP_SIDE_MINIMUM)
-            if values[name] > CAP_SIDE_MAXIMUM:
-                raise self.error(f"{key} {name}", f"is {values[name]}, above {CAP_SIDE_MAXIMUM}")
+            if values[name] > kit.CAP_MAXIMUM:
+                raise self.error(f"{key} {name}", f"is {values[name]}, above {kit.CAP_MAXIMUM}")
         return (values["cap_w"], values["cap_l"])
 
     def groups(self):
@@ -306,7 +293,7 @@ class Polyphase(Primitive):
             back = -radius + BUS // 2 + BUS_END
             forward = radii[level - 1] - BUS // 2 - BUS_END if level else radius - BUS // 2 - BUS_END
             box = db.Box(back, -radius - BUS // 2, forward, -radius + BUS // 2)
-            rectangle(sketch, "Metal2", box)
+            layout.rectangle(sketch, "Metal2", box)
             buses.append(box)
         return buses
 
@@ -327,7 +314,7 @@ class Polyphase(Primitive):
         middle = pad.center().x
         centre = -self.radii[level]
         low, high = sorted((pad.center().y, centre))
-        return rectangle(sketch, "Metal1", db.Box(middle - half, low, middle + half, high))
+        return layout.rectangle(sketch, "Metal1", db.Box(middle - half, low, middle + half, high))
 
     def draw_bars(self, sketch, strips):
         """Lay a Metal1 bar under each bus across every strip that reaches it, from both bands, land
@@ -338,8 +325,8 @@ class Polyphase(Primitive):
             bus = self.buses[level]
             boxes = strips[level]
             bar = db.Box(min(box.left for box in boxes), bus.bottom, max(box.right for box in boxes), bus.top)
-            rectangle(sketch, "Metal1", bar)
-            cuts(sketch, "Via1", bar)
+            layout.rectangle(sketch, "Metal1", bar)
+            layout.cut_array(sketch, "Via1", bar)
             bars.append(bar)
         return bars
 
@@ -362,16 +349,17 @@ class Polyphase(Primitive):
         # Strap the top plate to its landing and stack down to phase 1's inner bus
         landing = db.Box(centre - LANDING // 2, -inner - BUS // 2, centre + LANDING // 2, -inner + BUS // 2)
         stack(sketch, landing, "Metal2", "Metal5")
-        rectangle(sketch, "Metal5", landing)
-        cuts(sketch, "TopVia1", db.Box(centre - TOP_LANDING // 2, landing.bottom,
-                                       centre + TOP_LANDING // 2, landing.top))
-        rectangle(sketch, "TopMetal1", db.Box(centre - STRAP // 2, middle, centre + STRAP // 2, -inner + STRAP_END))
+        layout.rectangle(sketch, "Metal5", landing)
+        layout.cut_array(sketch, "TopVia1", db.Box(centre - TOP_LANDING // 2, landing.bottom,
+                                                   centre + TOP_LANDING // 2, landing.top))
+        layout.rectangle(sketch, "TopMetal1", db.Box(centre - STRAP // 2, middle, centre + STRAP // 2,
+                                                     -inner + STRAP_END))
         shunt(sketch, landing.left, self.bars[level].right, landing.bottom, landing.top)
 
         # Reach from the bottom plate over phase 2's outer bus and stack down to it
         foot = db.Box(outer - BUS // 2, middle - LANDING // 2, outer + BUS // 2, middle + LANDING // 2)
         stack(sketch, foot, "Metal2", "Metal5")
-        rectangle(sketch, "Metal5", db.Box(centre, foot.bottom, foot.right, foot.top))
+        layout.rectangle(sketch, "Metal5", db.Box(centre, foot.bottom, foot.right, foot.top))
         shunt(sketch, foot.top, self.bars[level - 1].left, foot.left, foot.right, vertical=True)
         return place
 
@@ -398,9 +386,9 @@ def stack(sketch, box, bottom, top):
     """Join two metals over a box with a full array of cuts on every via level, padding the metals between."""
     first, last = layout.METALS.index(bottom), layout.METALS.index(top)
     for metal in layout.METALS[first + 1:last]:
-        rectangle(sketch, metal, box)
+        layout.rectangle(sketch, metal, box)
     for metal in layout.METALS[first:last]:
-        cuts(sketch, layout.CUTS[metal], box)
+        layout.cut_array(sketch, layout.CUTS[metal], box)
 
 
 def shunt(sketch, landing, bar, low, high, vertical=False):
@@ -414,9 +402,9 @@ def shunt(sketch, landing, bar, low, high, vertical=False):
     else:
         box, joint = db.Box(landing, low, bar, high), db.Box(joint[0], low, joint[1], high)
     for metal in ("Metal3", "Metal4"):
-        rectangle(sketch, metal, box)
+        layout.rectangle(sketch, metal, box)
     for name in ("Via2", "Via3"):
-        cuts(sketch, name, joint)
+        layout.cut_array(sketch, name, joint)
 
 
 def ceiling(value, step):

@@ -4,24 +4,7 @@ import klayout.db as db
 
 from vanquad import kit, layout, spice
 from vanquad.primitives.base import Primitive
-from vanquad.primitives.guard_ring import CLEARANCE, Ring
-from vanquad.primitives.if_load import (BUS, BUS_CLEAR, BUS_OVERHANG, BUS_PITCH, RESISTOR_MINIMUM, STRIP, UNIT_GAP,
-                                        Bus, Unit, cuts, rectangle)
-from vanquad.primitives.tail_mirror import END_RESISTANCE, SHEET_RESISTANCE, WIDTH_OFFSET
-
-# rppd_maxL and rppd_maxW of the PCell
-RESISTOR_MAXIMUM = 1000.0
-
-
-def unit_length(resistance, width):
-    """Length in um, on the grid, of an rppd unit of a typical resistance in ohms."""
-    length = (resistance - 2 * END_RESISTANCE / width) * (width + WIDTH_OFFSET) / SHEET_RESISTANCE
-    return round(round(length / kit.GRID) * kit.GRID, 3)
-
-
-def unit_value(width, length):
-    """Typical resistance in ohms of one rppd unit."""
-    return 2 * END_RESISTANCE / width + SHEET_RESISTANCE * length / (width + WIDTH_OFFSET)
+from vanquad.primitives.passive import BUS, BUS_OVERHANG, UNIT_GAP, Row, Unit, ring_around
 
 
 def spread(count, chosen):
@@ -37,92 +20,6 @@ def spread(count, chosen):
     if chosen % 2:
         positions.add((count - 1) // 2)
     return sorted(positions)
-
-
-class Row:
-    """A row of equal rppd units with Metal2 buses above and below it.
-
-    Each pad of a unit is strapped in Metal1 across every bus of its side that passes over it
-    and lands with Via1 on its own bus, so that every unit sees the same wiring. Dummy units
-    are strapped up and down to the ring instead.
-    """
-
-    def __init__(self, target, width, length):
-        self.width, self.length = width, length
-        self.master = kit.pcell(target, "rppd", {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "b": 0})
-        self.pads = sorted((shape.bbox() for shape in self.master.each_shape(kit.layer(target, "Metal1"))),
-                           key=lambda box: box.bottom)
-        self.implant = self.master.bbox_per_layer(kit.layer(target, "pSD"))
-        self.extent = self.master.bbox()
-
-    @property
-    def pitch(self):
-        return kit.um(self.width) + UNIT_GAP
-
-    def place(self, cell, unit, x, mirror=False):
-        """Insert a unit's instance with its body's left edge at x, or its mirror image about x = 0."""
-        trans = db.Trans(db.Trans.M90, db.Vector(-x, 0)) if mirror else db.Trans(x, 0)
-        instance = cell.insert(db.CellInstArray(self.master.cell_index(), trans))
-        instance.set_property(kit.DEVICE_PROPERTY, unit.name)
-        return instance
-
-    def buses(self, top, bottom):
-        """Buses of the tracks above and below the row, each track a list of (net, left, right) in
-        database units, in order away from the row."""
-        buses = []
-        for index, track in enumerate(top):
-            low = self.implant.top + BUS_CLEAR + index * BUS_PITCH
-            buses += [Bus("top", net, db.Box(left, low, right, low + BUS)) for net, left, right in track]
-        for index, track in enumerate(bottom):
-            high = self.implant.bottom - BUS_CLEAR - index * BUS_PITCH
-            buses += [Bus("bottom", net, db.Box(left, high - BUS, right, high)) for net, left, right in track]
-        return buses
-
-    def strips(self, cell, units, buses):
-        """Strap both pads of every unit but the dummies across the buses of their side."""
-        half = min(STRIP, self.pads[0].width()) // 20 * 10
-        for unit in units:
-            if unit.dummy:
-                continue
-            middle = unit.body.left + kit.um(self.width) // 2
-            for side, pad, net in (("bottom", self.pads[0], unit.bottom), ("top", self.pads[1], unit.top)):
-                crossed = [bus for bus in buses
-                           if bus.side == side and bus.box.left <= middle - half and middle + half <= bus.box.right]
-                own = [bus for bus in crossed if bus.net == net]
-                if len(own) != 1:
-                    raise ValueError(f"{unit.name} passes {len(own)} {net} buses on its {side} side, not one")
-                if side == "bottom":
-                    strip = db.Box(middle - half, min(bus.box.bottom for bus in crossed), middle + half,
-                                   pad.center().y)
-                else:
-                    strip = db.Box(middle - half, pad.center().y, middle + half, max(bus.box.top for bus in crossed))
-                rectangle(cell, "Metal1", strip)
-                cuts(cell, "Via1", strip & own[0].box)
-
-    def ties(self, cell, units, ring):
-        """Strap both pads of every dummy to the ring in Metal1."""
-        half = min(STRIP, self.pads[0].width()) // 20 * 10
-        reach = ring.width // 2
-        for unit in units:
-            if not unit.dummy:
-                continue
-            middle = unit.body.left + kit.um(self.width) // 2
-            rectangle(cell, "Metal1", db.Box(middle - half, self.pads[1].center().y, middle + half,
-                                             ring.inner.top + reach))
-            rectangle(cell, "Metal1", db.Box(middle - half, ring.inner.bottom - reach, middle + half,
-                                             self.pads[0].center().y))
-
-
-def ring_around(cell, content):
-    """Draw the p+ ring around a box and cover its bottom side with a Metal2 VSS strap."""
-    margin = kit.um(CLEARANCE)
-    ring = Ring("ptap", content.enlarged(margin, margin))
-    ring.draw(cell)
-    bottom = ring.sides()["bottom"]
-    strap = db.Box(ring.outer.left, bottom.bottom, ring.outer.right, bottom.top)
-    rectangle(cell, "Metal2", strap)
-    cuts(cell, "Via1", strap)
-    return ring, strap
 
 
 class Resistor(Primitive):
@@ -154,9 +51,9 @@ class Resistor(Primitive):
 
     def check(self):
         params = self.params
-        self.grid("w", minimum=RESISTOR_MINIMUM)
-        if params["w"] > RESISTOR_MAXIMUM:
-            raise self.error("w", f"is {params['w']}, above {RESISTOR_MAXIMUM}")
+        self.grid("w", minimum=kit.RESISTOR_MINIMUM)
+        if params["w"] > kit.RESISTOR_MAXIMUM:
+            raise self.error("w", f"is {params['w']}, above {kit.RESISTOR_MAXIMUM}")
         if params["units"] < 1:
             raise self.error("units", f"is {params['units']}, but must be at least 1")
         if params["dummies"] < 1:
@@ -174,21 +71,22 @@ class Resistor(Primitive):
         if len(chosen) != 1:
             raise self.error("unit_l", "or resistance must be given, and not both")
         if chosen == ["unit_l"]:
-            self.grid("unit_l", minimum=RESISTOR_MINIMUM)
-            if self.params["unit_l"] > RESISTOR_MAXIMUM:
-                raise self.error("unit_l", f"is {self.params['unit_l']}, above {RESISTOR_MAXIMUM}")
+            self.grid("unit_l", minimum=kit.RESISTOR_MINIMUM)
+            if self.params["unit_l"] > kit.RESISTOR_MAXIMUM:
+                raise self.error("unit_l", f"is {self.params['unit_l']}, above {kit.RESISTOR_MAXIMUM}")
             return self.params["unit_l"]
         width, resistance = self.params["w"], self.params["resistance"]
-        length = unit_length(resistance, width)
-        if not RESISTOR_MINIMUM <= length <= RESISTOR_MAXIMUM:
+        length = kit.rppd_length(resistance, width)
+        if not kit.RESISTOR_MINIMUM <= length <= kit.RESISTOR_MAXIMUM:
             raise self.error("resistance", f"of {resistance:g} ohm needs rppd units {length:.3f} um long at "
-                                           f"{width} um wide, outside {RESISTOR_MINIMUM} to {RESISTOR_MAXIMUM} um")
+                                           f"{width} um wide, outside {kit.RESISTOR_MINIMUM} to "
+                                           f"{kit.RESISTOR_MAXIMUM} um")
         return length
 
     @property
     def unit_value(self):
         """Typical resistance in ohms of one drawn unit."""
-        return unit_value(self.params["w"], self.unit_length)
+        return kit.rppd_value(self.params["w"], self.unit_length)
 
     @property
     def resistor_value(self):
@@ -273,7 +171,7 @@ class Resistor(Primitive):
         self.buses = row.buses([[(net, left, right)] for net in top], [[(net, left, right)] for net in bottom])
         row.strips(cell, self.row, self.buses)
         for bus in self.buses:
-            rectangle(cell, "Metal2", bus.box)
+            layout.rectangle(cell, "Metal2", bus.box)
 
         # Ring the cell and tie the dummies to it
         self.ring, self.strap = ring_around(cell, cell.bbox())

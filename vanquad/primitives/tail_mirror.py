@@ -8,13 +8,6 @@ from vanquad.primitives.guard_ring import CLEARANCE, Ring
 from vanquad.primitives.matched import finger_width
 from vanquad.primitives.mosrow import BOTTOM_START, BUS, BUS_PITCH, GAP, MosRow, Slot, geometry
 
-# rppd sheet resistance of res_typ in cornerRES.lib, and the end resistance times width
-# (rzspec) and width offset of resistors_mod.lib
-SHEET_RESISTANCE = 260.0
-END_RESISTANCE = 35.0
-WIDTH_OFFSET = 0.006
-RESISTOR_MINIMUM = 0.5
-
 # Database units throughout
 ROW_GAP = 600          # between the facing N2 buses of the two rows
 RESISTOR_GAP = 800     # between the cascode's top buses and the resistor's implant
@@ -95,21 +88,20 @@ class TailMirror(Primitive):
             raise self.error(given[0], "is given, but a tail mirror without reference units has no resistor")
 
     def check_resistor(self):
-        self.grid("resistor_w", minimum=RESISTOR_MINIMUM)
+        self.grid("resistor_w", minimum=kit.RESISTOR_MINIMUM)
         chosen = [key for key in ("resistor_l", "resistance") if key in self.given]
         if len(chosen) != 1:
             raise self.error("resistor_l", "or resistance must be given, and not both")
         if chosen == ["resistor_l"]:
-            self.grid("resistor_l", minimum=RESISTOR_MINIMUM)
+            self.grid("resistor_l", minimum=kit.RESISTOR_MINIMUM)
             self.resistor_length = self.params["resistor_l"]
             return
         width = self.params["resistor_w"]
-        length = (self.params["resistance"] - 2 * END_RESISTANCE / width) * (width + WIDTH_OFFSET) / SHEET_RESISTANCE
-        length = round(length / kit.GRID) * kit.GRID
-        if length < RESISTOR_MINIMUM:
+        length = kit.rppd_length(self.params["resistance"], width)
+        if length < kit.RESISTOR_MINIMUM:
             raise self.error("resistance",
-                             f"needs an rppd {length:.3f} um long at {width} um wide, below {RESISTOR_MINIMUM} um")
-        self.resistor_length = round(length, 3)
+                             f"needs an rppd {length:.3f} um long at {width} um wide, below {kit.RESISTOR_MINIMUM} um")
+        self.resistor_length = length
 
     @property
     def drawn_ratio(self):
@@ -122,8 +114,7 @@ class TailMirror(Primitive):
     @property
     def resistor_value(self):
         """Typical resistance in ohms of the drawn rppd."""
-        width = self.params["resistor_w"]
-        return 2 * END_RESISTANCE / width + SHEET_RESISTANCE * self.resistor_length / (width + WIDTH_OFFSET)
+        return kit.rppd_value(self.params["resistor_w"], self.resistor_length)
 
     def pattern(self):
         """Sides in row order, a palindrome so that both centroids sit in the middle."""
