@@ -34,7 +34,8 @@ pictures: views
 	$(PY) -m vanquad.picture build/gds/diff_pair.gds build/gds/switching_quad.gds \
 		build/gds/diff_pair_pmos.gds build/gds/bleeder.gds build/gds/tail_mirror.gds \
 		build/gds/if_load.gds build/gds/bleeder_loop.gds build/gds/gilbert.gds \
-		build/gds/polyphase.gds build/gds/rf_coupler.gds build/gds/vref_divider.gds --out doc/pictures
+		build/gds/polyphase.gds build/gds/rf_coupler.gds build/gds/vref_divider.gds \
+		build/gds/iq_downconverter.gds --out doc/pictures
 
 # Check the project's own layout rules on every built cell
 rules: views

@@ -41,6 +41,9 @@ TOP1 = 1640             # TopMetal1 routes
 TOP1_PAD = 1900         # TopMetal1 around a TopVia2, 0.5 um beyond the cut
 TOP2 = 2000             # TopMetal2 routes and pads
 RF_LINE = 500           # RF lines, as tall as the pair's gate buses they continue
+RF_CLIMB = 28500        # in each cell's frame, past the TAIL trunk, where the RF stubs climb to Metal5
+RF_STEP = 2000          # each RF line's step away from its gate bus's height
+RF_AREA = 1400          # cut arrays where each RF stub climbs to Metal5
 VSS_RAIL = (-12300, -1300)
 VDD_RAIL = 6000
 SUPPLY_RISER = 3000
@@ -59,11 +62,15 @@ RFCM_LOW = -53000
 TG_Y = -103000
 IBIAS_Y = -45000
 CHANNEL = {"TG": 311500, "PD": 313500, "RFCM": 313500}
-RF_JOG = {"RFGP": -52000, "RFGN": -54000}
-LO_INPUT = {"LOCP": 29500, "LOCN": -29500}
+RF_JOG = {"RFGP": -54000, "RFGN": -52000}
+LO_INPUT = {"LOCP": 30500, "LOCN": -30500}
 LO_INPUT_TURN = {"LOCP": 29000, "LOCN": 31000}   # above the polyphase centre
 LOCN_LOW = 10000
-LOCN_TAP = -1000
+LOCN_TAP = -8000        # IN3's cut array, left of OUT3 and OUT4, which fall down the axis
+LO_WIDTH = 2000         # LO input routes
+LO_LANDING = 3000       # cut arrays of the LO input routes along each bus
+LO_LANDING_OFFSET = 300     # from an LO coupler output pin's centre to its cut array
+CM_TAP = 5600           # from a coupler's axis to where its CM bus is tapped
 IF_TAKE = 73200         # top of each cell's IF lines in Metal5, beside the loop
 
 
@@ -267,50 +274,76 @@ class IqDownconverter(Block):
             raise ValueError(f"LO routes differ in length: {self.lo_lengths}")
 
     def lo_inputs(self):
-        """Feed the polyphase's inputs from the LO coupler: LOCP in Metal4 straight down to IN1 on
-        the top side and round the right to IN2, LOCN in Metal5 round the left to IN4 and under
-        the polyphase to IN3 on the bottom side."""
+        """Feed the polyphase's inputs from the LO coupler: LOCP in Metal4 down to IN1 on the top side
+        and round the right to IN2, LOCN in Metal5 round the left to IN4 and under the polyphase to
+        IN3 on the bottom side.
+
+        Each input draws some milliamperes at the LO frequency, so both routes are wide and land on
+        every bus through a cut array on each via level, which keeps their resistance a few ohms
+        against the polyphase's input impedance of a few hundred.
+        """
         ins = {port: self.port("POLY", port) for port in ("IN1", "IN2", "IN3", "IN4")}
-        for net, port, metal in (("LOCP", "OUTP", "Metal4"), ("LOCN", "OUTN", "Metal5")):
+        half = LO_LANDING // 2
+        for net, port, metal, side in (("LOCP", "OUTP", "Metal4", -1), ("LOCN", "OUTN", "Metal5", 1)):
             out = self.port("LOC", port)
-            side, turn = LO_INPUT[net], POLY_Y + LO_INPUT_TURN[net]
-            self.climb(out.x, out.y, "Metal2", metal)
+            bus = self.placed["LOC"].shapes(port)[0][1]
+            start = out.x + side * (LO_LANDING_OFFSET + half)
+            self.landing(db.Box(start - half, bus.bottom, start + half, bus.top), metal)
+            column, turn = LO_INPUT[net], POLY_Y + LO_INPUT_TURN[net]
             if net == "LOCP":
                 top, right = ins["IN1"], ins["IN2"]
-                self.run(metal, [(out.x, out.y), (out.x, top.y)])
-                self.run(metal, [(out.x, turn), (side, turn), (side, right.y), (right.x, right.y)])
-                ends = [(out.x, top.y), (right.x, right.y)]
+                self.run(metal, [(start, out.y), (start, turn), (column, turn), (column, right.y), (right.x, right.y)],
+                         LO_WIDTH)
+                self.run(metal, [(top.x, turn), (top.x, top.y)], LO_WIDTH)
+                self.landing(db.Box(top.x - half, top.y - 400, top.x + half, top.y + 400), metal)
+                self.landing(db.Box(right.x - 400, right.y - half, right.x + 400, right.y + half), metal)
             else:
                 bottom, left = ins["IN3"], ins["IN4"]
-                self.run(metal, [(out.x, out.y), (out.x, turn), (side, turn), (side, LOCN_LOW), (LOCN_TAP, LOCN_LOW),
-                                 (LOCN_TAP, bottom.y)])
-                self.run(metal, [(side, left.y), (left.x, left.y)])
-                ends = [(LOCN_TAP, bottom.y), (left.x, left.y)]
-            for x, y in ends:
-                self.climb(x, y, "Metal2", metal)
+                tap = bottom.x + LOCN_TAP
+                self.run(metal, [(start, out.y), (start, turn), (column, turn), (column, LOCN_LOW), (tap, LOCN_LOW),
+                                 (tap, bottom.y)], LO_WIDTH)
+                self.run(metal, [(column, left.y), (left.x, left.y)], LO_WIDTH)
+                self.landing(db.Box(tap - half, bottom.y - 400, tap + half, bottom.y + 400), metal)
+                self.landing(db.Box(left.x - 400, left.y - half, left.x + 400, left.y + half), metal)
+
+    def landing(self, area, metal):
+        """Climb from a Metal2 bus to a metal over an area, with a full cut array on every via level."""
+        stack(self.cell, area, "Metal2", metal)
+        self.box(metal, area.left, area.bottom, area.right, area.top)
 
     # RF
 
     def rf_routes(self):
-        """Carry the RF coupler's outputs up between the tails and along the pairs' gate buses.
+        """Carry the RF coupler's outputs up between the tails and out to the pairs' gate buses.
 
-        Each RF line continues a gate bus of the pair in Metal3, straight from the I pair to the
-        Q pair, so that the two cells' branches are mirror images about the axis where the
-        trunk meets them. The trunks stand one over the other on the axis, RFGN in Metal4 and
-        RFGP in Metal5, and leave the coupler's output buses through short Metal3 stubs.
+        Each gate bus continues in Metal3 past the TAIL trunk over the pair, and there the net
+        climbs through cut arrays to Metal5 and steps away from the other net, so that the two RF
+        lines run 4.3 um apart, straight from the I pair to the Q pair. Lines beside each other
+        at the buses' 0.3 um loaded the RF input with their coupling. The trunks meet the lines
+        on the axis, RFGP in Metal4 and RFGN in Metal5, so the two cells' branches are mirror
+        images, and leave the coupler's output buses through short Metal3 stubs.
         """
-        for net, gate in (("RFGP", "G1"), ("RFGN", "G2")):
-            inner = self.placed["I"].nested("PAIR").bus(gate)
-            outer = self.placed["Q"].nested("PAIR").bus(gate)
-            y = inner.center().y
-            left, right = inner.right - 250, outer.left + 250
-            for x in (left, right):
-                layout.via(self.cell, "Via2", x, y)
-            self.box("Metal3", left - 145, inner.bottom, right + 145, inner.top)
-            self.rf_y = getattr(self, "rf_y", {})
-            self.rf_y[net] = y
+        self.rf_y = {}
+        for net, gate, step in (("RFGP", "G1", RF_STEP), ("RFGN", "G2", -RF_STEP)):
+            y = self.placed["I"].nested("PAIR").bus(gate).center().y
+            line = y + step
+            for name in ("I", "Q"):
+                bus = self.placed[name].nested("PAIR").bus(gate)
+                side = 1 if name == "I" else -1
+                inner = bus.right if name == "I" else bus.left
+                climb = (self.placed[name].trans * db.Point(RF_CLIMB, 0)).x
+                for offset in (250, 660):
+                    layout.via(self.cell, "Via2", inner - side * offset, y)
+                area = db.Box(climb - RF_AREA // 2, bus.bottom, climb + RF_AREA // 2, bus.top)
+                self.box("Metal3", inner - side * 805, bus.bottom, climb + side * RF_AREA // 2, bus.top)
+                stack(self.cell, area, "Metal3", "Metal5")
+                self.box("Metal5", area.left, area.bottom, area.right, area.top)
+                self.run("Metal5", [(climb, y), (climb, line)], RF_LINE)
+            end = (self.placed["I"].trans * db.Point(RF_CLIMB, 0)).x
+            self.run("Metal5", [(end, line), (-end, line)], RF_LINE)
+            self.rf_y[net] = line
 
-        for net, port, metal in (("RFGP", "OUTP", "Metal5"), ("RFGN", "OUTN", "Metal4")):
+        for net, port, metal in (("RFGP", "OUTP", "Metal4"), ("RFGN", "OUTN", "Metal5")):
             out = self.port("RFC", port)
             jog = RF_JOG[net]
             top = self.rf_y[net]
@@ -318,7 +351,8 @@ class IqDownconverter(Block):
             self.run("Metal3", [(out.x, out.y), (out.x, jog)])
             self.climb(out.x, jog, "Metal3", metal)
             self.run(metal, [(out.x, jog), (0, jog), (0, top)])
-            self.climb(0, top, "Metal3", metal)
+            if metal != "Metal5":
+                self.climb(0, top, metal, "Metal5")
 
     # Supplies
 
@@ -396,7 +430,8 @@ class IqDownconverter(Block):
                 layout.centred(self.cell, "Metal5", x, IF_TAKE, 620, 620)
                 self.climb(x, IF_TAKE, "Metal5", "TopMetal2")
                 height = IF_Y["IFP" if port == "OUTP" else "IFN"]
-                self.run("TopMetal2", [(x, IF_TAKE), (x, height), (edge, height)], TOP2)
+                inside = edge + TOP2 // 2 if edge == LEFT else edge - TOP2 // 2
+                self.run("TopMetal2", [(x, IF_TAKE), (x, height), (inside, height)], TOP2)
                 self.if_ends[net] = (edge, height)
 
     # Bias lines between the rows and the cells
@@ -437,7 +472,7 @@ class IqDownconverter(Block):
 
         # RFCM: the RF replica's row down the right side to the RF coupler's CM bus
         cm = placed["RFC"].shapes("CM")[0][1]
-        tap = db.Point(3000, cm.center().y)
+        tap = db.Point(CM_TAP, cm.center().y)
         self.climb(tap.x, tap.y, "Metal2", "Metal5")
         self.run("Metal5", [(tap.x, tap.y), (tap.x, RFCM_LOW), (CHANNEL["RFCM"], RFCM_LOW),
                             (CHANNEL["RFCM"], RFCM_Y)])
@@ -512,10 +547,10 @@ class IqDownconverter(Block):
         self.riser("LOF", feed, [("D1", 0), ("D2", 0)])
         self.run("Metal3", [(feed, self.bus_y("LOF", "D2")), (feed, LOCM_Y)])
         cm = placed["LOC"].shapes("CM")[0][1].center()
-        layout.via(self.cell, "Via2", 3000, cm.y)
+        layout.via(self.cell, "Via2", CM_TAP, cm.y)
         replica = PLACES["LOREP"][0] + 1000
         low, high = self.riser("LOREP", replica, [("D1", 0), ("D2", 0), ("G1", 0), ("G2", 0)])
-        self.run("Metal3", [(3000, cm.y), (3000, LOCM_Y)])
+        self.run("Metal3", [(CM_TAP, cm.y), (CM_TAP, LOCM_Y)])
         self.run("Metal3", [(feed, LOCM_Y), (replica, LOCM_Y), (replica, high)])
 
         # LS: the LO replica's sources to the LO return resistor
@@ -568,6 +603,6 @@ class IqDownconverter(Block):
             inner = edge + PIN if edge == LEFT else edge - PIN
             layout.pin(self.cell, "TopMetal2", db.Box(min(edge, inner), VSS_RAIL[0], max(edge, inner), VSS_RAIL[1]),
                        "VSS")
-        layout.pin(self.cell, "TopMetal1", db.Box(-PIN, TOP - VDD_RAIL, PIN, TOP), "VDD")
+        layout.pin(self.cell, "TopMetal1", db.Box(-PIN, TOP - PIN, PIN, TOP), "VDD")
         x = self.ibias_pin
         layout.pin(self.cell, "TopMetal1", db.Box(x - TOP1 // 2, BOTTOM, x + TOP1 // 2, BOTTOM + PIN), "IBIAS")
