@@ -12,7 +12,7 @@ PORT_METALS = {"RFP": "Metal5", "RFN": "Metal5", "LOP": "Metal5", "LON": "Metal5
                "IFIN": "TopMetal2", "IFQP": "TopMetal2", "IFQN": "TopMetal2", "IBIAS": "TopMetal1",
                "VDD": "TopMetal1", "VSS": "TopMetal2"}
 EDGES = {"RFP": "bottom", "RFN": "bottom", "IBIAS": "bottom", "LOP": "top", "LON": "top", "VDD": "top",
-         "IFIP": "left", "IFIN": "left", "IFQP": "right", "IFQN": "right", "VSS": "left/right"}
+         "IFIP": "left", "IFIN": "left", "IFQP": "right", "IFQN": "right", "VSS": "left"}
 
 
 @pytest.fixture(scope="module")
@@ -61,14 +61,17 @@ def test_lo_routes_have_one_length_and_one_layer_set(drawn):
 def test_rf_lines_are_mirror_images(drawn):
     block, gds = drawn
     layout = read_gds(gds)
-    metal = db.Region(layout.cell(block.name).shapes(kit.layer(layout, "Metal3"))).merged()
-    for gate in ("G1", "G2"):
-        bus = block.placed["I"].nested("PAIR").bus(gate)
-        line = [box for box in (polygon.bbox() for polygon in metal.each())
-                if box.bottom == bus.bottom and box.top == bus.top and box.width() > 200000]
-        print(f"{gate}: {line}")
-        assert len(line) == 1, gate
-        assert line[0].left == -line[0].right
+    shapes = layout.cell(block.name).shapes(kit.layer(layout, "Metal5"))
+    heights = set(block.rf_y.values())
+    lines = [box for box in (shape.bbox() for shape in shapes.each())
+             if box.width() > 200000 and box.center().y in heights]
+    print(f"RF lines: {lines}")
+    assert len(lines) == 2
+    for line in lines:
+        assert line.left == -line.right
+    for net, height in block.rf_y.items():
+        assert any(line.center().y == height for line in lines), net
+    assert abs(block.rf_y["RFGP"] - block.rf_y["RFGN"]) >= 4000
 
 
 def test_ports_are_labelled_on_the_edge(drawn):

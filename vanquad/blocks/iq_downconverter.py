@@ -599,10 +599,7 @@ class IqDownconverter(Block):
             inner = edge + PIN if edge == LEFT else edge - PIN
             layout.pin(self.cell, "TopMetal2", db.Box(min(edge, inner), y - TOP2 // 2, max(edge, inner),
                                                       y + TOP2 // 2), net)
-        for edge in (LEFT, RIGHT):
-            inner = edge + PIN if edge == LEFT else edge - PIN
-            layout.pin(self.cell, "TopMetal2", db.Box(min(edge, inner), VSS_RAIL[0], max(edge, inner), VSS_RAIL[1]),
-                       "VSS")
+        layout.pin(self.cell, "TopMetal2", db.Box(LEFT, VSS_RAIL[0], LEFT + PIN, VSS_RAIL[1]), "VSS")
         layout.pin(self.cell, "TopMetal1", db.Box(-PIN, TOP - PIN, PIN, TOP), "VDD")
         x = self.ibias_pin
         layout.pin(self.cell, "TopMetal1", db.Box(x - TOP1 // 2, BOTTOM, x + TOP1 // 2, BOTTOM + PIN), "IBIAS")

@@ -225,7 +225,7 @@ The pair stands upside down directly under the quad, so that its drain buses fac
 | IFQP, IFQN | output | TopMetal2, right edge | Q-channel IF |
 | IBIAS | input | TopMetal1, bottom edge | 50 uA reference into the block |
 | VDD | supply | TopMetal1 rail along the top edge | 1.08 V for every binding row |
-| VSS | supply | TopMetal2 rail, both side edges | ground |
+| VSS | supply | TopMetal2 rail across the tails, left edge | ground |
 
 The I cell takes the polyphase's OUT1 and OUT3 and the Q cell OUT4 and OUT2, so IFIP-IFIN leads IFQP-IFQN by 90 degrees for RF above LO. Both cells share RFGP and RFGN behind the RF coupler, VREF, and their IBIAS and TG, so that the two reference units in each cell's tail mirror form one reference of four units that both tails copy.
 
@@ -248,7 +248,7 @@ The I cell takes the polyphase's OUT1 and OUT3 and the Q cell OUT4 and OUT2, so 
 
 The two cells are mirror images about the block's axis, with their IF loads and loops facing it, and the polyphase stands on that axis at the quads' height. Each polyphase output climbs to TopMetal1, runs vertically in TopMetal1 to a lane of its own, horizontally in TopMetal2 to its quad gate's column and down again, so the four routes use the same layers and cross one another only on different metals. The polyphase's top plate straps leave OUT1 and OUT2 free to rise and OUT3 and OUT4 to fall, and the lanes are set so that all four routes are 185.3 um long. The rising lanes run between the IF load capacitors and the loop capacitors, and the falling ones below the gates, so that no LO lane passes over an IF capacitor. The RF lines continue the pairs' gate buses in Metal3, straight from the I pair to the Q pair, and the RF trunk meets them on the axis, RFGN in Metal4 under RFGP in Metal5, so the two cells' RF branches are mirror images. The trunk comes up between the tails from the RF coupler below them. The LO coupler feeds the polyphase from above, LOCP in Metal4 to IN1 and IN2 and LOCN in Metal5 round the left to IN4 and IN3.
 
-The tail current reaches VSS through a TopMetal2 rail across both tails, which lands on each tail mirror's Metal3 VSS plane at both of its ends through full via arrays, with the VSS pins at the rail's ends. VDD comes down from a TopMetal1 rail along the top edge onto each cell's VDD spine and onto the bias rows. The bias network shares no route with the LO: the pmos mirror, the IB source and the LO feed stand left of the LO coupler, the replicas and the resistors right of it, and the sink beside the RF coupler, with PD, TG, RFCM, VREF, IBI and IBQ in Metal3 to Metal5 round the sides and along the top. Every other ring joins VSS through Metal1 bridges.
+The tail current reaches VSS through a TopMetal2 rail across both tails, which lands on each tail mirror's Metal3 VSS plane at both of its ends through full via arrays, with the VSS pin at the rail's left end. VDD comes down from a TopMetal1 rail along the top edge onto each cell's VDD spine and onto the bias rows. The bias network shares no route with the LO: the pmos mirror, the IB source and the LO feed stand left of the LO coupler, the replicas and the resistors right of it, and the sink beside the RF coupler, with PD, TG, RFCM, VREF, IBI and IBQ in Metal3 to Metal5 round the sides and along the top. Every other ring joins VSS through Metal1 bridges.
 
 The RF common mode comes from a pair slice between two rppd from VDD. The pair's Vgs rises with the threshold, so the tail node sits lowest at ss_cold (0.20 V), where the quads leave the pair least room, and highest at ff_hot (0.30 V), where the tail mirror needs it. The tail mirror's least output voltage moves only from 0.20 to 0.24 V over the corners, so the plan's replica of a tail unit, whose Vgs follows the threshold, was dropped for the second rppd. The LO feed runs out of headroom just below VDD, so the LO common mode sits at 1.03 V at tt and 1.05 V at ss_cold, and the quad slice lowers it to 1.00 V at ff_hot, where the quad threshold is lowest. The bias network draws about 33 uA from VDD with both IB currents. `runs/iq.md` gives the figures at each corner.
 
