@@ -5,8 +5,11 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGNS := design/iq_downconverter.toml design/variants.toml
 CONFIG := signoff/iq_downconverter.toml
+BLOCK := iq_downconverter
+REDUCED := build/reduced/$(BLOCK).spice
+BLOCK_DC_NETS := VSS VDD IBIAS TG xi_xtail_n1 xi_xtail_n2 xq_xtail_n1 xq_xtail_n2
 
-.PHONY: all venv views netlists pictures rules signoff parasitics test clean
+.PHONY: all venv views netlists pictures rules reduced signoff parasitics test clean
 
 all: signoff
 
@@ -40,7 +43,16 @@ pictures: views
 rules: views
 	$(PY) -m vanquad.rules $(DESIGNS) --gds build/gds --netlists build/netlists
 
-signoff: views
+# Extract the block and collapse its DC nets, once the configuration signs off on the reduced netlist
+reduced: views
+	@if grep -q '$(REDUCED)' $(CONFIG); then \
+		signoff extract $(CONFIG) $(BLOCK) || exit 1; \
+		$(PY) -m vanquad.reduce build/extracted/$(BLOCK).spice $(REDUCED) --nets $(BLOCK_DC_NETS) || exit 1; \
+	else \
+		echo "reduced: $(CONFIG) does not name $(REDUCED), so nothing is reduced"; \
+	fi
+
+signoff: reduced
 	signoff run $(CONFIG)
 
 # Report the wiring capacitance of every port net from the last signoff run
