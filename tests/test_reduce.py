@@ -111,12 +111,12 @@ def test_fingers_on_one_set_of_nodes_merge_with_sums(tmp_path):
     assert result.count("mos") == 2
     merged = elements["X0"]
     assert merged.nodes == ["OUT", "IN", "VSS", "VSS"]
-    assert merged.parameter("w") == "8u" and merged.parameter("ng") == "4" and merged.parameter("l") == "0.13u"
-    assert merged.parameter("pre_layout") == "0"
+    assert merged.parameter("w") == "2u" and merged.parameter("l") == "0.13u" and merged.parameter("m") == "4"
+    assert merged.parameter("ng") is None and merged.parameter("pre_layout") == "0"
 
-    # X2 lies the other way round, so its drain junction joins the merged device's source
-    assert merged.parameter("ad") == "4p" and merged.parameter("pd") == "16u"
-    assert merged.parameter("as") == "9p" and merged.parameter("ps") == "26u"
+    # X2 lies the other way round, so its drain junction counts on the merged device's source
+    assert merged.parameter("ad") == "1p" and merged.parameter("pd") == "4u"
+    assert merged.parameter("as") == "2.25p" and merged.parameter("ps") == "6.5u"
 
 
 def test_fingers_stay_apart_while_a_terminal_is_still_a_piece(tmp_path):
@@ -124,8 +124,8 @@ def test_fingers_stay_apart_while_a_terminal_is_still_a_piece(tmp_path):
     elements = by_name(result)
     print(f"{summary.fingers_merged} merged")
     assert summary.fingers_merged == 2
-    assert elements["X0"].nodes == ["OUT__a1", "IN", "VSS", "VSS"] and elements["X0"].parameter("ng") == "3"
-    assert elements["X3"].nodes == ["OUT", "IN", "VSS", "VSS"] and elements["X3"].parameter("ng") is None
+    assert elements["X0"].nodes == ["OUT__a1", "IN", "VSS", "VSS"] and elements["X0"].parameter("m") == "3"
+    assert elements["X3"].nodes == ["OUT", "IN", "VSS", "VSS"] and elements["X3"].parameter("m") is None
 
 
 def test_keep_fingers_leaves_every_device(tmp_path):
@@ -143,7 +143,7 @@ def test_unequal_widths_stay_apart_in_both_orders(tmp_path, first, second):
 
 
 @pytest.mark.parametrize("change", [{"l": "0.26u"}, {"model": "sg13_lv_pmos"}, {"gate": "D"}, {"bulk": "S"},
-                                    {"drain": "G"}])
+                                    {"drain": "G"}, {"junctions": "ad=1p pd=4u as=2p ps=6u ng=2"}])
 def test_fingers_that_differ_in_one_respect_stay_apart(tmp_path, change):
     fields = {"drain": "D", "source": "S", **change}
     text = cell_of(mos("X0", "D", "S"), mos("X1", **fields))
@@ -154,7 +154,8 @@ def test_fingers_that_differ_in_one_respect_stay_apart(tmp_path, change):
 def test_widths_in_other_units_still_merge(tmp_path):
     text = cell_of(mos("X0", "D", "S", w="2u"), mos("X1", "D", "S", w="2e-6"))
     _, result, summary = reduced(tmp_path, text, ["VSS"])
-    assert summary.fingers_merged == 1 and result.elements[0].parameter("w") == "4u"
+    assert summary.fingers_merged == 1
+    assert result.elements[0].parameter("w") == "2u" and result.elements[0].parameter("m") == "2"
 
 
 def test_fingers_whose_junctions_the_model_computes_keep_their_orientation(tmp_path):
@@ -164,8 +165,8 @@ def test_fingers_whose_junctions_the_model_computes_keep_their_orientation(tmp_p
     _, result, summary = reduced(tmp_path, text, ["VSS"])
     elements = by_name(result)
     assert summary.fingers_merged == 1
-    assert elements["X0"].parameter("as") == "0p" and elements["X0"].parameter("ad") == "2p"
-    assert elements["X1"].parameter("ng") is None
+    assert elements["X0"].parameter("as") == "0p" and elements["X0"].parameter("ad") == "1p"
+    assert elements["X0"].parameter("m") == "2" and elements["X1"].parameter("m") is None
 
 
 def test_multiplied_device_is_left_alone(tmp_path):

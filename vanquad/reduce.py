@@ -225,7 +225,7 @@ def finger_key(where, item):
     if multiplier is not None and number(where, item, "m") != 1:
         return None
     others = tuple(sorted((key.lower(), text) for key, text in item.params
-                          if key.lower() not in {"w", "l", "ng", "m", *SUMMED}))
+                          if key.lower() not in {"w", "l", "m", *SUMMED}))
     present = tuple(key for key in SUMMED if item.parameter(key) is not None)
     computed = len(present) < len(SUMMED) or number(where, item, "as") <= 0
     drain, gate, source, bulk = item.nodes
@@ -261,15 +261,18 @@ def merge(netlist, elements):
 
 
 def combine(cell, fingers):
-    """Return one device with the fingers' w, ng and junctions summed, in the first finger's orientation."""
+    """Return one device that stands for parallel fingers of one size, in the first finger's orientation.
+
+    The fingers are repeated with m and their junctions averaged. The kit's model gives one device of ng fingers
+    less drain and gate capacitance than the same fingers drawn apart (about 20 % less at 180 fingers), so w and
+    ng are left as each finger has them.
+    """
     first = fingers[0]
     if len(fingers) == 1:
         return first
     where = f".subckt {cell}"
-    width = sum(number(where, finger, "w") for finger in fingers)
-    count = sum(int(number(where, finger, "ng", "1")) for finger in fingers)
 
-    # Sum the junctions on the first finger's drain and source
+    # Average the junctions on the first finger's drain and source
     totals = dict.fromkeys(SUMMED, 0.0)
     for finger in fingers:
         turned = finger.nodes[0] != first.nodes[0]
@@ -282,17 +285,12 @@ def combine(cell, fingers):
     params = []
     for key, text in first.params:
         lower = key.lower()
-        if lower == "w":
-            params.append((key, scaled(width, 1e-6, "u")))
-            if first.parameter("ng") is None:
-                params.append(("ng", str(count)))
-        elif lower == "ng":
-            params.append((key, str(count)))
-        elif lower in SUMMED:
-            total = totals[lower]
-            params.append((key, scaled(total, 1e-12, "p") if lower in AREAS else scaled(total, 1e-6, "u")))
-        else:
+        if lower in SUMMED:
+            mean = totals[lower] / len(fingers)
+            params.append((key, scaled(mean, 1e-12, "p") if lower in AREAS else scaled(mean, 1e-6, "u")))
+        elif lower != "m":
             params.append((key, text))
+    params.append(("m", str(len(fingers))))
     return Element(first.name, list(first.nodes), model=first.model, params=params)
 
 
