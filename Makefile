@@ -7,7 +7,11 @@ DESIGNS := design/iq_downconverter.toml design/variants.toml
 CONFIG := signoff/iq_downconverter.toml
 BLOCK := iq_downconverter
 REDUCED := build/reduced/$(BLOCK).spice
-BLOCK_DC_NETS := VSS VDD IBIAS TG xi_xtail_n1 xi_xtail_n2 xq_xtail_n1 xq_xtail_n2
+# Keep VDD's wiring, because shorting it raised the gain of the stand-in block by 0.03 dB at tt
+BLOCK_DC_NETS := VSS IBIAS TG VREF IBI IBQ \
+	xi_xtail_n1 xi_xtail_n2 xi_bias xi_xloop_t xi_xloop_x xi_xloop_y \
+	xq_xtail_n1 xq_xtail_n2 xq_bias xq_xloop_t xq_xloop_x xq_xloop_y
+BLOCK_JOINED_NETS := xi_tail xq_tail
 
 .PHONY: all venv views netlists pictures rules reduced signoff parasitics test clean
 
@@ -47,7 +51,8 @@ rules: views
 reduced: views
 	@if grep -q '$(REDUCED)' $(CONFIG); then \
 		signoff extract $(CONFIG) $(BLOCK) || exit 1; \
-		$(PY) -m vanquad.reduce build/extracted/$(BLOCK).spice $(REDUCED) --nets $(BLOCK_DC_NETS) || exit 1; \
+		$(PY) -m vanquad.reduce build/extracted/$(BLOCK).spice $(REDUCED) --nets $(BLOCK_DC_NETS) \
+			--join $(BLOCK_JOINED_NETS) || exit 1; \
 	else \
 		echo "reduced: $(CONFIG) does not name $(REDUCED), so nothing is reduced"; \
 	fi

@@ -175,6 +175,73 @@ def test_multiplied_device_is_left_alone(tmp_path):
     assert summary.fingers_merged == 0 and by_name(result)["X1"].parameter("m") == "2"
 
 
+# Current-source pieces
+
+MIRROR = """\
+* mirror, extracted by Magic
+.subckt mirror INP INN OUTP OUTN BIAS VSS
+Rw0 tail__a1 tail__a2 4.0
+Rw1 tail__a2 tail__a3 6.0
+Rw2 tail__a3 tail__a4 8.0
+Rw3 tail__a1 tail__a4 9.0
+Rw4 BIAS BIAS__a1 30.0
+Cw0 tail__a1 VSS 1f
+Cw1 tail__a2 tail__a1 0.5f
+Cw2 tail__a4 OUTP 0.25f
+X0 tail__a1 BIAS VSS VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=1u pre_layout=0
+X1 tail__a2 BIAS__a1 VSS VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=4u l=1u pre_layout=0
+X2 OUTP INP tail__a3 VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u pre_layout=0
+X3 OUTN INN tail__a4 VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u pre_layout=0
+.ends mirror
+"""
+
+
+def joined(tmp_path, nets, join, fingers=True):
+    netlist = read(write(tmp_path, MIRROR, "mirror.spice"))
+    result, summary = reduce(netlist, nets, join, fingers=fingers)
+    print(f"collapsed {' '.join(nets)}, joined {' '.join(join)}: {summary}")
+    for item in result.elements:
+        print(f"  {item.line()}")
+    return netlist, result, summary
+
+
+def test_pieces_that_only_current_sources_reach_are_joined(tmp_path):
+    _, result, summary = joined(tmp_path, ["VSS", "BIAS"], ["tail"])
+    elements = by_name(result)
+    assert summary.pieces_joined == 2 and summary.resistors_joined == 1
+    assert "Rw0" not in elements
+    assert elements["Rw1"].nodes == ["tail__joined", "tail__a3"]
+    assert elements["Rw3"].nodes == ["tail__joined", "tail__a4"]
+    assert elements["Rw2"].nodes == ["tail__a3", "tail__a4"]
+    assert elements["Cw0"].nodes == ["tail__joined", "VSS"]
+
+    # The two mirror devices now lie in parallel and merge, while the pair's sources keep their pieces
+    assert elements["X0"].nodes == ["tail__joined", "BIAS", "VSS", "VSS"] and elements["X0"].parameter("m") == "2"
+    assert elements["X2"].nodes[2] == "tail__a3" and elements["X3"].nodes[2] == "tail__a4"
+
+
+def test_capacitor_between_joined_pieces_is_dropped(tmp_path):
+    original, result, summary = joined(tmp_path, ["VSS", "BIAS"], ["tail"])
+    assert "Cw1" not in by_name(result)
+    assert summary.capacitance_dropped == pytest.approx(0.5 * FEMTO)
+    assert result.capacitance() == pytest.approx(original.capacitance() - 0.5 * FEMTO)
+
+
+def test_device_with_its_gate_on_an_uncollapsed_net_is_no_current_source(tmp_path):
+    _, result, summary = joined(tmp_path, ["VSS"], ["tail"])
+    elements = by_name(result)
+    assert summary.pieces_joined == 0 and summary.resistors_joined == 0
+    assert elements["X1"].nodes[0] == "tail__a2" and elements["Rw0"].nodes == ["tail__a1", "tail__a2"]
+
+
+def test_joined_net_must_exist_and_not_be_collapsed(tmp_path):
+    netlist = read(write(tmp_path, MIRROR, "mirror.spice"))
+    with pytest.raises(ReduceError, match="has no net TAIL"):
+        reduce(netlist, ["VSS"], ["TAIL"])
+    with pytest.raises(ReduceError, match="tail is both collapsed and joined"):
+        reduce(netlist, ["VSS", "tail"], ["tail"])
+
+
 # Garbled input
 
 @pytest.mark.parametrize("line, message", [
@@ -248,6 +315,14 @@ def test_command_writes_a_netlist_that_reads_back(tmp_path):
     again = read(out)
     assert again.count("r") == 2 and again.count("mos") == 2
     assert again.capacitance() == pytest.approx(3.75 * FEMTO)
+
+
+def test_command_joins_current_source_pieces(tmp_path):
+    out = tmp_path / "mirror.reduced.spice"
+    done = run(write(tmp_path, MIRROR, "mirror.spice"), out, "--nets", "VSS", "BIAS", "--join", "tail")
+    assert done.returncode == 0
+    assert "joined 2 pieces of tail (1 resistors), merged 1 fingers" in done.stdout
+    assert read(out).count("mos") == 3
 
 
 def test_command_fails_on_a_missing_file(tmp_path):

@@ -79,6 +79,8 @@ class Netlist:
 @dataclass
 class Summary:
     resistors_collapsed: int = 0
+    resistors_joined: int = 0
+    pieces_joined: int = 0
     capacitors_dropped: int = 0
     capacitance_dropped: float = 0.0
     fingers_merged: int = 0
@@ -181,12 +183,16 @@ def scaled(amount, scale, suffix):
     return f"{amount / scale:.9g}{suffix}"
 
 
-def reduce(netlist, nets, fingers=True):
-    """Collapse the wiring of the named nets and merge parallel MOS fingers; return the new netlist and a summary."""
+def reduce(netlist, nets, joined=(), fingers=True):
+    """Collapse the wiring of the named nets, join the current-source pieces of the joined nets and merge
+    parallel MOS fingers; return the new netlist and a summary."""
     present = {net_of(node) for node in netlist.nodes()}
-    missing = [net for net in nets if net not in present]
+    missing = [net for net in [*nets, *joined] if net not in present]
     if missing:
         raise ReduceError(f".subckt {netlist.cell} has no net {', '.join(missing)}")
+    twice = sorted(set(nets) & set(joined))
+    if twice:
+        raise ReduceError(f"{', '.join(twice)} is both collapsed and joined")
     named = set(nets)
     summary = Summary()
 
@@ -207,10 +213,46 @@ def reduce(netlist, nets, fingers=True):
             continue
         kept.append(Element(item.name, nodes, item.value, item.text, item.model, list(item.params)))
 
+    # Join the pieces that only current sources reach
+    for net in joined:
+        kept = join(kept, net, named, summary)
+
     # Merge fingers that now share all four terminals
     if fingers:
         kept, summary.fingers_merged = merge(netlist, kept)
     return Netlist(netlist.cell, list(netlist.ports), netlist.title, kept), summary
+
+
+def join(elements, net, named, summary):
+    """Join every piece of a net that no device reaches but a MOS whose gate lies on a collapsed net.
+
+    Such a MOS is a current source whose drain current hardly depends on the few ohms between its drain and the
+    rest of the net. Pieces that a signal-driven device reaches keep their wiring.
+    """
+    pieces = {node for item in elements for node in item.nodes if net_of(node) == net}
+    signal = set()
+    for item in elements:
+        if item.kind != "x":
+            continue
+        current_source = item.model in MOS_MODELS and net_of(item.nodes[1]) in named
+        if not current_source:
+            signal.update(node for node in item.nodes if node in pieces)
+    together = pieces - signal
+    target = net if net in together else f"{net}__joined"
+
+    result = []
+    for item in elements:
+        nodes = [target if node in together else node for node in item.nodes]
+        if item.kind in UNITS and nodes[0] == nodes[1] and nodes[0] == target:
+            if item.kind == "r":
+                summary.resistors_joined += 1
+            else:
+                summary.capacitors_dropped += 1
+                summary.capacitance_dropped += item.value
+            continue
+        result.append(Element(item.name, nodes, item.value, item.text, item.model, list(item.params)))
+    summary.pieces_joined += len(together)
+    return result
 
 
 def finger_key(where, item):
@@ -308,13 +350,16 @@ def main(argv=None):
     parser.add_argument("out", help="reduced netlist to write")
     parser.add_argument("--nets", nargs="+", required=True, metavar="NET",
                         help="nets whose resistors are shorted, each named as in the schematic")
+    parser.add_argument("--join", nargs="+", default=[], metavar="NET",
+                        help="nets whose pieces that only current sources reach are joined into one node")
     parser.add_argument("--keep-fingers", action="store_true", help="leave every MOS finger a device of its own")
     arguments = parser.parse_args(argv)
 
     try:
         original = read(arguments.netlist)
         print(f"reduce: {arguments.netlist}: {describe(original)}", flush=True)
-        reduced, summary = reduce(original, arguments.nets, fingers=not arguments.keep_fingers)
+        reduced, summary = reduce(original, arguments.nets, arguments.join,
+                                    fingers=not arguments.keep_fingers)
     except ReduceError as problem:
         print(f"reduce: error: {problem}", file=sys.stderr)
         return 2
@@ -325,7 +370,8 @@ def main(argv=None):
     out.write_text(reduced.text())
     print(f"reduce: collapsed {summary.resistors_collapsed} resistors of {' '.join(arguments.nets)}, "
           f"dropped {summary.capacitors_dropped} capacitors ({summary.capacitance_dropped * 1e15:.3f} fF) within "
-          f"one net, merged {summary.fingers_merged} fingers")
+          f"one net, joined {summary.pieces_joined} pieces of {' '.join(arguments.join) or 'no net'} "
+          f"({summary.resistors_joined} resistors), merged {summary.fingers_merged} fingers")
     print(f"reduce: {out}: {describe(reduced)}")
     return 0
 
