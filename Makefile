@@ -50,7 +50,7 @@ rules: views
 # Extract the block and collapse its DC nets, once the configuration signs off on the reduced netlist
 reduced: views
 	@if grep -q '$(REDUCED)' $(CONFIG); then \
-		signoff extract $(CONFIG) $(BLOCK) || exit 1; \
+		signoff extract -D reduced= $(CONFIG) $(BLOCK) || exit 1; \
 		$(PY) -m vanquad.reduce build/extracted/$(BLOCK).spice $(REDUCED) --nets $(BLOCK_DC_NETS) \
 			--join $(BLOCK_JOINED_NETS) || exit 1; \
 	else \
