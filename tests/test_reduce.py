@@ -251,6 +251,7 @@ def test_joined_net_must_exist_and_not_be_collapsed(tmp_path):
     ("X9 OUT IN sg13_lv_nmos w=2u l=0.13u", "MOS line .* needs drain, gate, source and bulk"),
     ("X9 OUT IN VSS VSS sg13_lv_nmos w=2u", "has no l"),
     ("X9 OUT IN VSS VSS sg13_lv_nmos w=wide l=0.13u", "has w=wide, not a number"),
+    ("X9 OUT IN VSS VSS sg13_lv_nmos ad=big w=2u l=0.13u", "has ad=big, not a number"),
     ("X9 OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u extra", "needs nodes, a model and then key=value parameters"),
     ("L9 OUT VSS 1n", "is no resistor, capacitor or device line"),
 ])

@@ -157,15 +157,16 @@ def element(where, tokens):
             if not key or not text:
                 raise ReduceError(f"{where}: device line {line!r} has a parameter {token!r} with no name or value")
             params.append((key, text))
-        element = Element(tokens[0], positional[1:-1], model=positional[-1], params=params)
-        if element.model in MOS_MODELS:
-            if len(element.nodes) != 4:
+        device = Element(tokens[0], positional[1:-1], model=positional[-1], params=params)
+        if device.model in MOS_MODELS:
+            if len(device.nodes) != 4:
                 raise ReduceError(f"{where}: MOS line {line!r} needs drain, gate, source and bulk")
-            for key in ("w", "l"):
-                if element.parameter(key) is None:
+            for key in ("w", "l", *SUMMED):
+                if key in ("w", "l") and device.parameter(key) is None:
                     raise ReduceError(f"{where}: MOS line {line!r} has no {key}")
-                number(where, element, key)
-        return element
+                if device.parameter(key) is not None:
+                    number(where, device, key)
+        return device
     raise ReduceError(f"{where}: {line!r} is no resistor, capacitor or device line")
 
 
