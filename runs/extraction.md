@@ -115,6 +115,6 @@ Three periods miss the settle rows at every corner (0.217 and 0.285 degree at tt
 ## Known differences
 
 - The LO-to-IF isolation reads 0.46 to 0.69 dB higher on the reduced netlist, because VSS is shorted (+0.57 dB with VSS alone at tt). On the stand-in's mismatch samples the isolation is 54 to 59 dB against the 45 dB limit.
-- On rc itself, sample 1 at ss_cold settled to 0.1315 degree, so the `iq_settle_phase` stretch row misses on an RC-extracted block with four periods, before any reduction. The reduction adds 0.01 to 0.03 degree to the settle phase.
+- On rc itself, sample 1 at ss_cold settled to 0.1315 degree, so the `iq_settle_phase` stretch row misses on an RC-extracted block with four periods, before any reduction. The reduction adds 0.01 to 0.03 degree to the settle phase. Five periods brought the settle phase to 0.026 degree at tt (chosen reduction, 70 s against 52 s) and to 0.063 degree at ss_cold sample 1 (fingers kept), and moved the phase error by +0.026 and +0.063 degree and the core current by -0.17 and -0.18 % against four periods. The bench was left at four periods.
 - A merged group of fingers draws its mismatch once. The kit scales the threshold and mobility draws by the area of all `m` fingers, so these keep the spread of separate fingers, but the width and length draws (4 nm and 2 nm sigma) are not averaged over the group. A hand estimate from the kit's mismatch parameters, with about 0.1 V of overdrive, raises the offset sigma of the loop's merged VREF-side sense devices from about 9.9 to 10.0 mV and the current sigma of a merged tail mirror from about 0.1 % to 0.23 %. It was not simulated over samples.
 - Joining the tail's current-source pieces moves the node that the bench prints as `tail_v` to the mirror side of the tail wiring.
