@@ -10,7 +10,7 @@ A node of Magic's netlist is named `NET` or `NET__suffix`, and every such node i
 2. For a net given with `--join`, the pieces that no device reaches but a MOS whose gate lies on a collapsed net (a current source such as the tail cascode) are joined into one node, and the resistors and capacitors between them are removed. Pieces that a signal-driven device reaches, such as the RF pair's sources on the tail net, keep their wiring.
 3. MOS devices of the kit with the same four nodes, model, l, w and other parameters are merged into the first of them with `m` set to their count and ad, as, pd and ps averaged. A finger that lies the other way round merges too, with its drain and source junctions exchanged. A finger whose as is zero (the kit's model then computes its own junctions) merges only with fingers of its own orientation, and a device that already has `m` other than 1 is left alone.
 
-The fingers are repeated with `m` rather than summed into w with `ng`. At 11.4 GHz one device of 180 fingers with `ng = 180` gave 20 % less drain admittance than 180 separate fingers with the same junction totals, while `m = 180` agreed in every printed digit (DC current and AC drain and source currents, scratch decks at tt). On the stand-in at tt, merging with `ng` moved the gain by +0.045 dB and the core current by -0.12 %, and merging with `m` moved them by less than 0.0005 dB and 0.002 %.
+The fingers are repeated with `m` rather than summed into w with `ng`. At 11.4 GHz one device of 180 fingers with `ng = 180` gave 20 % less drain admittance than 180 separate fingers with the same junction totals, while `m = 180` agreed in every printed digit (DC current and AC drain and source currents, scratch decks at tt). On the stand-in at tt, merging with `ng` moved the gain by +0.045 dB and the core current by -0.12 %, and merging with `m` moved them by less than 0.0005 dB and 0.003 %.
 
 You can run the reducer on any netlist that `signoff extract` writes:
 
@@ -30,7 +30,7 @@ It prints the resistors, capacitors, MOS devices and nodes before and after, and
 
 ## Signing off on the reduced netlist
 
-`make reduced` extracts the block with Magic's own netlist and reduces it into `build/reduced/iq_downconverter.spice`, with the nets listed in `BLOCK_DC_NETS` and `BLOCK_JOINED_NETS` of the Makefile. `make signoff` and `.ci/run` run it before `signoff run`. Until the configuration names the reduced netlist, the step prints that nothing is reduced and does nothing else. When the block's layout lands, you add these lines to `signoff/iq_downconverter.toml`:
+`make reduced` extracts the block with Magic's own netlist and reduces it into `build/reduced/iq_downconverter.spice`, with the nets listed in `BLOCK_DC_NETS` and `BLOCK_JOINED_NETS` of the Makefile. `make signoff` and `.ci/run` run it before `signoff run`. Until the configuration names the reduced netlist, the step prints that nothing is reduced and does nothing else. When the block's layout lands, you add the `[vars]` table to `signoff/iq_downconverter.toml` and give the block's existing `[[cell]]` its layout and extraction:
 
 ```
 [vars]
