@@ -5,13 +5,15 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGNS := design/iq_downconverter.toml design/variants.toml
 CONFIG := signoff/iq_downconverter.toml
-BLOCK := iq_downconverter
-REDUCED := build/reduced/$(BLOCK).spice
+# Cells whose rows are judged on a reduced extraction, and the nets that each reduction collapses or joins
+REDUCED := iq_downconverter gilbert
 # Keep VDD's wiring, because shorting it raised the gain of the stand-in block by 0.03 dB at tt
-BLOCK_DC_NETS := VSS IBIAS TG VREF IBI IBQ \
-	xi_xtail_n1 xi_xtail_n2 xi_bias xi_xloop_t xi_xloop_x xi_xloop_y \
-	xq_xtail_n1 xq_xtail_n2 xq_bias xq_xloop_t xq_xloop_x xq_xloop_y
-BLOCK_JOINED_NETS := xi_tail xq_tail
+DC_NETS_iq_downconverter := VSS IBIAS tg vref ibi ibq pd rt ls \
+	xi_xtail_n2 xi_bias xi_xloop_t xi_xloop_x xi_xloop_y \
+	xq_xtail_n2 xq_bias xq_xloop_t xq_xloop_x xq_xloop_y
+JOINED_NETS_iq_downconverter := xi_tail xq_tail
+DC_NETS_gilbert := VSS IBIAS TG VREF IB xtail_n1 xtail_n2 bias xloop_t xloop_x xloop_y
+JOINED_NETS_gilbert := tail
 
 .PHONY: all venv views netlists pictures rules reduced signoff parasitics test clean
 
@@ -48,15 +50,18 @@ pictures: views
 rules: views
 	$(PY) -m vanquad.rules $(DESIGNS) --gds build/gds --netlists build/netlists
 
-# Extract the block and collapse its DC nets, once the configuration signs off on the reduced netlist
+# Extract the reduced cells with Magic, emptying the variables that name the reduced netlists so that
+# signoff extract does not read the files being rebuilt, and collapse their DC nets
 reduced: views
-	@if grep -q '$(REDUCED)' $(CONFIG); then \
-		signoff extract -D reduced= $(CONFIG) $(BLOCK) || exit 1; \
-		$(PY) -m vanquad.reduce build/extracted/$(BLOCK).spice $(REDUCED) --nets $(BLOCK_DC_NETS) \
-			--join $(BLOCK_JOINED_NETS) || exit 1; \
-	else \
-		echo "reduced: $(CONFIG) does not name $(REDUCED), so nothing is reduced"; \
-	fi
+	signoff extract -D reduced_block= -D reduced_gilbert= $(CONFIG) $(REDUCED)
+	mkdir -p build/reduced
+	for cell in $(REDUCED); do \
+		$(MAKE) --no-print-directory reduce-$$cell || exit 1; \
+	done
+
+reduce-%:
+	$(PY) -m vanquad.reduce build/extracted/$*.spice build/reduced/$*.spice --nets $(DC_NETS_$*) \
+		--join $(JOINED_NETS_$*)
 
 signoff: reduced
 	signoff run $(CONFIG)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +14,8 @@ from vanquad import iq  # noqa: E402
 
 LOG = "run.log"
 DEVICES = "iq_devices.txt"
+CELLS = "cells.spice"
+BLOCK = "iq_downconverter"
 BIAS = ("xdut.xrfrep", "xdut.xlorep", "xdut.xsink", "xdut.xmd", "xdut.xibs")
 TAILS = ("xdut.xi.xtail", "xdut.xq.xtail")
 
@@ -42,13 +45,83 @@ def figures(text):
     }
 
 
-def headroom(text):
-    """Return the least Vds - 2 ID / gm of the bias network and of the two tail mirrors, with the device of each."""
+def headroom(text, netlist=None):
+    """Return the least Vds - 2 ID / gm of the bias network and of the two tail mirrors, with the device of each.
+
+    A flat extracted block keeps no instance names, so its devices are sorted into the same groups by the
+    nets on their terminals, read from the block's subcircuit in the run's netlist.
+    """
     devices = gilbert_headroom.parse(text)
-    bias = gilbert_headroom.headroom(devices, BIAS)
-    tails = gilbert_headroom.headroom(devices, TAILS)
-    feed = gilbert_headroom.headroom(devices, FEED)
-    return {"bias_headroom": bias[:2], "tail_headroom": tails[:2], "lo_feed_headroom": feed[:2]}
+    hierarchical = any(gilbert_headroom.owner(name, BIAS + TAILS + FEED) for name, _ in devices)
+    if hierarchical or netlist is None:
+        bias = gilbert_headroom.headroom(devices, BIAS)
+        tails = gilbert_headroom.headroom(devices, TAILS)
+        feed = gilbert_headroom.headroom(devices, FEED)
+        return {"bias_headroom": bias[:2], "tail_headroom": tails[:2], "lo_feed_headroom": feed[:2]}
+    groups = flat_groups(netlist)
+    found = {}
+    for name, group in (("bias_headroom", "bias"), ("tail_headroom", "tail"), ("lo_feed_headroom", "feed")):
+        chosen = [(device, values) for device, values in devices if groups.get(flat_name(device)) == group]
+        if not chosen:
+            raise gilbert_headroom.HeadroomError(f"no device of the {group} group in the flat block")
+        found[name] = least(chosen, group)
+    return found
+
+
+def flat_name(device):
+    """The instance name of a device of the flat block, such as x1248 for n.xdut.x1248.nsg13_lv."""
+    parts = device.lower().split(".")
+    return parts[2] if len(parts) > 3 and parts[1] == "xdut" else None
+
+
+def flat_groups(netlist):
+    """Sort the MOS devices of the flat block into the bias, tail and LO feed groups by their nets."""
+    body = re.search(rf"^\.subckt\s+{BLOCK}\s.*?^\.ends", netlist, re.M | re.I | re.S)
+    if not body:
+        raise gilbert_headroom.HeadroomError(f"the netlist holds no .subckt {BLOCK}")
+    groups = {}
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x") or not any("sg13_lv" in field for field in fields):
+            continue
+        model = next(field for field in fields if "sg13_lv" in field).lower()
+        nodes = [field.lower().split("__")[0] for field in fields[1:fields.index(next(
+            field for field in fields if "sg13_lv" in field))]]
+        if len(nodes) != 4:
+            raise gilbert_headroom.HeadroomError(f"device line '{line.strip()}' has {len(nodes)} nodes, not 4")
+        drain, gate, source, _ = nodes
+        ends = {drain, source}
+        sink = any(node.startswith("xsink_") for node in nodes)
+        if "pmos" in model:
+            group = "feed" if "locm" in ends else "bias" if ends & {"pd", "ibi", "ibq"} else None
+        elif sink or ends & {"rt", "ls", "pd"}:
+            group = "bias"
+        elif gate in ("tg", "ibias"):
+            group = "tail"
+        else:
+            group = None
+        if group:
+            groups[fields[0].lower()] = group
+    return groups
+
+
+def least(devices, group):
+    """Return (least Vds - 2 ID / gm, device) over biased devices, leaving out dummies."""
+    found = None
+    for name, values in devices:
+        missing = [key for key in gilbert_headroom.NEEDED if key not in values]
+        if missing:
+            raise gilbert_headroom.HeadroomError(f"{name} has no {', '.join(missing)}")
+        if abs(values["vgs"]) < gilbert_headroom.DUMMY_VGS:
+            continue
+        if values["gm"] <= 0:
+            raise gilbert_headroom.HeadroomError(f"{name} has gm = {values['gm']:g}, so it conducts no drain current")
+        room = abs(values["vds"]) - 2 * abs(values["ids"]) / values["gm"]
+        if found is None or room < found[0]:
+            found = (room, name)
+    if found is None:
+        raise gilbert_headroom.HeadroomError(f"no biased device in the {group} group")
+    return found
 
 
 def main():
@@ -68,7 +141,8 @@ def main():
         return 1
     try:
         found = figures(log.read_text())
-        rooms = headroom(listing.read_text())
+        cells = Path(folder) / CELLS
+        rooms = headroom(listing.read_text(), cells.read_text() if cells.is_file() else None)
     except iq.IQError as problem:
         print(f"error: {log}: {problem}", file=sys.stderr)
         return 1

@@ -21,7 +21,7 @@ make test     # the unit tests, with pytest
 | `make netlists` | copies the built netlists to `netlists/`, the committed views that sign-off compares with the build |
 | `make rules` | checks the project's own layout rules on every built cell (see Layout rules) |
 | `make pictures` | renders `doc/pictures/*.png` from the built GDS |
-| `make reduced` | once `signoff/iq_downconverter.toml` names `build/reduced/iq_downconverter.spice`, extracts the block and shorts the wiring of its DC nets into that file, which `make signoff` and CI then sign off on (see `runs/extraction.md`) |
+| `make reduced` | extracts the down-converter and the Gilbert cell and shorts the wiring of their DC nets into `build/reduced/`, which `make signoff` and CI sign off on (see `runs/extraction.md`) |
 | `make parasitics` | after a `signoff run`, writes `runs/parasitics.md`, the wiring capacitance of every port net of every signed-off cell (see Wiring parasitics) |
 
 After you change a generator or a design file, run `make netlists` and commit `netlists/`, because the `rebuilt` check fails when the committed netlists differ from the ones just built.

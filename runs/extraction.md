@@ -30,19 +30,9 @@ It prints the resistors, capacitors, MOS devices and nodes before and after, and
 
 ## Signing off on the reduced netlist
 
-`make reduced` extracts the block with Magic's own netlist and reduces it into `build/reduced/iq_downconverter.spice`, with the nets listed in `BLOCK_DC_NETS` and `BLOCK_JOINED_NETS` of the Makefile. `make signoff` and `.ci/run` run it before `signoff run`. Until the configuration names the reduced netlist, the step prints that nothing is reduced and does nothing else. When the block's layout lands, you add the `[vars]` table to `signoff/iq_downconverter.toml` and give the block's existing `[[cell]]` its layout and extraction:
+`make reduced` extracts the block and the Gilbert cell with Magic's own netlist and reduces them into `build/reduced/iq_downconverter.spice` and `build/reduced/gilbert.spice`, with the nets listed in `DC_NETS_CELL` and `JOINED_NETS_CELL` of the Makefile. `make signoff` and `.ci/run` run it before `signoff run`, and `signoff/iq_downconverter.toml` names the two files as the cells' `extracted` netlists through the variables `reduced_block` and `reduced_gilbert`. The step runs `signoff extract -D reduced_block= -D reduced_gilbert= ...`, which empties both variables, so that the extraction comes from Magic and not from the files being rebuilt. The reducer refuses a net name that an extraction does not hold. Magic writes the block's inner nets in lower case (`tg`, `vref`, `pd`) and its ports in upper case. The fault `polyphase_cap_cut` changes the block's layout and netlist, so its build line reads `make netlists reduced`.
 
-```
-[vars]
-reduced = "build/reduced/iq_downconverter.spice"
-
-[[cell]]
-name = "iq_downconverter"
-layout = "build/gds/iq_downconverter.gds"
-extracted = "$reduced"
-```
-
-The step runs `signoff extract -D reduced= ...`, which empties the variable, so that the extraction comes from Magic and not from the file being rebuilt. The reducer refuses a net name that the block's extraction does not hold, so the first `make reduced` on the real layout shows at once whether the flattened names in the Makefile (such as `xi_xtail_n2` and `xi_tail`) match Magic's. A fault that changes the block's layout must rebuild the reduced netlist too, so its build line must read `make views reduced`.
+In the block, the bias network's DC nets (`pd`, `rt`, `ls`, `ibi`, `ibq`, `vref`, `tg`) are collapsed too. The coupler common modes `rfcm` and `locm` keep their wiring, because each is a node of its coupler's resistors at the RF or LO frequency.
 
 VDD keeps its wiring, because shorting it alone raised the gain by 0.033 dB at tt, and with it the DC-net reduction reached +0.058 dB at ff_hot. The tail net keeps the wiring of every piece that the RF pair reaches, because shorting the whole tail net raised the gain by 0.10 dB.
 
