@@ -421,3 +421,58 @@ the project's generators, run by ``signoff run signoff/iq_downconverter.toml
        ``vanquad:miss:loop_offset``. On the block's schematic the phase
        error reaches 2.77 degrees and the IRR falls to 32.3 dB on 2 of 18
        samples (``runs/iq.md``).
+
+Review of the block's layout (issue 15)
+---------------------------------------
+
+The block's layout was extracted with ``signoff extract`` after each change
+and read with the project's parasitics reader and short AC decks on the
+reduced extraction, and then judged by ``signoff run`` on 18 samples. These
+findings came out of that work. ``runs/iq.md`` gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R23. Thin LO input routes starve the polyphase
+     - With 0.38 um Metal4 and Metal5 routes and single cuts from the LO
+       coupler to the polyphase inputs, the quad gates got 0.29 V peak
+       differential of LO, against 0.39 V with the routes' resistance
+       shorted.
+     - high
+     - The routes are 2 um wide and land on every bus through a cut array
+       on each via level, which gives 0.37 V. The rest of the loss against
+       the polyphase bench's 0.44 V comes from the coupler in front of the
+       polyphase's low input impedance.
+     - ``vanquad:miss:lo_gate_amplitude`` and the conversion_gain row.
+   * - R24. RF lines side by side load the RF input
+     - The first RF lines continued the pair's gate buses 0.3 um apart in
+       Metal3 across the block, with 52 fF between them and 101 fF on each.
+     - medium
+     - The lines climb to Metal5 past the TAIL trunk and run 4.3 um apart,
+       70 fF on each and 1 % apart.
+     - ``make parasitics`` on the block's RF pair.
+   * - R25. Magic's extraction gives the RF lines a few hundred ohms
+     - Magic's RC extraction reduces the RF nets to a star whose branches
+       to the pair gates are 200 to 490 ohm, whatever the lines' metal, and
+       the pair gates get 0.73 of the RF at the pins against 0.92 on the
+       schematic. Shorting those resistors alone gives 0.90.
+     - high
+     - Not resolved. TopMetal1 lines gave the same star, so the lines stay
+       in Metal5.
+     - The conversion_gain row, missed at ff_hot.
+   * - R26. LO lanes over the IF capacitors couple LO onto the IF
+     - Lanes at the polyphase's first height ran over the IF load
+       capacitors' top plates with 2 fF from LOIN to IFIN and from LOQP to
+       IFQN, and the four LO nets spread by 4 %.
+     - medium
+     - The polyphase is mirrored so that its free directions put the rising
+       lanes between the IF load and loop capacitors and the falling ones
+       below the gates, and its centre is set so that the four LO nets are
+       within 1.7 % of each other.
+     - ``make parasitics`` on the four LO nets and the block's layout tests.

@@ -1,10 +1,38 @@
-# I/Q down-converter on its schematic
+# I/Q down-converter
 
-The down-converter was assembled from two `gilbert` cells, the LO polyphase and a bias network of the library's primitives, and its six binding rows were judged on the schematic at tt, ss_cold and ff_hot with six fixed-seed mismatch samples each. Gain, isolation, gain error and core current are met on all 18 samples. The phase error and the image rejection miss on 2 of 18 samples each, worst at ff_hot, and the loop's input offset is the cause (design review R22). The block has no layout yet, so every binding row stays open until the layout issue extracts it.
+The down-converter is laid out and signed off on its reduced RC extraction (`runs/extraction.md`). Its six binding rows were judged by `signoff run signoff/iq_downconverter.toml` at tt, ss_cold and ff_hot with six fixed-seed mismatch samples each, on the working tree of commit a9d7a00 on this 8-core machine. Gain error, LO-to-IF isolation and core current are met on all 18 samples. The conversion gain misses at ff_hot, and the phase error and the image rejection miss on 7 and 10 of 18 samples.
 
-Unless a section says otherwise, the figures come from `signoff run signoff/iq_downconverter.toml --only spec` on the working tree of commit 26d690e (the iq bench as committed at 0c1a6f9, with the headroom figures added to its post script), on this 8-core machine.
+## Extracted block
 
-## Figures at each corner
+| Corner | Gain | Phase error | Gain error | IRR | LO-to-IF isolation | Core current |
+|---|---|---|---|---|---|---|
+| tt | 5.61 to 5.85 dB | 0.87 to 1.74 deg | 0.054 to 0.256 dB | 34.2 to 39.3 dB | 58.3 to 67.4 dB | 4.668 to 4.788 mA |
+| ss_cold | 6.96 to 7.22 dB | 0.17 to 2.70 deg | 0.093 to 0.277 dB | 30.9 to 45.2 dB | 58.5 to 67.7 dB | 4.618 to 4.766 mA |
+| ff_hot | 4.15 to 4.36 dB | 0.98 to 2.94 deg | 0.017 to 0.205 dB | 31.4 to 41.2 dB | 58.0 to 69.9 dB | 4.746 to 4.843 mA |
+| limit | at least 5.0 dB | at most 2.0 deg | at most 0.3 dB | at least 35.0 dB | at least 45.0 dB | at most 5.0 mA |
+
+The window settled within 0.059 degree and 0.030 dB, the bias network kept at least 54 mV of headroom, and the tail mirrors' least headroom at ss_cold was -44 to -35 mV, as on the schematic. Without mismatch (`signoff sim iq --samples 0` at each corner) the gain was 5.82, 7.16 and 4.32 dB and the phase error 0.29, 0.77 and 0.64 degree at tt, ss_cold and ff_hot.
+
+The gain is about 4.6 dB below the schematic's at every corner, for two reasons that AC decks on the reduced extraction at tt separate. The quad gates get 0.37 V peak differential of LO, against 0.56 V on the schematic and 0.44 V in the polyphase bench, because the LO coupler stands in front of the polyphase's low input impedance. The pair gates get 0.73 of the RF differential at the pins, against 0.92 on the schematic. Magic's extraction reduces each RF line to a star whose branches to the pair gates are 200 to 490 ohm, and with those resistors shorted the gates get 0.90 (design review R23 to R25). The phase error and the image rejection miss more often than on the schematic, by the same mechanism as there (R22), with the lower LO amplitude at the gates.
+
+The four LO nets carry 32.09 to 32.64 fF, within 1.7 % of each other, of which 17.2 fF at most is the block's routing (the rest is the polyphase's output and the Gilbert cell's gate wiring). The polyphase bench now allows 18 fF for the route, and its figures were renewed in `runs/polyphase.md`. The RF nets carry 69.8 and 70.4 fF. The LO input nets are less even, 46.2 fF on LOCP and 50.3 fF on LOCN, because LOCN runs round the polyphase to IN3 and IN4. These figures come from `signoff extract` and the parasitics reader on the same tree.
+
+## Run time and CI projection
+
+| Item | Time |
+|---|---|
+| one iq transient on the reduced extraction of the block, tt, `ngspice -b` on one core beside one other run (a9d7a00) | 79 s |
+| one iq transient on Magic's full RC extraction of the block, tt | more than 10 minutes (`signoff sim` timed out) |
+| `signoff run` spec check on 8 cores, 18 iq runs with the other benches (a9d7a00) | 413 s |
+| the fault polyphase_cap_cut, whose 18 iq runs signoff runs one after another | about 25 minutes |
+
+The architecture's 13 + 28.5 t minutes on 2 cores gives 50.6 minutes at t = 1.32 minutes. The block's own drc, lvs and pex and the two reductions (one for CI and one for the fault) add about 5 minutes to the 13 measured before the layout, so the projection is about 56 minutes against 60. The CI time measured on this machine is given in the closing report of the change that added the layout, and `runs/extraction.md` gives the reduction's own timings.
+
+## The schematic
+
+The sections below were written when the block was a schematic. Unless a section says otherwise, their figures come from `signoff run signoff/iq_downconverter.toml --only spec` on the working tree of commit 26d690e (the iq bench as committed at 0c1a6f9, with the headroom figures added to its post script), on this 8-core machine, with every binding row judged on the schematic.
+
+## Figures at each corner on the schematic
 
 | Corner | Gain | Phase error | Gain error | IRR | LO-to-IF isolation | Core current |
 |---|---|---|---|---|---|---|
