@@ -7,8 +7,9 @@ DESIGNS := design/iq_downconverter.toml design/variants.toml
 CONFIG := signoff/iq_downconverter.toml
 # Cells whose rows are judged on a reduced extraction, and the nets that each reduction collapses or joins
 REDUCED := iq_downconverter gilbert
-# Keep VDD's wiring, because shorting it raised the gain of the stand-in block by 0.03 dB at tt
-DC_NETS_iq_downconverter := VSS IBIAS tg vref ibi ibq pd rt ls \
+# Keep VDD's and the IF nets' wiring, because shorting either raised the laid-out block's gain by 0.12 to 0.13 dB
+# at tt; the coupler common modes rfcm and locm left every figure within 0.0001 dB and 0.001 degree
+DC_NETS_iq_downconverter := VSS IBIAS tg vref ibi ibq pd rt ls rfcm locm \
 	xi_xtail_n2 xi_bias xi_xloop_t xi_xloop_x xi_xloop_y \
 	xq_xtail_n2 xq_bias xq_xloop_t xq_xloop_x xq_xloop_y
 JOINED_NETS_iq_downconverter := xi_tail xq_tail

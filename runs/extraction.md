@@ -32,7 +32,7 @@ It prints the resistors, capacitors, MOS devices and nodes before and after, and
 
 `make reduced` extracts the block and the Gilbert cell with Magic's own netlist and reduces them into `build/reduced/iq_downconverter.spice` and `build/reduced/gilbert.spice`, with the nets listed in `DC_NETS_CELL` and `JOINED_NETS_CELL` of the Makefile. `make signoff` and `.ci/run` run it before `signoff run`, and `signoff/iq_downconverter.toml` names the two files as the cells' `extracted` netlists through the variables `reduced_block` and `reduced_gilbert`. The step runs `signoff extract -D reduced_block= -D reduced_gilbert= ...`, which empties both variables, so that the extraction comes from Magic and not from the files being rebuilt. The reducer refuses a net name that an extraction does not hold. Magic writes the block's inner nets in lower case (`tg`, `vref`, `pd`) and its ports in upper case. The fault `polyphase_cap_cut` changes the block's layout and netlist, so its build line reads `make netlists reduced`.
 
-In the block, the bias network's DC nets (`pd`, `rt`, `ls`, `ibi`, `ibq`, `vref`, `tg`) are collapsed too. The coupler common modes `rfcm` and `locm` keep their wiring, because each is a node of its coupler's resistors at the RF or LO frequency.
+In the block, the bias network's DC nets (`pd`, `rt`, `ls`, `ibi`, `ibq`, `vref`, `tg`) and the coupler common modes `rfcm` and `locm` are collapsed too. On the laid-out block at tt (one iq transient, `ngspice -b` on the reduced netlist of commit 832924a's layout, two runs at once), collapsing `rfcm` and `locm` moved the gain by less than 0.0001 dB and each IF phase by less than 0.001 degree and took the run from 77 s to 64 to 68 s. Collapsing VDD as well moved the gain by +0.127 dB and halved the time, and collapsing the four IF nets moved it by +0.119 dB, so both keep their wiring: on the block, VDD's and the IF nets' wiring lies in series with the IF load resistors.
 
 VDD keeps its wiring, because shorting it alone raised the gain by 0.033 dB at tt, and with it the DC-net reduction reached +0.058 dB at ff_hot. The tail net keeps the wiring of every piece that the RF pair reaches, because shorting the whole tail net raised the gain by 0.10 dB.
 

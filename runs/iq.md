@@ -17,16 +17,20 @@ The gain is about 4.6 dB below the schematic's at every corner, for two reasons 
 
 The four LO nets carry 32.09 to 32.64 fF, within 1.7 % of each other, of which 17.2 fF at most is the block's routing (the rest is the polyphase's output and the Gilbert cell's gate wiring). The polyphase bench now allows 18 fF for the route, and its figures were renewed in `runs/polyphase.md`. The RF nets carry 69.8 and 70.4 fF. The LO input nets are less even, 46.2 fF on LOCP and 50.3 fF on LOCN, because LOCN runs round the polyphase to IN3 and IN4. These figures come from `signoff extract` and the parasitics reader on the same tree.
 
+## Fault
+
+The fault `polyphase_cap_cut` leaves phase 1's second-stage capacitor out of the layout and the netlist. On the reduced extraction it gave phase errors of 2.9 to 10.5 degrees and an image rejection of 20.5 to 31.3 dB on all 18 samples, against 30.9 to 45.2 dB without it. Signoff cannot count it as caught while the image_rejection row misses without the fault, so it stands in `signoff/pending`.
+
 ## Run time and CI projection
 
 | Item | Time |
 |---|---|
-| one iq transient on the reduced extraction of the block, tt, `ngspice -b` on one core beside one other run (a9d7a00) | 79 s |
+| one iq transient on the reduced extraction of the block, tt, `ngspice -b` on one core beside one other run (832924a) | 64 to 79 s |
 | one iq transient on Magic's full RC extraction of the block, tt | more than 10 minutes (`signoff sim` timed out) |
-| `signoff run` spec check on 8 cores, 18 iq runs with the other benches (a9d7a00) | 413 s |
+| `signoff run` on 8 cores (a9d7a00), of which spec 413 s and faults 1542 s | 32 min 37 s |
 | the fault polyphase_cap_cut, whose 18 iq runs signoff runs one after another | about 25 minutes |
 
-The architecture's 13 + 28.5 t minutes on 2 cores gives 50.6 minutes at t = 1.32 minutes. The block's own drc, lvs and pex and the two reductions (one for CI and one for the fault) add about 5 minutes to the 13 measured before the layout, so the projection is about 56 minutes against 60. The CI time measured on this machine is given in the closing report of the change that added the layout, and `runs/extraction.md` gives the reduction's own timings.
+On 2 cores the test suite takes about 15 minutes (14.5 minutes measured pinned to two cores before the layout), the views, rules and reductions about 4, the drc, lvs and pex of 36 cells about 6, the spec check about 16 (18 iq runs of about 70 s two at a time, with the other benches), the fault about 27 with its rebuild, and the parasitics report 1. That is about 69 minutes against 60, with the fault's serial runs the largest part. The architecture's 13 + 28.5 t minutes gives 46 to 51 minutes at t = 64 to 79 s, but its 13 minutes were measured before the block had a layout and a reduction step. The levers measured on the block are in `runs/extraction.md`: the ones that would bring the transient under 45 s move the gain by 0.12 dB or more, and fewer IF periods fail the settle rows, so the time stands as a listed miss (`vanquad:miss:ci_two_cores`). The time of `bash .ci/run` on this machine is given in the closing report of this change.
 
 ## The schematic
 
