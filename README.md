@@ -247,16 +247,16 @@ The I cell takes the polyphase's OUT1 and OUT3 and the Q cell OUT4 and OUT2, so 
 
 `iq_downconverter`, 640 um by 352 um, with the I cell on the left and the Q cell on the right, the polyphase between them, the RF coupler and the sink below the tails and the LO coupler with the bias rows above.
 
-On its reduced RC extraction, over six mismatch samples at each of tt, ss_cold and ff_hot (`signoff run` on commit a9d7a00, `runs/iq.md`), the block gives the figures below. The rows that miss stay in `signoff/pending` with their reasons.
+On its reduced RC extraction, over six mismatch samples at each of tt, ss_cold and ff_hot (`signoff run` in CI on commit 5ccd773, `runs/iq.md`), the block gives the figures below. The rows that miss stay in `signoff/pending` with their reasons.
 
 | Row | Limit | Extracted block, 18 samples | Verdict |
 |---|---|---|---|
-| conversion gain | at least 5.0 dB | 4.15 to 7.22 dB, 4.15 to 4.36 dB at ff_hot | missed at ff_hot |
-| I/Q phase error | at most 2.0 deg | 0.17 to 2.94 deg | missed on 7 samples |
-| I/Q gain error | at most 0.3 dB | 0.017 to 0.277 dB | met |
-| image rejection | at least 35.0 dB | 30.9 to 45.2 dB | missed on 10 samples |
-| LO-to-IF isolation | at least 45.0 dB | 58.0 to 69.9 dB | met |
-| core current | at most 5.0 mA | 4.618 to 4.843 mA | met |
+| conversion gain | at least 5.0 dB | 4.19 to 7.07 dB, 4.19 to 4.28 dB at ff_hot | missed at ff_hot |
+| I/Q phase error | at most 2.0 deg | 0.40 to 4.49 deg | missed on 8 samples |
+| I/Q gain error | at most 0.3 dB | 0.009 to 0.369 dB | missed on 2 samples |
+| image rejection | at least 35.0 dB | 27.9 to 48.8 dB | missed on 10 samples |
+| LO-to-IF isolation | at least 45.0 dB | 51.7 to 68.2 dB | met |
+| core current | at most 5.0 mA | 4.545 to 4.821 mA | met |
 
 The two cells are mirror images about the block's axis, with their IF loads and loops facing it, and the polyphase stands on that axis at the quads' height. Each polyphase output climbs to TopMetal1, runs vertically in TopMetal1 to a lane of its own, horizontally in TopMetal2 to its quad gate's column and down again, so the four routes use the same layers and cross one another only on different metals. The polyphase's top plate straps leave OUT1 and OUT2 free to rise and OUT3 and OUT4 to fall, and the lanes are set so that all four routes are 185.3 um long. The rising lanes run between the IF load capacitors and the loop capacitors, and the falling ones below the gates, so that no LO lane passes over an IF capacitor. The RF lines continue the pairs' gate buses in Metal3, straight from the I pair to the Q pair, and the RF trunk meets them on the axis, RFGN in Metal4 under RFGP in Metal5, so the two cells' RF branches are mirror images. The trunk comes up between the tails from the RF coupler below them. The LO coupler feeds the polyphase from above, LOCP in Metal4 to IN1 and IN2 and LOCN in Metal5 round the left to IN4 and IN3.
 

@@ -1,19 +1,21 @@
 # I/Q down-converter
 
-The down-converter is laid out and signed off on its reduced RC extraction (`runs/extraction.md`). Its six binding rows were judged by `signoff run signoff/iq_downconverter.toml` at tt, ss_cold and ff_hot with six fixed-seed mismatch samples each, on the working tree of commit a9d7a00 on this 8-core machine. Gain error, LO-to-IF isolation and core current are met on all 18 samples. The conversion gain misses at ff_hot, and the phase error and the image rejection miss on 7 and 10 of 18 samples.
+The down-converter is laid out and signed off on its reduced RC extraction (`runs/extraction.md`). Its six binding rows were judged by `signoff run signoff/iq_downconverter.toml` at tt, ss_cold and ff_hot with six fixed-seed mismatch samples each, in `bash .ci/run` on a fresh clone of commit 5ccd773 on this machine. LO-to-IF isolation and core current are met on all 18 samples. The conversion gain misses at ff_hot, the gain error on 2 samples, and the phase error and the image rejection on 8 and 10 of 18 samples.
 
 ## Extracted block
 
 | Corner | Gain | Phase error | Gain error | IRR | LO-to-IF isolation | Core current |
 |---|---|---|---|---|---|---|
-| tt | 5.61 to 5.85 dB | 0.87 to 1.74 deg | 0.054 to 0.256 dB | 34.2 to 39.3 dB | 58.3 to 67.4 dB | 4.668 to 4.788 mA |
-| ss_cold | 6.96 to 7.22 dB | 0.17 to 2.70 deg | 0.093 to 0.277 dB | 30.9 to 45.2 dB | 58.5 to 67.7 dB | 4.618 to 4.766 mA |
-| ff_hot | 4.15 to 4.36 dB | 0.98 to 2.94 deg | 0.017 to 0.205 dB | 31.4 to 41.2 dB | 58.0 to 69.9 dB | 4.746 to 4.843 mA |
+| tt | 5.61 to 5.74 dB | 0.95 to 3.12 deg | 0.076 to 0.318 dB | 30.4 to 38.2 dB | 52.0 to 65.2 dB | 4.606 to 4.757 mA |
+| ss_cold | 6.88 to 7.07 dB | 0.40 to 3.27 deg | 0.141 to 0.369 dB | 29.0 to 41.1 dB | 51.7 to 68.2 dB | 4.545 to 4.726 mA |
+| ff_hot | 4.19 to 4.28 dB | 0.41 to 4.49 deg | 0.009 to 0.171 dB | 27.9 to 48.8 dB | 52.4 to 66.4 dB | 4.689 to 4.821 mA |
 | limit | at least 5.0 dB | at most 2.0 deg | at most 0.3 dB | at least 35.0 dB | at least 45.0 dB | at most 5.0 mA |
 
-The window settled within 0.059 degree and 0.030 dB, the bias network kept at least 54 mV of headroom, and the tail mirrors' least headroom at ss_cold was -44 to -35 mV, as on the schematic. Without mismatch (`signoff sim iq --samples 0` at each corner) the gain was 5.82, 7.16 and 4.32 dB and the phase error 0.29, 0.77 and 0.64 degree at tt, ss_cold and ff_hot.
+The reducer merges fingers that share all four nodes, and a merged group draws its mismatch once, so a change of the collapsed nets draws other samples. The reduction of commit a9d7a00, which kept the wiring of the coupler common modes, gave 0.17 to 2.94 degrees of phase error, 0.017 to 0.277 dB of gain error and 30.9 to 45.2 dB of IRR on its 18 samples, with the same gain to 0.04 dB. The two draws together show how far the I/Q balance spreads under mismatch.
 
-The gain is about 4.6 dB below the schematic's at every corner, for two reasons that AC decks on the reduced extraction at tt separate. The quad gates get 0.37 V peak differential of LO, against 0.56 V on the schematic and 0.44 V in the polyphase bench, because the LO coupler stands in front of the polyphase's low input impedance. The pair gates get 0.73 of the RF differential at the pins, against 0.92 on the schematic. Magic's extraction reduces each RF line to a star whose branches to the pair gates are 200 to 490 ohm, and with those resistors shorted the gates get 0.90 (design review R23 to R25). The phase error and the image rejection miss more often than on the schematic, by the same mechanism as there (R22), with the lower LO amplitude at the gates.
+The window settled within 0.107 degree and 0.037 dB (the phase past its stretch limit of 0.1 degree on one ss_cold sample), the bias network kept at least 53 mV of headroom, and the tail mirrors' least headroom at ss_cold was -41 to -34 mV, as on the schematic. Without mismatch (`signoff sim iq --samples 0` at each corner, a9d7a00) the gain was 5.82, 7.16 and 4.32 dB and the phase error 0.29, 0.77 and 0.64 degree at tt, ss_cold and ff_hot.
+
+The gain is about 4.6 dB below the schematic's at every corner, for two reasons that AC decks on the reduced extraction at tt separate. The quad gates get 0.37 V peak differential of LO, against 0.56 V on the schematic and 0.44 V in the polyphase bench, because the LO coupler stands in front of the polyphase's low input impedance. The pair gates get 0.73 of the RF differential at the pins, against 0.92 on the schematic. Magic's extraction reduces each RF line to a star whose branches to the pair gates are 200 to 490 ohm, and with those resistors shorted the gates get 0.90 (design review R23 to R25). The phase error, the gain error and the image rejection miss more often than on the schematic, by the same mechanism as there (R22), with the lower LO amplitude at the gates.
 
 The four LO nets carry 32.09 to 32.64 fF, within 1.7 % of each other, of which 17.2 fF at most is the block's routing (the rest is the polyphase's output and the Gilbert cell's gate wiring). The polyphase bench now allows 18 fF for the route, and its figures were renewed in `runs/polyphase.md`. The RF nets carry 69.8 and 70.4 fF. The LO input nets are less even, 46.2 fF on LOCP and 50.3 fF on LOCN, because LOCN runs round the polyphase to IN3 and IN4. These figures come from `signoff extract` and the parasitics reader on the same tree.
 
