@@ -46,7 +46,8 @@ class BleederLoop(Block):
         "sense": Role(DiffPair, NMOS),
         "load": Role(DiffPair, PMOS),
         "tail": Role(DiffPair, NMOS),
-        "steer": Role(DiffPair, NMOS),
+        "sink": Role(DiffPair, NMOS),
+        "steer": Role(DiffPair, PMOS),
         "replica": Role(DiffPair, PMOS),
     }
     instances = [
@@ -54,7 +55,8 @@ class BleederLoop(Block):
         Instance("SN", "sense", {"D1": "X", "G1": "OUTN", "G2": "VREF", "D2": "Y", "S": "T", "VSS": "VSS"}),
         Instance("LD", "load", {"D1": "Y", "G1": "Y", "G2": "Y", "D2": "X", "S": "VDD", "VDD": "VDD"}),
         Instance("TM", "tail", {"D1": "IB", "G1": "IB", "G2": "IB", "D2": "T", "S": "VSS", "VSS": "VSS"}),
-        Instance("ST", "steer", {"D1": "BIAS", "D2": "BIAS", "G1": "X", "G2": "X", "S": "VSS", "VSS": "VSS"}),
+        Instance("SK", "sink", {"D1": "BIAS", "D2": "BIAS", "G1": "IB", "G2": "IB", "S": "VSS", "VSS": "VSS"}),
+        Instance("ST", "steer", {"D1": "BIAS", "D2": "BIAS", "G1": "X", "G2": "X", "S": "VDD", "VDD": "VDD"}),
         Instance("RP", "replica", {"D1": "BIAS", "D2": "BIAS", "G1": "BIAS", "G2": "BIAS", "S": "VDD", "VDD": "VDD"}),
     ]
 
