@@ -127,11 +127,14 @@ def describe(name, instances, netlist):
 
 def main(argv):
     instances = argv[1:]
+    listing = DEVICES
+    if instances and instances[0].startswith("--devices="):
+        listing = instances.pop(0).split("=", 1)[1]
     if not instances:
         print("error: name the cell instances, for example xg or xpair xquad", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / DEVICES
+    path = folder / listing
     if not path.is_file():
         print(f"error: {path} is missing, so the deck wrote no operating point", file=sys.stderr)
         return 1

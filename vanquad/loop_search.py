@@ -41,7 +41,7 @@ SPACE = {
     "sense_w": [4.0, 6.0, 8.0, 12.0],
     "sense_l": [0.25, 0.5, 1.0],
     "sense_instances": [4],
-    "load_w": [4.0, 8.0],
+    "load_w": [4.0, 8.0, 16.0],
     "load_l": [1.0, 2.0],
     "steer_w": [16.0, 32.0, 48.0],
     "steer_l": [0.5, 1.0],
@@ -50,7 +50,7 @@ SPACE = {
     "replica_l": [0.13, 0.25, 0.5],
     "tail_w": [4.0],
     "tail_l": [1.0],
-    "cap": [28.0, 32.0, 36.0, 40.0],
+    "cap": [28.0, 32.0, 36.0, 40.0, 44.0, 48.0],
     "ib_ua": [6.0],
     "zero_ohm": [600.0, 1000.0, 1500.0, 2000.0],
 }
@@ -81,7 +81,7 @@ def landed():
         trial[f"{role}_l"] = loop[role]["l"]
     trial["sense_instances"] = loop["sense"]["instances"]
     trial["cap"] = loop["cap_w"]
-    trial["zero_ohm"] = 0.0
+    trial["zero_ohm"] = loop["zero"]["resistance"] if "zero" in loop else 0.0
     trial["ib_ua"] = float(re.search(r"^\.param ib = (\S+)u$", BENCH.read_text(), re.M).group(1))
     return trial
 
@@ -201,8 +201,12 @@ def headroom(text):
     """Return the least Vds - 2 ID / gm in mV over the loop's working devices and the device that sets it."""
     sys.path.insert(0, str(ROOT / "benches"))
     import gilbert_headroom
+    try:
+        devices = gilbert_headroom.parse(text)
+    except gilbert_headroom.HeadroomError as problem:
+        raise SearchError(f"the listing cannot be read: {problem}") from None
     least = None
-    for name, values in gilbert_headroom.parse(text):
+    for name, values in devices:
         if not name.lower().startswith(LOOP_PREFIX) or abs(values.get("vgs", 0.0)) < DUMMY_VGS:
             continue
         if values.get("gm", 0.0) <= 0:
@@ -220,7 +224,7 @@ def headroom(text):
 def judge(trial, results, samples):
     """Collect a trial's figures into one row, with the worst of each and the sigma of the CM error."""
     row = dict(trial)
-    failed = [key for key, value in results.items() if isinstance(value, Exception)]
+    failed = [key for key in expected(samples) if not isinstance(results.get(key), dict)]
     row["failed_runs"] = len(failed)
     for corner_name in CORNERS:
         nominal = results.get((corner_name, 0, 1.0))
@@ -272,11 +276,17 @@ def verdict(row, samples):
 
 # Search
 
-def evaluate(trial, index, folder, samples, jobs):
-    """Run one trial's nominal, off-size and mismatch decks and return its row."""
+def expected(samples):
+    """Every run of a trial: nominal, bleeders off size, and mismatch samples, as (corner, sample, scale)."""
     runs = [(corner_name, 0, 1.0) for corner_name in CORNERS]
     runs += [(corner_name, 0, scale) for corner_name in SCALED_CORNERS for scale in SCALES]
     runs += [(corner_name, sample, 1.0) for corner_name in CORNERS for sample in range(1, samples + 1)]
+    return runs
+
+
+def evaluate(trial, index, folder, samples, jobs):
+    """Run one trial's nominal, off-size and mismatch decks and return its row."""
+    runs = expected(samples)
 
     def one(key):
         corner_name, sample, scale = key
