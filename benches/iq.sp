@@ -107,6 +107,8 @@ let s_i_gate = integ(i_gate_diff * sin(w_lo * t))
 let c_q_gate = integ(q_gate_diff * cos(w_lo * t))
 let s_q_gate = integ(q_gate_diff * sin(w_lo * t))
 let supply = integ(-i(vdd))
+let cm_i = integ((v(ifip) + v(ifin)) / 2 - v(xdut.vref))
+let cm_q = integ((v(ifqp) + v(ifqn)) / 2 - v(xdut.vref))
 
 * Split each sum into the earlier and the last period
 let norm = 2 / period
@@ -150,6 +152,8 @@ let lo_if_isolation_db = 20 * log10(lo_pin_amplitude / max(leak, 1e-15))
 let lo_if_isolation_i_db = 20 * log10(lo_pin_amplitude / max(i_leak, 1e-15))
 let lo_if_isolation_q_db = 20 * log10(lo_pin_amplitude / max(q_leak, 1e-15))
 let core_current_ma = 1e3 * (supply[last] - supply[middle]) / period
+let i_cm_error_mv = 1e3 * (cm_i[last] - cm_i[middle]) / period
+let q_cm_error_mv = 1e3 * (cm_q[last] - cm_q[middle]) / period
 
 * Report the figures of the last period, then those of the period before it
 echo conversion_gain_db = $&conversion_gain_db
@@ -172,6 +176,8 @@ echo i_amplitude_before = $&i_amplitude_before
 echo i_phase_deg_before = $&i_phase_deg_before
 echo q_amplitude_before = $&q_amplitude_before
 echo q_phase_deg_before = $&q_phase_deg_before
+echo i_cm_error_mv = $&i_cm_error_mv
+echo q_cm_error_mv = $&q_cm_error_mv
 .endc
 
 .end
