@@ -19,16 +19,18 @@ CONDUCTORS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "V
 
 
 def loop_params():
-    """The circuit designer's first sizes."""
+    """The circuit designer's tentative sizes for the pmos steer."""
     return {
         "kind": "bleeder_loop",
-        "cap_w": 30.0,
-        "cap_l": 30.0,
+        "cap_w": 36.0,
+        "cap_l": 36.0,
         "sense": {"w": 8.0, "l": 0.5, "instances": 4, "fingers": 1},
-        "load": {"w": 8.0, "l": 0.5, "instances": 4, "fingers": 1},
+        "load": {"w": 4.0, "l": 1.0, "instances": 4, "fingers": 1},
         "tail": {"w": 4.0, "l": 1.0, "instances": 4, "fingers": 1},
-        "steer": {"w": 4.0, "l": 0.5, "instances": 4, "fingers": 1},
-        "replica": {"w": 1.0, "l": 0.13, "instances": 4, "fingers": 1},
+        "sink": {"w": 16.0, "l": 1.0, "instances": 4, "fingers": 1},
+        "steer": {"w": 32.0, "l": 1.0, "instances": 4, "fingers": 1},
+        "replica": {"w": 0.6, "l": 0.25, "instances": 4, "fingers": 1},
+        "zero": {"w": 2.0, "units": 1, "resistance": 1000.0},
     }
 
 
@@ -121,9 +123,11 @@ def test_netlist_is_hierarchical(loop):
     assert calls["XSN"] == ["X", "Y", "OUTN", "VREF", "T", "VSS", "bleeder_loop_sense"]
     assert calls["XLD"] == ["Y", "X", "Y", "Y", "VDD", "VDD", "bleeder_loop_load"]
     assert calls["XTM"] == ["IB", "T", "IB", "IB", "VSS", "VSS", "bleeder_loop_tail"]
-    assert calls["XST"] == ["BIAS", "BIAS", "X", "X", "VSS", "VSS", "bleeder_loop_steer"]
+    assert calls["XSK"] == ["BIAS", "BIAS", "IB", "IB", "VSS", "VSS", "bleeder_loop_sink"]
+    assert calls["XST"] == ["BIAS", "BIAS", "X", "X", "VDD", "VDD", "bleeder_loop_steer"]
     assert calls["XRP"] == ["BIAS", "BIAS", "BIAS", "BIAS", "VDD", "VDD", "bleeder_loop_replica"]
-    assert calls["XCC"] == ["X", "VSS", "cap_cmim", "w=30u", "l=30u"]
+    assert calls["XRZ"] == ["X", "Z", "VSS", "bleeder_loop_zero"]
+    assert calls["XCC"] == ["Z", "VSS", "cap_cmim", "w=36u", "l=36u"]
     for name, words in calls.items():
         if words[-1].startswith("bleeder_loop_"):
             assert len(words) - 1 == len(bodies[words[-1]][0]), name
@@ -136,7 +140,7 @@ def test_child_cells_are_prefixed(loop):
     names = sorted({layout.cell(instance.cell_index).name for instance in top.each_inst()})
     print(f"children: {names}")
     assert [name for name in names if not name.startswith("bleeder_loop_")] == ["cmim"]
-    assert len(names) == 6
+    assert len(names) == 8
 
 
 def test_instances_carry_netlist_names(loop):
@@ -164,8 +168,12 @@ def test_children_keep_their_rings(loop):
         ring = placed.ring
         inner = ring.enlarged(-kit.um(0.36), -kit.um(0.36))
         gates = db.Region()
-        for item in placed.primitive.drawn.placed:
-            gates += db.Region(item.activ.transformed(placed.trans))
+        if hasattr(placed.primitive, "drawn"):
+            bodies = [item.activ for item in placed.primitive.drawn.placed]
+        else:
+            bodies = [unit.body for unit in placed.primitive.row]
+        for body in bodies:
+            gates += db.Region(body.transformed(placed.trans))
         print(f"{name}: ring {ring}, devices {gates.bbox()}")
         assert gates.bbox().inside(inner)
         for other, neighbour in block.placed.items():
@@ -189,7 +197,7 @@ def pieces(block, gds):
     for instance in layout.cell(block.name).each_inst():
         if instance.property(kit.DEVICE_PROPERTY) == "CC":
             middle = instance.bbox_per_layer(kit.layer(layout, "MIM")).center()
-            nets["X"].add(probe(netlist, layers, "TopMetal1", middle))
+            nets["Z"].add(probe(netlist, layers, "TopMetal1", middle))
             nets["VSS"].add(probe(netlist, layers, "Metal5", middle))
     for text, metal, point in labels(layout, block.name):
         nets[text].add(probe(netlist, layers, metal, point))
@@ -207,7 +215,7 @@ def check_pieces(nets):
 def test_routing_joins_the_intended_nets(loop):
     block, gds, _ = loop
     nets = pieces(block, gds)
-    assert sorted(nets) == ["BIAS", "IB", "OUTN", "OUTP", "T", "VDD", "VREF", "VSS", "X", "Y"]
+    assert sorted(nets) == ["BIAS", "IB", "OUTN", "OUTP", "T", "VDD", "VREF", "VSS", "X", "Y", "Z"]
     check_pieces(nets)
 
 
@@ -274,7 +282,7 @@ def test_groups_are_qualified(loop):
     block, _, _ = loop
     groups = block.groups()
     print(f"groups: {[group[:2] for group in groups]}")
-    assert len(groups) == 7
+    assert len(groups) == 8
     assert groups[0] == [f"SP/{name}" for name in block.children["sense"].groups()[0]]
     assert groups[-1] == groups[0] + groups[1]
     assert all(name.split("/")[0] in block.placed for group in groups for name in group)
@@ -344,6 +352,9 @@ def test_wiring_must_cover_the_child_ports():
     (lambda params: params["load"].update(model="sg13_lv_nmos"),
      r"\[bleeder_loop\] load.model is 'sg13_lv_nmos', but the bleeder_loop's load must be 'sg13_lv_pmos'"),
     (lambda params: params["steer"].update(kind="bleeder"), r"\[bleeder_loop\] steer.kind is set by the bleeder_loop"),
+    (lambda params: params["steer"].update(model="sg13_lv_nmos"),
+     r"\[bleeder_loop\] steer.model is 'sg13_lv_nmos', but the bleeder_loop's steer must be 'sg13_lv_pmos'"),
+    (lambda params: params["zero"].pop("resistance"), r"\[bleeder_loop\] zero.unit_l or resistance must be given"),
     (lambda params: params["sense"].update(w=0.59), r"\[bleeder_loop\] sense.w gives a finger width of 0.1475 um, below 0.15"),
     (lambda params: params["sense"].update(width=8.0), r"\[bleeder_loop\] sense.width is not a parameter of diff_pair"),
     (lambda params: params["replica"].pop("l"), r"\[bleeder_loop\] replica.l is missing"),
@@ -396,11 +407,20 @@ w = 4.0
 l = 1.0
 instances = 4
 fingers = 1
-[cell.loop.steer]
-w = 4.0
-l = 0.5
+[cell.loop.sink]
+w = 16.0
+l = 1.0
 instances = 4
 fingers = 1
+[cell.loop.steer]
+w = 32.0
+l = 1.0
+instances = 4
+fingers = 1
+[cell.loop.zero]
+w = 2.0
+units = 1
+resistance = 1000.0
 '''
 
 

@@ -154,8 +154,10 @@ cap_l = 10.0
 sense = "pair"
 load = {w = 8.0, l = 0.5, instances = 4, fingers = 1}
 tail = {w = 4.0, l = 1.0, instances = 4, fingers = 1}
-steer = {w = 4.0, l = 0.5, instances = 4, fingers = 1}
+sink = {w = 16.0, l = 1.0, instances = 4, fingers = 1}
+steer = {w = 32.0, l = 1.0, instances = 4, fingers = 1}
 replica = {w = 1.0, l = 0.13, instances = 4, fingers = 1}
+zero = {w = 2.0, units = 1, resistance = 1000.0}
 '''
 
 

@@ -88,7 +88,7 @@ def test_netlist_connections(drawn):
     assert calls == CALLS
     for name, words in calls.items():
         assert len(words) - 1 == len(bodies[words[-1]][0]), name
-    inner = [f"gilbert_loop_{role}" for role in ("sense", "load", "tail", "steer", "replica")]
+    inner = [f"gilbert_loop_{role}" for role in ("sense", "load", "tail", "sink", "steer", "replica", "zero")]
     assert {words[-1] for words in bodies["gilbert_loop"][1:] if words[0] != "XCC"} == set(inner)
     assert sorted(bodies) == sorted(["gilbert", *(f"gilbert_{role}" for role in CELLS), *inner])
 
@@ -103,7 +103,7 @@ def test_child_cells_are_prefixed(drawn):
     assert children == sorted(f"gilbert_{role}" for role in CELLS)
     assert named == sorted(name[1:] for name in CALLS)
     grandchildren = {cell.name for cell in layout.each_cell() if cell.name.startswith("gilbert_loop_")}
-    assert len(grandchildren) == 5
+    assert len(grandchildren) == 7
 
 
 # Ports and connections
@@ -154,7 +154,7 @@ def test_rules_pass(drawn):
         result = rules.check(gds, netlist, block.groups(), name)
         print(f"{name}: {result.devices} devices, {result.groups} groups, {len(result.violations)} violations")
         assert result.violations == []
-        assert result.groups == 14
+        assert result.groups == 15
         assert any(group[0].startswith("LOOP/SP/") for group in block.groups())
 
 

@@ -62,6 +62,12 @@ l = 0.13
 instances = 4
 fingers = 1
 
+[cell.block.loop.sink]
+w = 0.6
+l = 0.13
+instances = 4
+fingers = 1
+
 [cell.block.loop.steer]
 w = 0.6
 l = 0.13
@@ -73,3 +79,8 @@ w = 0.6
 l = 0.13
 instances = 4
 fingers = 1
+
+[cell.block.loop.zero]
+w = 1.0
+units = 1
+resistance = 1000.0
