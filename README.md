@@ -75,7 +75,7 @@ Each matched primitive carries its own guard ring, a p+ ring in the substrate ar
 
 ![bleeder_loop](doc/pictures/bleeder_loop.png)
 
-`bleeder_loop`, the common-mode loop of one Gilbert cell, with its five diff_pair children and the compensation capacitor.
+`bleeder_loop`, the common-mode loop of one Gilbert cell, with its six diff_pair children, the zero resistor and the compensation capacitor.
 
 ![polyphase](doc/pictures/polyphase.png)
 
@@ -174,17 +174,24 @@ The finger width is `w / (instances * fingers)`. It must be at least 0.15 um, on
 
 A block places primitive cells as its children, routes between them in Metal3 and Metal4, and writes one netlist file that holds its own subcircuit followed by each child subcircuit once. Each child is given as a nested table of its primitive's parameters, `[cell.NAME.ROLE]`, and the block sets the device type of each role itself. Child cells are named `NAME_ROLE`, and every child instance carries its instance name as property 1, so the layout rules name a device through its instance (`SP/A_1`). Every child keeps its own guard ring.
 
-`bleeder_loop` is the common-mode loop of one Gilbert cell, with the ports OUTP OUTN VREF IB BIAS VDD VSS. Two nmos pairs sense the IF outputs on their gates against VREF and share one tail T. A pmos mirror turns their difference into a voltage on X, which drives an nmos steer that sinks current from a diode-connected pmos replica of the bleeders. The replica's gate is BIAS, which drives the bleeder gates. A cap_cmim from X to VSS compensates the loop.
+`bleeder_loop` is the common-mode loop of one Gilbert cell, with the ports OUTP OUTN VREF IB BIAS VDD VSS. Two nmos pairs sense the IF outputs on their gates against VREF and share one tail T. A pmos mirror turns their difference into a voltage on X, which drives the gates of a pmos steer. The steer sources current into BIAS against an nmos sink, which copies the tail's current from IB, and a diode-connected pmos replica of the bleeders takes the difference. The replica's gate is BIAS, which drives the bleeder gates. A cap_cmim from Z to VSS behind the rppd resistor from X to Z compensates the loop.
 
 | Role | Instances | Type | D1 | D2 | G1 | G2 | S |
 |---|---|---|---|---|---|---|---|
 | `sense` | XSP, XSN | nmos | X | Y | OUTP, OUTN | VREF | T |
 | `load` | XLD | pmos | Y | X | Y | Y | VDD |
 | `tail` | XTM | nmos | IB | T | IB | IB | VSS |
-| `steer` | XST | nmos | BIAS | BIAS | X | X | VSS |
+| `sink` | XSK | nmos | BIAS | BIAS | IB | IB | VSS |
+| `steer` | XST | pmos | BIAS | BIAS | X | X | VDD |
 | `replica` | XRP | pmos | BIAS | BIAS | BIAS | BIAS | VDD |
 
-`cap_w` and `cap_l` size the cap_cmim from X (top plate) to VSS. Each side must be at least 1.14 um, and the area must lie between 1.3 and 5625 um2. The second sense pair is a mirror image of the first, so that OUTP and OUTN are routed as mirror images.
+| Role | Instance | Type | PLUS | MINUS |
+|---|---|---|---|---|
+| `zero` | XRZ | resistor | X | Z |
+
+The `zero` role takes the resistor's own parameters (`w`, `units` and `resistance` or `unit_l`). `cap_w` and `cap_l` size the cap_cmim XCC from Z (top plate) to VSS. Each side must be at least 1.14 um, and the area must lie between 1.3 and 5625 um2.
+
+The sense pairs stand in the middle row, the second a mirror image of the first, so that OUTP and OUTN are routed as mirror images. The load and the replica stand above them and the steer above the replica, and the tail mirror and the sink below. Metal4 tracks in the gap between the two columns carry Y, T and X, and below the sense pairs a short jog carries IB from the tail mirror to the sink's gates. The capacitor stands right of the BIAS track with the resistor on it, fed from the steer's gate bus.
 
 `gilbert` is one double-balanced Gilbert cell of the down-converter. Its ports are listed below in their netlist order.
 
@@ -245,7 +252,7 @@ The I cell takes the polyphase's OUT1 and OUT3 and the Q cell OUT4 and OUT2, so 
 
 ![iq_downconverter](doc/pictures/iq_downconverter.png)
 
-`iq_downconverter`, 640 um by 352 um, with the I cell on the left and the Q cell on the right, the polyphase between them, the RF coupler and the sink below the tails and the LO coupler with the bias rows above.
+`iq_downconverter`, 640 um by 367 um, with the I cell on the left and the Q cell on the right, the polyphase between them, the RF coupler and the sink below the tails and the LO coupler with the bias rows above.
 
 On its reduced RC extraction, over six mismatch samples at each of tt, ss_cold and ff_hot (`signoff run` in CI on commit 5ccd773, `runs/iq.md`), the block gives the figures below. The rows that miss stay in `signoff/pending` with their reasons.
 
