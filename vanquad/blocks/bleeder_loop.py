@@ -210,8 +210,8 @@ class BleederLoop(Block):
         """Join the sink's gates to the tail mirror's diode on a Metal4 jog at x = PITCH, below the
         X track.
 
-        The jog takes the first of the tail mirror's IB buses whose stub is level with a sink gate
-        stub or a pitch from both, because the stubs overlap where they meet the jog.
+        The jog takes the first of the tail mirror's IB buses whose stub is level with or a pitch
+        from each sink gate stub, because the stubs overlap where they meet the jog.
         """
         gates = [sink.bus(port).center().y for port in ("G1", "G2")]
         chosen = None
