@@ -16,7 +16,7 @@ JOINED_NETS_iq_downconverter := xi_tail xq_tail
 DC_NETS_gilbert := VSS IBIAS TG VREF IB xtail_n1 xtail_n2 bias xloop_t xloop_x xloop_y
 JOINED_NETS_gilbert := tail
 
-.PHONY: all venv views netlists pictures rules reduced signoff parasitics test clean
+.PHONY: all venv views netlists pictures rules reduced signoff parasitics loop-search test clean
 
 all: signoff
 
@@ -70,6 +70,11 @@ signoff: reduced
 # Report the wiring capacitance of every port net from the last signoff run
 parasitics: venv
 	$(PY) -m vanquad.parasitics $(CONFIG) --out runs/parasitics.md
+
+# Size the common-mode loop: a fixed draw of trials, then the design's own loop on more mismatch samples
+loop-search: venv
+	$(PY) -m vanquad.loop_search --trials 24 --samples 6 --seed 2026 --out runs/loop_search.csv
+	$(PY) -m vanquad.loop_search --trial sense_w=6 --samples 40 --out runs/loop_chosen.csv
 
 test: venv
 	$(PY) -m pytest

@@ -64,9 +64,9 @@ rif outp outn {if_load_resistance}
 cifp outp 0 {if_load_capacitance}
 cifn outn 0 {if_load_capacitance}
 
-* Start the tail mirror's reference inside the supply, and BIAS between its corner values, because the
-* operating point of some mismatch samples at ss_cold is not found from the default start
-.nodeset v(iref)=0.6 v(bias)=0.3
+* Start the tail mirror's reference inside the supply, BIAS between its corner values and the IF outputs on VREF,
+* because the operating point of some mismatch samples is not found from the default start
+.nodeset v(iref)=0.6 v(bias)=0.3 v(outp)=0.79 v(outn)=0.79
 
 .control
 set num_threads=1

@@ -81,7 +81,7 @@ def landed():
         trial[f"{role}_l"] = loop[role]["l"]
     trial["sense_instances"] = loop["sense"]["instances"]
     trial["cap"] = loop["cap_w"]
-    trial["zero_ohm"] = loop["zero"]["resistance"] if "zero" in loop else 0.0
+    trial["zero_ohm"] = loop["zero"]["resistance"] * loop["zero"]["units"]
     trial["ib_ua"] = float(re.search(r"^\.param ib = (\S+)u$", BENCH.read_text(), re.M).group(1))
     return trial
 
@@ -90,6 +90,7 @@ def loop_params(trial, base):
     """Return the bleeder_loop table of a trial, each role's fingers kept within the kit's 10 um."""
     loop = copy.deepcopy(base)
     loop["cap_w"] = loop["cap_l"] = trial["cap"]
+    loop["zero"].update(units=1, resistance=trial["zero_ohm"])
     for role in ROLES:
         instances = trial["sense_instances"] if role == "sense" else loop[role]["instances"]
         width = trial[f"{role}_w"]
@@ -109,11 +110,6 @@ def cells_text(trial, scale=1.0):
     for name in CELLS:
         primitive = design.KINDS[cells[name]["kind"]](name, cells[name], source=str(DESIGN))
         text = primitive.netlist("python -m vanquad.loop_search")
-        if name == "bleeder_loop" and trial.get("zero_ohm"):
-            length = kit.rppd_length(trial["zero_ohm"], 2.0)
-            text, count = re.subn(r"^XCC X VSS ", f"XRZ X Z VSS rppd w=2u l={length}u b=0\nXCC Z VSS ", text, flags=re.M)
-            if count != 1:
-                raise SearchError("the loop has no compensation capacitor from X to VSS")
         texts.append(scaled(text, scale) if name == "bleeder" else text)
     return "\n".join(texts)
 

@@ -166,8 +166,9 @@ class BleederLoop(Block):
         layout.pin(cell, "Metal3", pin_box(outp, "left", PIN), "OUTP")
         layout.pin(cell, "Metal3", pin_box(outn, "right", PIN), "OUTN")
 
-        # Tie the tail mirror's diode on a track of its own
-        feed = tail.outline.left - PITCH
+        # Tie the tail mirror's diode on a track of its own, a pitch clear of the OUTP pin, because the cells
+        # above climb from that pin in Metal5 beside the IB riser
+        feed = min(tail.outline.left, -reach) - PITCH
         heights = []
         for port in ("D1", "G1", "G2"):
             stub(cell, tail.bus(port), "left", feed)
