@@ -78,7 +78,7 @@ option rshunt=1e12
 
 * Report the common mode the loop holds at the operating point, and keep every device's bias for the headroom script
 op
-show n : ids gm vds vgs > loop_devices.txt
+show n : ids gm gmb gds vds vgs cdd cgg cjd cgdol > loop_devices.txt
 let if_cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - target_cm)
 let bias_v = v(bias)
 echo if_cm_error_mv = $&if_cm_error_mv

@@ -413,14 +413,18 @@ the project's generators, run by ``signoff run signoff/iq_downconverter.toml
        fresh-seed draw of the extracted gilbert cell, and the cell's IF phase
        follows it at 0.08 to 0.14 degree per mV.
      - high
-     - Not taken yet. The loop's sense devices are still 0.6 um / 0.13 um per
-       side, and the common-mode row of the bleeder_loop bench now runs six
-       samples at each corner, so that CI prints the offset.
-     - The bleeder_loop_if_cm_error stretch row: sigma 14.9, 14.4 and
-       15.6 mV at tt, ss_cold and ff_hot, listed as
-       ``vanquad:miss:loop_offset``. On the block's schematic the phase
-       error reaches 2.77 degrees and the IRR falls to 32.3 dB on 2 of 18
-       samples (``runs/iq.md``).
+     - The sense devices are 6 um / 1 um per side in four instances, and the
+       load mirror 8 um / 1 um, which gives a hand estimate of 1.74 to
+       1.76 mV of input-referred offset from the kit's mismatch parameters
+       (``vanquad/loop_offset.py``). R27 gives the re-centred loop that lets
+       the sense devices be that long.
+     - The bleeder_loop_offset row: a sigma of 1.53 to 1.58 mV over six
+       samples at each corner on the extracted cells, against 3 mV
+       (``signoff sim`` in ``runs/loop.md``). On the extracted block the
+       signed I/Q phase error has a sigma of 0.08 to 0.17 degree at each
+       corner, of which the loops' common-mode difference explains 0.02 to
+       0.13 degree, and every sample passes the phase, gain error and IRR
+       rows.
 
 Review of the block's layout (issue 15)
 ---------------------------------------
@@ -476,3 +480,49 @@ findings came out of that work. ``runs/iq.md`` gives the figures.
        below the gates, and its centre is set so that the four LO nets are
        within 1.7 % of each other.
      - ``make parasitics`` on the four LO nets and the block's layout tests.
+
+Review of the loop's offset (issue 20)
+--------------------------------------
+
+The loop was re-centred on the gilbert cell's benches, whose runs take
+seconds, before the drive work, and then frozen. ``python -m
+vanquad.loop_search`` ran the bleeder_loop bench over its trials, and
+``runs/loop.md`` gives the search, the chosen sizes and the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R27. A larger sense pair alone drops the loop out of regulation at
+       ff_hot
+     - With 26 um / 0.13 um sense devices at 1.5 uA each, T rose by about
+       135 mV, the sense devices had 12 mV of Vds at ff_hot and the phase
+       margin fell to 35.3 degrees at ss_cold. The nmos steer cannot lift
+       X, because its drain is BIAS, which sits at 0.22 V at ss_cold, so X
+       and T both followed the sum of two nmos thresholds against a fixed
+       VREF.
+     - high
+     - X now drives a pmos steer (32 um / 1 um) that sources current into
+       BIAS against an nmos sink copied from IB (16 um / 1 um), and the
+       replica (0.6 um / 0.25 um) takes the difference. X then sits a pmos
+       Vsg below VDD and rises at ff_hot, where T rises too. The
+       compensation capacitor (44 um by 44 um) sits behind a 1 kohm rppd,
+       whose zero holds the phase margin at ss_cold, where the steer's and
+       sense devices' gm per current is highest.
+     - The bleeder_loop rows on the extracted cells: phase margin 54.5 to
+       74.4 degrees over six samples at each corner, least headroom 79.6 to
+       102.6 mV, common-mode error -2.9 to +1.8 mV. The 10 % bleeder cases
+       and the start-up cases of ``tests/test_bleeder_loop.py``.
+   * - R29. The loop and the drive act on the same quad current
+     - The loop's common mode sets each cell's quad current, which the drive
+       work then builds on.
+     - medium
+     - The loop and the quad were fixed first and are frozen for the drive
+       issue. The quad is unchanged.
+     - The block's six rows on one extracted run in ``runs/iq.md``.
+

@@ -7,7 +7,8 @@ import pytest
 
 from conftest import ROOT
 from decks import assemble, corner, errors, header, run_deck
-from test_gilbert import CAP_AREA, CAP_PERIMETER, design_cells
+from test_gilbert import CAP_AREA, CAP_PERIMETER, design_cells, design_table
+from vanquad import kit
 
 import gilbert_headroom  # noqa: E402  (benches/ is on the path through test_gilbert)
 
@@ -90,21 +91,34 @@ def test_start_up_reaches_operating_point(tmp_path, rail):
 
 # Unity-gain frequency against gm / (2 pi C) times the rest of the loop's DC gain
 
-def loop_capacitor(netlist):
-    """Return the capacitance in F of the one cap_cmim of the bleeder_loop subcircuit."""
+def loop_compensation(netlist):
+    """Return the capacitance in F of the one cap_cmim from Z to VSS and the typical resistance in ohm of the zero
+    resistor from X to Z, from the bleeder_loop subcircuits."""
     body = re.search(r"^\.subckt bleeder_loop .*?^\.ends", netlist, re.M | re.S)
     assert body, "no bleeder_loop subcircuit"
-    sizes = re.findall(r"^X\w+ X VSS cap_cmim w=([\d.]+)u l=([\d.]+)u", body.group(0), re.M)
-    assert len(sizes) == 1, f"expected one cap_cmim from X to VSS, found {len(sizes)}"
+    sizes = re.findall(r"^X\w+ Z VSS cap_cmim w=([\d.]+)u l=([\d.]+)u", body.group(0), re.M)
+    assert len(sizes) == 1, f"expected one cap_cmim from Z to VSS, found {len(sizes)}"
     width, length = (float(value) for value in sizes[0])
-    return (CAP_AREA * width * length + CAP_PERIMETER * 2 * (width + length)) * 1e-15
+    capacitance = (CAP_AREA * width * length + CAP_PERIMETER * 2 * (width + length)) * 1e-15
+    assert re.search(r"^XRZ X Z VSS bleeder_loop_zero$", body.group(0), re.M), "no zero resistor from X to Z"
+    zero = re.search(r"^\.subckt bleeder_loop_zero .*?^\.ends", netlist, re.M | re.S)
+    units = re.findall(r"^XR\d+ \S+ \S+ VSS rppd w=([\d.]+)u l=([\d.]+)u", zero.group(0), re.M)
+    assert units, "the zero resistor has no rppd unit"
+    resistance = sum(kit.rppd_value(float(width), float(length)) for width, length in units)
+    return capacitance, resistance
+
+
+def unity_crossing(magnitude, low=1e5, high=1e10):
+    """Frequency in Hz where a falling loop-gain magnitude crosses one, by bisection on a log scale."""
+    assert magnitude(low) > 1 > magnitude(high), "the loop gain does not cross one in the searched range"
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return math.sqrt(low * high)
 
 
 def test_unity_gain_against_hand_value(tmp_path):
-    deck, count = re.subn(r"^op$", "op\nshow n : ids gm gmb gds vds vgs cdd cgg cjd cgdol > loop_devices.txt",
-                          BENCH.read_text(), count=1, flags=re.M)
-    assert count == 1, "the bench has no op line"
-    figures = loop_run(tmp_path, "tt", deck=deck)
+    figures = loop_run(tmp_path, "tt")
     devices = gilbert_headroom.parse((tmp_path / "loop_devices.txt").read_text())
 
     def total(prefixes, *keys):
@@ -112,15 +126,17 @@ def test_unity_gain_against_hand_value(tmp_path):
         assert chosen, f"no device named {prefixes}"
         return sum(values[key] for values in chosen for key in keys)
 
-    # Amplifier: both OUT-side halves of the sense pairs into X, loaded by the steering gates and CC
+    # Amplifier: both OUT-side halves of the sense pairs into X, loaded by the steer's gates and by CC behind RZ
     gm_amplifier = total(("n.xloop.xsp.xa_", "n.xloop.xsn.xa_"), "gm")
-    c_x = loop_capacitor(design_cells(tmp_path))
-    c_x += total(("n.xloop.xst.xa_", "n.xloop.xst.xb_"), "cgg")
+    c_compensation, r_zero = loop_compensation(design_cells(tmp_path))
+    c_x = total(("n.xloop.xst.xa_", "n.xloop.xst.xb_"), "cgg")
     c_x += total(("n.xloop.xsp.xa_", "n.xloop.xsn.xa_", "n.xloop.xld.xb_"), "cdd", "cjd", "cgdol")
 
-    # Rest of the loop: steer into the replica diode, bleeder side A, the quad's share at SA, one load side
+    # Rest of the loop: the pmos steer into the replica diode against the sink, bleeder side A, the quad's share
+    # at SA, one load side
     gm_steer = total(("n.xloop.xst.xa_", "n.xloop.xst.xb_"), "gm")
-    g_bias = total(("n.xloop.xrp.xa_", "n.xloop.xrp.xb_"), "gm", "gds") + total(("n.xloop.xst.xa_", "n.xloop.xst.xb_"), "gds")
+    g_bias = total(("n.xloop.xrp.xa_", "n.xloop.xrp.xb_"), "gm", "gds")
+    g_bias += total(("n.xloop.xst.xa_", "n.xloop.xst.xb_", "n.xloop.xsk.xa_", "n.xloop.xsk.xb_"), "gds")
     gm_bleeder = total(("n.xbleeder.xa_",), "gm")
     g_quad = total(("n.xquad.xm1_", "n.xquad.xm2_"), "gm", "gmb", "gds")
     g_out = total(("n.xpair.xa_", "n.xbleeder.xa_"), "gds")
@@ -128,10 +144,25 @@ def test_unity_gain_against_hand_value(tmp_path):
     resistance = load_resistance(tmp_path)
     rest = gm_steer / g_bias * gm_bleeder * share * resistance
 
-    hand = gm_amplifier / (2 * math.pi * c_x) * rest / 1e6
-    print(f"gm {gm_amplifier * 1e6:.1f} uS, C_X {c_x * 1e15:.0f} fF, steer {gm_steer * 1e3:.3f} mS into "
-          f"{g_bias * 1e3:.3f} mS, bleeder side {gm_bleeder * 1e3:.2f} mS, quad share {share:.3f}, "
-          f"load {resistance:.0f} ohm, rest of the loop {rest:.2f}")
+    # Poles of the rest: BIAS with the bleeder and replica gates and the steer's and sink's drains, and one IF
+    # output with the IF load's capacitor, the specified load capacitor, the quad's drains and a sense gate
+    c_bias = total(("n.xbleeder.xa_", "n.xbleeder.xb_"), "cgg")
+    c_bias += total(("n.xloop.xrp.xa_", "n.xloop.xrp.xb_"), "cgg", "cdd", "cjd")
+    c_bias += total(("n.xloop.xst.xa_", "n.xloop.xst.xb_", "n.xloop.xsk.xa_", "n.xloop.xsk.xb_"), "cdd", "cjd")
+    c_if = design_table()["if_load"]["capacitance"] * 1e-15 + float(corner("tt")["params"]["if_load_capacitance"])
+    c_if += total(("n.xquad.xm1_", "n.xquad.xm4_"), "cdd", "cjd") + total(("n.xloop.xsp.xa_",), "cgg")
+
+    def magnitude(frequency):
+        omega = 2 * math.pi * frequency
+        branch = r_zero + 1 / (1j * omega * c_compensation)
+        poles = (1 + 1j * omega * c_bias / g_bias) * (1 + 1j * omega * resistance * c_if)
+        return abs(gm_amplifier / (1j * omega * c_x + 1 / branch) / poles) * rest
+
+    hand = unity_crossing(magnitude) / 1e6
+    print(f"gm {gm_amplifier * 1e6:.1f} uS, C_X {c_x * 1e15:.0f} fF, CC {c_compensation * 1e15:.0f} fF behind "
+          f"{r_zero:.0f} ohm, steer {gm_steer * 1e3:.3f} mS into {g_bias * 1e3:.3f} mS, bleeder side "
+          f"{gm_bleeder * 1e3:.2f} mS, quad share {share:.3f}, load {resistance:.0f} ohm, rest of the loop {rest:.2f}, "
+          f"BIAS {c_bias * 1e15:.0f} fF, IF output {c_if * 1e15:.0f} fF")
     print(f"unity gain: hand {hand:.1f} MHz against bench {figures['unity_gain_mhz']:.1f} MHz, "
           f"ratio {hand / figures['unity_gain_mhz']:.3f}")
     assert 0.75 <= hand / figures["unity_gain_mhz"] <= 1.25

@@ -511,7 +511,7 @@ def division(devices, omega):
 
 
 # The hand value leaves out the RF current that the running LO takes into the 5.5 GHz image at
-# the common-source node, about 13 %, so it reads about 24 % high, just inside the band.
+# the common-source node, about 13 %, so it reads about 25 % high, at the edge of the band.
 def test_gain_against_hand_value(tmp_path):
     cells = design_cells(tmp_path, names=("gilbert",))
     code, figures, log = run_deck(tmp_path, assemble(deck_text(BENCH), "tt", cells))
@@ -527,10 +527,14 @@ def test_gain_against_hand_value(tmp_path):
     gm = sum(device["gm"] for device in pair)
     crossing, g_quad, g_out, c_node = division(devices, omega)
 
-    # IF load of one side, the specification's load included
+    # IF load of one side, the specification's load and the loop's sense gates on that side included
     z_cell = load_impedance(tmp_path, entry["if_frequency"])
     omega_if = 2 * math.pi * entry["if_frequency"]
-    z_side = 1 / abs(1 / z_cell + 2 / entry["if_load_resistance"] + 1j * omega_if * entry["if_load_capacitance"])
+    sense = [values for name, values in devices.items() if name.startswith("n.xg.xloop.xsp.xa_")]
+    assert sense, "no sense device of the loop on OUTP"
+    c_sense = sum(device["cgg"] for device in sense)
+    z_side = 1 / abs(1 / z_cell + 2 / entry["if_load_resistance"]
+                     + 1j * omega_if * (entry["if_load_capacitance"] + c_sense))
 
     # Switching at the measured gate amplitude, with the crossing's ID / gm as the tanh slope
     slope = sum(abs(device["ids"]) for device in quad) / sum(device["gm"] for device in quad)
@@ -547,6 +551,7 @@ def test_gain_against_hand_value(tmp_path):
 
     bench = 10 ** (figures["conversion_gain_db"] / 20)
     hand = 2 / math.pi * gm * z_side * crossing * switching * coupling
+    print(f"sense gates {c_sense * 1e15:.1f} fF on each IF side")
     print(f"gm {gm * 1e3:.2f} mS, |Z| {z_side:.0f} ohm, g_q {g_quad * 1e3:.2f} mS, g_ds {g_out * 1e3:.2f} mS, "
           f"C {c_node * 1e15:.1f} fF, division {crossing:.3f}, switching {switching:.3f} at "
           f"{figures['lo_gate_vpd']:.3f} V, coupling {coupling:.3f}")

@@ -12,6 +12,7 @@ from vanquad import kit
 MISMATCH_FILE = Path("libs.tech") / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
 MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos", "sg13_lv_pmos": "sg13g2_lv_pmos"}
 KEYS = ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm")
+PASSIVES = {"rppd", "cap_cmim"}
 
 # Loop instances whose sides meet at X and Y, by instance and side, with the net each side's drain sits on
 SENSE = (("SP", "A"), ("SP", "B"), ("SN", "A"), ("SN", "B"))
@@ -87,6 +88,8 @@ def loop_sizes(netlist):
                 continue
             sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
             model = next((field for field in fields[1:] if field in MODELS), None)
+            if model is None and any(field in PASSIVES for field in fields[1:]):
+                continue
             if model is None or "w" not in sizes or "l" not in sizes:
                 raise OffsetError(f"bleeder_loop_{name}: cannot read '{line.strip()}'")
             devices[fields[0][1:].upper()] = (model, micron(sizes["w"], line), micron(sizes["l"], line))

@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from vanquad import iq
+from vanquad import iq, kit
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COMMON_MODES = ("i_cm_error_mv", "q_cm_error_mv")
@@ -81,7 +81,8 @@ def split(samples):
 # Gilbert cell, common mode moved by VREF
 
 def rerun(folder, target, offset_mv):
-    """Run a gilbert bench folder again with VREF moved by offset_mv; return its IF phase and common-mode error."""
+    """Run a gilbert bench folder again with VREF moved by offset_mv; return its IF phase and its common mode
+    in mV against the unmoved VREF."""
     folder, target = Path(folder), Path(target)
     deck = folder / "run.sp"
     if not deck.is_file():
@@ -90,6 +91,8 @@ def rerun(folder, target, offset_mv):
     for item in folder.iterdir():
         if item.is_file() and item.suffix in (".sp", ".spice", ".inc") or item.name == ".spiceinit":
             shutil.copy(item, target / item.name)
+    if not (target / ".spiceinit").is_file():
+        shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", target / ".spiceinit")
     text = deck.read_text()
     match = re.search(r"^\.param vref = (\S+)$", text, re.M)
     if not match:
@@ -109,7 +112,8 @@ def rerun(folder, target, offset_mv):
         values = iq.read_figures(log, CELL_FIGURES)
     except iq.IQError as problem:
         raise SplitError(f"{target}: {problem}") from None
-    return values["if_phase_deg"], values["if_cm_error_mv"]
+    # The bench measures the common mode against its own VREF, so give it against the unmoved one
+    return values["if_phase_deg"], values["if_cm_error_mv"] + offset_mv
 
 
 def cell_slope(points):
@@ -141,8 +145,8 @@ def main(argv=None):
                 points = [rerun(Path(args.gilbert) / corner, Path(args.work) / f"{corner}_{sign}", sign * args.offset_mv)
                           for sign in (-1, 1)]
                 slope = cell_slope(points)
-                print(f"phase_split: gilbert {corner}: IF phase {points[0][0]:.3f} and {points[1][0]:.3f} deg at "
-                      f"{points[0][1]:.2f} and {points[1][1]:.2f} mV of common-mode error")
+                print(f"phase_split: gilbert {corner}: IF phase {points[0][0]:.3f} and {points[1][0]:.3f} deg with "
+                      f"the common mode {points[0][1]:.2f} and {points[1][1]:.2f} mV from the bench's VREF")
                 print(f"gilbert_{corner}_slope_deg_per_mv = {slope:.4f}")
             if args.iq:
                 found = split(corner_samples(args.iq, corner))
