@@ -64,8 +64,7 @@ rif outp outn {if_load_resistance}
 cifp outp 0 {if_load_capacitance}
 cifn outn 0 {if_load_capacitance}
 
-* Start the tail mirror's reference inside the supply, BIAS between its corner values and the IF outputs on VREF,
-* because the operating point of some mismatch samples is not found from the default start
+* Start the tail mirror's reference inside the supply, BIAS between its corner values and the IF outputs on VREF
 .nodeset v(iref)=0.6 v(bias)=0.3 v(outp)=0.79 v(outn)=0.79
 
 .control
@@ -75,6 +74,12 @@ set num_threads=1
 * the operating point of the RC-extracted cell at ss_cold again for the AC sweep.
 option klu
 option rshunt=1e12
+
+* Find the operating point by a 2 us transient from the start above alone. Newton's iteration failed on some
+* mismatch samples at ss_cold, and gmin and source stepping then settled on states 0.17 to 0.73 V off VREF, which
+* the start-up runs from either rail do not reach. The transient adds about 8 s to a schematic run and 30 s to an
+* extracted one.
+optran 0 0 0 1n 2u 0
 
 * Report the common mode the loop holds at the operating point, and keep every device's bias for the headroom script
 op

@@ -329,8 +329,11 @@ plan, under the finding's number.
      - The per-cell common-mode loop holds each cell's quad current. With an
        ideal servo the phase error sigma fell to 0.10 to 0.15 degree.
      - The per-cell loop exists (issue 10). On the block's schematic, the Q
-       cell's bleeders drawn 5 % wide move the phase error by 0.29 degree at
-       tt against 0.2 (``tests/test_iq_block.py``), listed as
+       cell's bleeders drawn 5 % wide move the phase error by 0.28 degree at
+       tt against 0.2 (``tests/test_iq_block.py``), with the old loop and with
+       the re-centred one alike. The loop holds the common mode, so the shift
+       comes from the wider bleeders' own drain capacitance and conductance on
+       the common-source nodes. It stays listed as
        ``vanquad:miss:r16_bleeder_unbalance``.
 
 Review of the block's bias network (issue 14)
@@ -418,7 +421,7 @@ the project's generators, run by ``signoff run signoff/iq_downconverter.toml
        1.76 mV of input-referred offset from the kit's mismatch parameters
        (``vanquad/loop_offset.py``). R27 gives the re-centred loop that lets
        the sense devices be that long.
-     - The bleeder_loop_offset row: a sigma of 1.53 to 1.58 mV over six
+     - The bleeder_loop_offset row: a sigma of 1.53 to 1.62 mV over six
        samples at each corner on the extracted cells, against 3 mV
        (``signoff sim`` in ``runs/loop.md``). On the extracted block the
        signed I/Q phase error has a sigma of 0.08 to 0.17 degree at each
@@ -515,8 +518,8 @@ vanquad.loop_search`` ran the bleeder_loop bench over its trials, and
        whose zero holds the phase margin at ss_cold, where the steer's and
        sense devices' gm per current is highest.
      - The bleeder_loop rows on the extracted cells: phase margin 54.5 to
-       74.4 degrees over six samples at each corner, least headroom 79.6 to
-       102.6 mV, common-mode error -2.9 to +1.8 mV. The 10 % bleeder cases
+       74.5 degrees over six samples at each corner, least headroom 79.6 to
+       102.5 mV, common-mode error -3.0 to +1.7 mV. The 10 % bleeder cases
        and the start-up cases of ``tests/test_bleeder_loop.py``.
    * - R29. The loop and the drive act on the same quad current
      - The loop's common mode sets each cell's quad current, which the drive

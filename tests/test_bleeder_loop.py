@@ -260,8 +260,9 @@ def test_phase_margin_just_past_limit(tmp_path, margin):
     assert (figures["phase_margin_deg"] >= 45.0) == (margin > 45.0)
 
 
+# A loop of the wrong sign latches, so the bench's transient operating point fails before the sign check
 @pytest.mark.parametrize("gain, message", [
-    (-100.0, "sign of negative feedback"),
+    (-100.0, "operating point could not be simulated"),
     (0.5, "sign of negative feedback"),
 ])
 def test_wrong_sign_or_open_loop_fails(tmp_path, gain, message):

@@ -13,6 +13,7 @@ import pytest
 from conftest import ROOT
 from decks import assemble, corner, errors, header, run_deck
 from vanquad import design
+from vanquad.loop_search import scaled
 
 BENCHES = ROOT / "benches"
 BENCH = BENCHES / "gilbert.sp"
@@ -46,16 +47,6 @@ def design_cells(folder, scale=1.0, names=CELLS):
             text = scaled(text, scale)
         texts.append(text)
     return "\n".join(texts)
-
-
-def scaled(netlist, scale):
-    """Scale w of the A and B devices of a bleeder netlist, leaving its dummies alone."""
-    def widen(match):
-        return f"{match.group(1)}w={float(match.group(2)) * scale:.4f}u"
-    text, count = re.subn(r"^(X[AB]_\d+ .*?)w=([\d.]+)u", widen, netlist, flags=re.M)
-    if count == 0:
-        raise ValueError("no bleeder device to scale")
-    return text
 
 
 def deck_text(path):

@@ -22,6 +22,7 @@ make test     # the unit tests, with pytest
 | `make rules` | checks the project's own layout rules on every built cell (see Layout rules) |
 | `make pictures` | renders `doc/pictures/*.png` from the built GDS |
 | `make reduced` | extracts the down-converter and the Gilbert cell and shorts the wiring of their DC nets into `build/reduced/`, which `make signoff` and CI sign off on (see `runs/extraction.md`) |
+| `make loop-search` | sizes the common-mode loop with `python -m vanquad.loop_search` into `runs/loop_search.csv` and `runs/loop_chosen.csv` (see `runs/loop.md`) |
 | `make parasitics` | after a `signoff run`, writes `runs/parasitics.md`, the wiring capacitance of every port net of every signed-off cell (see Wiring parasitics) |
 
 After you change a generator or a design file, run `make netlists` and commit `netlists/`, because the `rebuilt` check fails when the committed netlists differ from the ones just built.
@@ -252,18 +253,18 @@ The I cell takes the polyphase's OUT1 and OUT3 and the Q cell OUT4 and OUT2, so 
 
 ![iq_downconverter](doc/pictures/iq_downconverter.png)
 
-`iq_downconverter`, 640 um by 367 um, with the I cell on the left and the Q cell on the right, the polyphase between them, the RF coupler and the sink below the tails and the LO coupler with the bias rows above.
+`iq_downconverter`, 640 um by 372 um, with the I cell on the left and the Q cell on the right, the polyphase between them, the RF coupler and the sink below the tails and the LO coupler with the bias rows above.
 
-On its reduced RC extraction, over six mismatch samples at each of tt, ss_cold and ff_hot (`signoff run` in CI on commit 5ccd773, `runs/iq.md`), the block gives the figures below. The rows that miss stay in `signoff/pending` with their reasons.
+On its reduced RC extraction, over six mismatch samples at each of tt, ss_cold and ff_hot (`signoff sim signoff/iq_downconverter.toml iq` on commit 64a454e, `runs/iq.md`), the block gives the figures below. The rows that miss stay in `signoff/pending` with their reasons.
 
 | Row | Limit | Extracted block, 18 samples | Verdict |
 |---|---|---|---|
-| conversion gain | at least 5.0 dB | 4.19 to 7.07 dB, 4.19 to 4.28 dB at ff_hot | missed at ff_hot |
-| I/Q phase error | at most 2.0 deg | 0.40 to 4.49 deg | missed on 8 samples |
-| I/Q gain error | at most 0.3 dB | 0.009 to 0.369 dB | missed on 2 samples |
-| image rejection | at least 35.0 dB | 27.9 to 48.8 dB | missed on 10 samples |
-| LO-to-IF isolation | at least 45.0 dB | 51.7 to 68.2 dB | met |
-| core current | at most 5.0 mA | 4.545 to 4.821 mA | met |
+| conversion gain | at least 5.0 dB | 4.22 to 6.98 dB, 4.22 to 4.29 dB at ff_hot | missed at ff_hot |
+| I/Q phase error | at most 2.0 deg | 0.11 to 0.94 deg | met |
+| I/Q gain error | at most 0.3 dB | 0.001 to 0.091 dB | met |
+| image rejection | at least 35.0 dB | 40.8 to 50.2 dB | met |
+| LO-to-IF isolation | at least 45.0 dB | 56.2 to 69.5 dB | met |
+| core current | at most 5.0 mA | 4.626 to 4.779 mA | met |
 
 The two cells are mirror images about the block's axis, with their IF loads and loops facing it, and the polyphase stands on that axis at the quads' height. Each polyphase output climbs to TopMetal1, runs vertically in TopMetal1 to a lane of its own, horizontally in TopMetal2 to its quad gate's column and down again, so the four routes use the same layers and cross one another only on different metals. The polyphase's top plate straps leave OUT1 and OUT2 free to rise and OUT3 and OUT4 to fall, and the lanes are set so that all four routes are 185.3 um long. The rising lanes run between the IF load capacitors and the loop capacitors, and the falling ones below the gates, so that no LO lane passes over an IF capacitor. The RF lines continue the pairs' gate buses in Metal3, straight from the I pair to the Q pair, and the RF trunk meets them on the axis, RFGN in Metal4 under RFGP in Metal5, so the two cells' RF branches are mirror images. The trunk comes up between the tails from the RF coupler below them. The LO coupler feeds the polyphase from above, LOCP in Metal4 to IN1 and IN2 and LOCN in Metal5 round the left to IN4 and IN3.
 
@@ -280,9 +281,11 @@ Each bench is an ngspice deck in `benches/` that signoff runs at tt, ss_cold and
 | `tail_mirror` | IOUT over IREF at 25 uA, one cell's share, and the least output voltage of the tail mirror, with B on its own node |
 | `if_load` | each load side's resistance at 1 mA, their mismatch, and one output's impedance at the IF and the LO frequency |
 | `gilbert` | the extracted Gilbert cell: conversion gain, LO-to-IF isolation, supply current, IF common mode against VREF, and the least Vds - 2 ID / gm of every device (through `benches/gilbert_headroom.py`) |
-| `bleeder_loop` | the common-mode loop's DC gain, unity-gain frequency and phase margin, broken at the replica gate by voltage injection |
+| `bleeder_loop` | the common-mode loop's DC gain, unity-gain frequency and phase margin, broken at the replica gate by voltage injection, its common-mode error over six samples at each corner with its sigma, and the least headroom of the loop's devices |
 | `polyphase` | the LO amplitude at the quad gates, the I/Q gain and phase error at the LO frequency, and the image rejection they would allow, with the LO through `source_resistance` and two quads and 18 fF of routing on the outputs |
 | `iq` | the down-converter's six binding figures, its settling, and the least headroom of its bias network and tail mirrors (through `benches/iq_post.py`) |
+
+The bleeder_loop bench finds its operating point by a 2 us transient (`optran`), because Newton's iteration fails on some mismatch samples at ss_cold, and gmin and source stepping then find a false state far from VREF. `python -m vanquad.loop_search` sizes the loop over a fixed draw of trials with that bench, and `python -m vanquad.loop_offset FOLDER` estimates the loop's input-referred offset from a schematic run folder and the kit's mismatch parameters. `python -m vanquad.phase_split` splits the block's I/Q phase spread by the cells' common-mode errors, which the iq bench prints, and measures the gilbert cell's IF phase against its common mode. `runs/loop.md` gives their figures.
 
 `benches/irr_direct.sp` is a cross-check that `tests/test_irr_direct.py` runs at tt on the schematic: two gilbert cells with their IBIAS and TG joined on one 50 uA source, as in the down-converter, an ideal four-phase LO 3 degrees off quadrature and an ideal quarter-period line on the Q output give the image rejection directly, which must agree with `vanquad/iq.py` within 1 dB. `runs/polyphase.md` gives its figures and those of the polyphase bench.
 

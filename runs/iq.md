@@ -1,8 +1,35 @@
 # I/Q down-converter
 
-The down-converter is laid out and signed off on its reduced RC extraction (`runs/extraction.md`). Its six binding rows were judged by `signoff run signoff/iq_downconverter.toml` at tt, ss_cold and ff_hot with six fixed-seed mismatch samples each, in `bash .ci/run` on a fresh clone of commit 5ccd773 on this machine. LO-to-IF isolation and core current are met on all 18 samples. The conversion gain misses at ff_hot, the gain error on 2 samples, and the phase error and the image rejection on 8 and 10 of 18 samples.
+The down-converter is laid out and signed off on its reduced RC extraction (`runs/extraction.md`). With the re-centred common-mode loop (`runs/loop.md`), its six binding rows were judged by `signoff sim signoff/iq_downconverter.toml iq` on the reduced extraction of commit 64a454e, at tt, ss_cold and ff_hot with six fixed-seed mismatch samples each, the same draw that `signoff run` makes. The phase error, the gain error, the image rejection, the LO-to-IF isolation and the core current are met on all 18 samples. The conversion gain still misses at ff_hot, because the gates get too little of both signals (design review R23 and R25).
 
-## Extracted block
+## Extracted block with the re-centred loop
+
+| Corner | Gain | Phase error | Gain error | IRR | LO-to-IF isolation | Core current |
+|---|---|---|---|---|---|---|
+| tt | 5.64 to 5.71 dB | 0.11 to 0.39 deg | 0.018 to 0.091 dB | 45.0 to 50.2 dB | 57.4 to 69.0 dB | 4.653 to 4.736 mA |
+| ss_cold | 6.90 to 6.98 dB | 0.69 to 0.94 deg | 0.001 to 0.083 dB | 40.8 to 44.0 dB | 56.2 to 69.2 dB | 4.626 to 4.730 mA |
+| ff_hot | 4.22 to 4.29 dB | 0.47 to 0.85 deg | 0.031 to 0.085 dB | 41.4 to 46.9 dB | 57.9 to 69.5 dB | 4.710 to 4.779 mA |
+| limit | at least 5.0 dB | at most 2.0 deg | at most 0.3 dB | at least 35.0 dB | at least 45.0 dB | at most 5.0 mA |
+
+The quad gates get 0.356 to 0.362 V peak differential of LO, as before. The largest core current, 4.779 mA at ff_hot, is 42 uA below the old loop's 4.821 mA, because each loop's sink carries about 60 uA where the old steer carried 80 to 87 uA.
+
+The signed phase error has a sigma of 0.10, 0.08 and 0.17 degree at tt, ss_cold and ff_hot, against 1.22 to 1.78 degrees with the old loop (seed 90210, 12 samples). `runs/loop.md` splits it into the loops' share and the rest.
+
+| Stretch row | Limit | 18 samples | Verdict |
+|---|---|---|---|
+| iq_settle_phase | at most 0.1 deg | 0.002 to 0.163 deg | missed at tt samples 1 and 2 (0.125, 0.107) and ss_cold samples 1 and 6 (0.134, 0.163) |
+| iq_settle_gain | at most 0.05 dB | 0.000 to 0.032 dB | met |
+| iq_bias_headroom | at least 50 mV | 53.1 to 88.0 mV | met |
+| iq_tail_headroom | at least 50 mV, ss_cold | -40.1 to -35.1 mV | missed, `vanquad:miss:gilbert_headroom` |
+
+The settle row misses on four samples. A scratch run of ss_cold sample 6 over eight periods (its signoff run folder's deck with `periods = 8`, each period's I and Q phasors taken by a discrete Fourier sum in Python) gave I/Q phase errors of 0.695, 0.954, 0.791, 0.859, 0.846, 0.844 and 0.845 degree in periods 2 to 8, so the start rings for about one IF period longer than the bench's four. The common mode of each cell overshoots by 9 to 11 mV in the second period and is within 0.6 mV of its final value by the fourth. The miss is listed as `vanquad:miss:iq_settle`. Five periods would pass this sample, at about a quarter more time per transient, which the 2-core CI time does not leave (`vanquad:miss:ci_two_cores`).
+
+The fault `polyphase_cap_cut` can now be caught, because the image_rejection row passes without it. The commit's CI run judges it.
+
+## Extracted block with the old loop
+
+The figures of this section and of the sections below that name an older commit come from the loop with 0.6 um / 0.13 um sense devices. The six binding rows were judged by `signoff run signoff/iq_downconverter.toml` at tt, ss_cold and ff_hot with six fixed-seed mismatch samples each, in `bash .ci/run` on a fresh clone of commit 5ccd773 on this machine. LO-to-IF isolation and core current were met on all 18 samples. The conversion gain missed at ff_hot, the gain error on 2 samples, and the phase error and the image rejection on 8 and 10 of 18 samples.
+
 
 | Corner | Gain | Phase error | Gain error | IRR | LO-to-IF isolation | Core current |
 |---|---|---|---|---|---|---|
@@ -21,7 +48,7 @@ The four LO nets carry 32.09 to 32.64 fF, within 1.7 % of each other, of which 1
 
 ## Fault
 
-The fault `polyphase_cap_cut` leaves phase 1's second-stage capacitor out of the layout and the netlist. On the reduced extraction it gave phase errors of 2.9 to 10.5 degrees and an image rejection of 20.5 to 31.3 dB on all 18 samples, against 30.9 to 45.2 dB without it. Signoff cannot count it as caught while the image_rejection row misses without the fault, so it stands in `signoff/pending`.
+The fault `polyphase_cap_cut` leaves phase 1's second-stage capacitor out of the layout and the netlist. On the reduced extraction with the old loop it gave phase errors of 2.9 to 10.5 degrees and an image rejection of 20.5 to 31.3 dB on all 18 samples, against 30.9 to 45.2 dB without it. Signoff could not count it as caught while the image_rejection row missed without the fault.
 
 ## Run time and CI projection
 
@@ -102,7 +129,7 @@ With the rows judged on the schematic, CI on two cores takes about 18 minutes, o
 
 ## Loop offset
 
-The bleeder_loop bench's common-mode row now runs six samples at each corner. `signoff sim signoff/iq_downconverter.toml bleeder_loop --corner C` at commit 36c142b gave an IF common-mode error of -25.9 to +12.7 mV at tt, -32.2 to +7.0 mV at ss_cold and -13.6 to +25.5 mV at ff_hot, a sigma of 14.9, 14.4 and 15.6 mV, with phase margins of 57.7, 53.2 and 61.3 degrees at the nominal point. The loop's sense devices were not resized in this issue, so the offset stays about five times design review R22's 3 mV, and it is the cause of the phase-error and IRR misses above. The gilbert cell's IF phase against its common-mode error over the same samples was not measured here.
+At commit 36c142b, with 0.6 um / 0.13 um sense devices, `signoff sim signoff/iq_downconverter.toml bleeder_loop --corner C` gave an IF common-mode error of -25.9 to +12.7 mV at tt, -32.2 to +7.0 mV at ss_cold and -13.6 to +25.5 mV at ff_hot, a sigma of 14.9, 14.4 and 15.6 mV. The re-centred loop gives 1.53 to 1.62 mV (`runs/loop.md`).
 
 ## Cross-checks
 
