@@ -332,8 +332,9 @@ plan, under the finding's number.
        cell's bleeders drawn 5 % wide move the phase error by 0.28 degree at
        tt against 0.2 (``tests/test_iq_block.py``), with the old loop and with
        the re-centred one alike. The loop holds the common mode, so the shift
-       comes from the wider bleeders' own drain capacitance and conductance on
-       the common-source nodes. It stays listed as
+       is not the loop's offset. The likeliest cause, not measured, is the
+       wider bleeders' own drain capacitance on the common-source nodes. It
+       stays listed as
        ``vanquad:miss:r16_bleeder_unbalance``.
 
 Review of the block's bias network (issue 14)

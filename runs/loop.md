@@ -4,7 +4,7 @@ The common-mode loop of each Gilbert cell holds the IF common mode at VREF with 
 
 ## The loop
 
-Two nmos sense pairs compare the IF outputs with VREF into a pmos mirror, whose output X drives the gates of a pmos steer. The steer sources current into BIAS against an nmos sink that copies the loop's tail current from IB, and the diode-connected pmos replica of the bleeders takes the difference. A cap_cmim from X to VSS, behind an rppd resistor, compensates the loop.
+Two nmos sense pairs compare the IF outputs with VREF into a pmos mirror, whose output X drives the gates of a pmos steer. The steer sources current into BIAS against an nmos sink that copies the loop's tail current from IB, and the diode-connected pmos replica of the bleeders takes the difference. A cap_cmim to VSS behind an rppd resistor from X compensates the loop.
 
 | Part | Instance | Model | Per side | Instances per side | Role |
 |---|---|---|---|---|---|
@@ -17,7 +17,7 @@ Two nmos sense pairs compare the IF outputs with VREF into a pmos mirror, whose 
 | zero | XRZ | rppd | 2 um by 7.445 um | 1 | 1 kohm from X to Z |
 | compensation | XCC | cap_cmim | 44 um by 44 um | | about 2.9 pF from Z to VSS |
 
-The currents are from the schematic bench at the three corners. The loop draws about 60 uA from VDD through the sink, against 80 to 87 uA through the old nmos steer, so each Gilbert cell draws about 80 uA less (2.33 to 2.35 mA on its extracted cell, against 2.41 to 2.45 mA).
+The currents are from the schematic bench at the three corners. The loop draws about 60 uA from VDD through the sink, against 80 to 87 uA through the old nmos steer. The Gilbert cell draws 2.33 to 2.35 mA on its reduced extraction without IB.
 
 ### Why the steer is pmos
 
@@ -31,11 +31,11 @@ The pmos steer and the sense devices run in weak inversion, so their gm per curr
 
 | Corner | Sense threshold | Sense current factor | Load mirror | Estimate | Bench, 6 samples | Bench, 40 samples |
 |---|---|---|---|---|---|---|
-| tt | 1.592 mV | 0.106 mV | 0.722 mV | 1.751 mV | 1.50 mV | 1.66 mV |
-| ss_cold | 1.592 mV | 0.084 mV | 0.694 mV | 1.739 mV | 1.59 mV | 1.80 mV (38 samples) |
+| tt | 1.592 mV | 0.106 mV | 0.722 mV | 1.751 mV | 1.49 mV | 1.66 mV |
+| ss_cold | 1.592 mV | 0.084 mV | 0.694 mV | 1.739 mV | 1.50 mV | 1.68 mV |
 | ff_hot | 1.592 mV | 0.126 mV | 0.748 mV | 1.764 mV | 1.50 mV | 1.65 mV |
 
-The estimate lies within 17 % of the six-sample sigma (seeds 1 to 6, as signoff draws them) and within 6 % of the forty-sample sigma at tt and ff_hot and 4 % at ss_cold. At ss_cold the bench found no operating point on samples 19 and 35, which are left out and listed as `vanquad:miss:loop_bench_op`. The worst of the 118 samples was -4.65 mV, and the least phase margin 56.5 degrees. The six-sample figures are the first trial of `runs/loop_search.csv` and the forty-sample ones come from `runs/loop_chosen.csv`, both schematic runs of `make loop-search` at the commit that adds this report. `tests/test_loop_offset.py` repeats the comparison at tt with six samples and checks each term against a hand value.
+The estimate lies within 18 % of the six-sample sigma (seeds 1 to 6, as signoff draws them) and within 7 % of the forty-sample sigma. The worst of the 120 samples was -4.97 mV, and the least phase margin 56.5 degrees. The six-sample figures are the first trial of `runs/loop_search.csv` and the forty-sample ones come from `runs/loop_chosen.csv`, both schematic runs of `make loop-search` at the commit that adds this report. `tests/test_loop_offset.py` repeats the comparison at tt with six samples and checks each term against a hand value.
 
 On the extracted cells (`signoff sim signoff/iq_downconverter.toml bleeder_loop`, Magic's RC extraction of each cell, at the commit that adds this report, whose layout is that of commit 64a454e) the bleeder_loop_offset row gives 1.55, 1.62 and 1.53 mV at tt, ss_cold and ff_hot, and the common-mode error lies between -3.0 and +1.7 mV on all 18 samples.
 
@@ -45,14 +45,14 @@ Schematic bench, from the first trial of `runs/loop_search.csv`:
 
 | Corner | CM error | DC gain | Unity gain | Phase margin | Least headroom | Set by |
 |---|---|---|---|---|---|---|
-| tt | -0.21 mV | 47.5 dB | 41.7 MHz | 61.3 deg | 93.7 mV | VREF side of XSN |
-| ss_cold | -0.57 mV | 48.3 dB | 45.6 MHz | 63.0 deg | 112.9 mV | the sink XSK |
-| ff_hot | -0.06 mV | 46.4 dB | 38.8 MHz | 59.0 deg | 79.7 mV | VREF side of XSN |
+| tt | -0.22 mV | 47.5 dB | 41.7 MHz | 61.3 deg | 93.7 mV | VREF side of XSN |
+| ss_cold | -0.59 mV | 48.2 dB | 45.5 MHz | 63.1 deg | 112.9 mV | the sink XSK |
+| ff_hot | -0.07 mV | 46.4 dB | 38.8 MHz | 59.0 deg | 79.6 mV | VREF side of XSN |
 
 | Bleeders | ss_cold: CM error, phase margin | ff_hot: CM error, phase margin |
 |---|---|---|
-| 10 % narrow | -1.40 mV, 72.5 deg | -0.83 mV, 63.9 deg |
-| 10 % wide | -1.74 mV, 55.2 deg | +0.53 mV, 54.9 deg |
+| 10 % narrow | -1.41 mV, 72.5 deg | -0.84 mV, 63.9 deg |
+| 10 % wide | -0.03 mV, 55.2 deg | +0.51 mV, 54.9 deg |
 
 Over six samples at each corner the least phase margin was 60.1, 60.3 and 58.5 degrees. On the extracted cells (the same `signoff sim` run as above) the nominal phase margins are 58.2, 61.5 and 55.7 degrees at 37.2, 38.4 and 35.1 MHz, the least over the 18 samples is 54.5 degrees at ff_hot, and the least headroom is 93.6, 102.5 and 79.6 mV. The hand model of `tests/test_bleeder_loop.py` (the sense gm into the X node with the zero, the steer into the replica, the bleeder, the quad's share and one load side, with the BIAS and IF output poles) gives 50.3 MHz against the bench's 41.7 MHz at tt. The start-up tests of the same file hold BIAS at VDD and at VSS for 20 ns and reach the operating point within 3 mV.
 
@@ -60,7 +60,7 @@ Over six samples at each corner the least phase margin was 60.1, 60.3 and 58.5 d
 
 `python -m vanquad.loop_search` builds each trial's loop with the project's generators, runs the bleeder_loop bench with the kit's corner and mismatch libraries in batch ngspice, one thread per run, and judges every trial by its least normalised margin over the common-mode error (20 mV), the phase margin (45 degrees), the loop's headroom (50 mV), the unity-gain frequency (25 MHz, to keep the iq bench's window settled), the offset sigma (3 mV) and the 10 % bleeder cases at ss_cold and ff_hot. The trials are drawn from a fixed table of sizes with a fixed seed, and the design's own loop comes first. `make loop-search` runs 24 trials with 6 samples (seed 2026) into `runs/loop_search.csv` and the design's loop with 40 samples into `runs/loop_chosen.csv`.
 
-The chosen sizes came out of three steps. A first draw of 80 trials over a wider table (seed 2, stopped after 33 trials) showed that the pmos steer needs the replica at a quarter of a bleeder finger's density and a sink near 60 uA, and that without the zero resistor no trial kept 45 degrees at ss_cold. A grid of 12 trials around its best trial then set the sense devices at 6 um or 8 um by 1 um, the load at 8 um by 1 um and the capacitor at 44 um. The 6 um sense was kept, because it loads each IF output with 19 fF instead of about 25 fF and keeps more phase margin, for 0.2 mV more offset. The committed draw of 24 trials confirms it: only the design's own loop meets every limit, with a least normalised margin of 0.22, set by the phase margin at ff_hot with the bleeders 10 % wide (54.85 degrees). Fifteen of the other 23 trials lose their operating point in one run or more, which the search counts as a failure (all 25 runs of the four whose replica is 0.13 um long with a sink of 16 um or less), and the other eight miss the phase margin, the common-mode error or the headroom. Those two exploratory runs were not kept; the committed CSV files are the record.
+The chosen sizes came out of three steps. A first draw of 80 trials over a wider table (seed 2, stopped after 33 trials) showed that the pmos steer needs the replica at a quarter of a bleeder finger's density and a sink near 60 uA, and that without the zero resistor no trial kept 45 degrees at ss_cold. A grid of 12 trials around its best trial then set the sense devices at 6 um or 8 um by 1 um, the load at 8 um by 1 um and the capacitor at 44 um. The 6 um sense was kept, because it loads each IF output with 19 fF instead of about 25 fF and keeps more phase margin, for 0.2 mV more offset. The committed draw of 24 trials confirms it: only the design's own loop meets every limit, with a least normalised margin of 0.22, set by the phase margin at ff_hot with the bleeders 10 % wide (54.85 degrees). Ten of the other 23 trials lose their operating point in one run or more, which the search counts as a failure (all 25 runs of the four whose replica is 0.13 um long with a sink of 16 um or less), and the other thirteen miss one limit or more. Those two exploratory runs were not kept; the committed CSV files are the record.
 
 ## On the Gilbert cell and the block
 
@@ -80,4 +80,4 @@ The sigma fell from 1.22 to 1.78 degrees with the old loop (seed 90210, 12 sampl
 
 Over these six samples the I cell's common-mode error has a sigma of 3.0 mV at each corner and the Q cell's 1.6 to 1.9 mV, against 1.5 to 1.6 mV on the bleeder_loop bench. The six I-cell samples are the larger draws, and the block's reduction merges the VREF-side sense instances, but at L = 1 um that merge adds about 0.1 mV, so the difference was not traced further.
 
-Design review R16's test (the Q cell's bleeders 5 % wide, `tests/test_iq_block.py`, block schematic at tt) moves the phase error from -0.636 to -0.355 degree, 0.28 degree against 0.2, as with the old loop. The loop holds the common mode, so the shift comes from the wider bleeders' own drain capacitance and conductance on the common-source nodes, and the miss stays listed.
+Design review R16's test (the Q cell's bleeders 5 % wide, `tests/test_iq_block.py`, block schematic at tt) moves the phase error from -0.636 to -0.355 degree, 0.28 degree against 0.2, as with the old loop. The loop holds the common mode, so the shift is not the loop's offset. The likeliest cause is the wider bleeders' own drain capacitance and conductance on the common-source nodes, which was not measured, and the miss stays listed.
