@@ -515,7 +515,7 @@ vanquad.loop_search`` ran the bleeder_loop bench over its trials, and
        BIAS against an nmos sink copied from IB (16 um / 1 um), and the
        replica (0.6 um / 0.25 um) takes the difference. X then sits a pmos
        Vsg below VDD and rises at ff_hot, where T rises too. The
-       compensation capacitor (44 um by 44 um) sits behind a 1 kohm rppd,
+       compensation capacitor (40 um by 48.4 um) sits behind a 1 kohm rppd,
        whose zero holds the phase margin at ss_cold, where the steer's and
        sense devices' gm per current is highest.
      - The bleeder_loop rows on the extracted cells: phase margin 54.5 to

@@ -9,12 +9,17 @@ from pathlib import Path
 
 from vanquad import kit
 
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+if str(BENCHES) not in sys.path:
+    sys.path.insert(0, str(BENCHES))
+import gilbert_headroom  # noqa: E402
+
 MISMATCH_FILE = Path("libs.tech") / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
 MODELS = {"sg13_lv_nmos": "sg13g2_lv_nmos", "sg13_lv_pmos": "sg13g2_lv_pmos"}
 KEYS = ("delvto_mm", "factuo_mm", "dw_mm", "dl_mm")
 PASSIVES = {"rppd", "cap_cmim"}
 
-# Loop instances whose sides meet at X and Y, by instance and side, with the net each side's drain sits on
+# Loop sides by instance and side: the sense pairs and the mirror meet at X and Y, the steer and the sink at BIAS
 SENSE = (("SP", "A"), ("SP", "B"), ("SN", "A"), ("SN", "B"))
 LOAD = (("LD", "A"), ("LD", "B"))
 SECOND = (("ST", "A"), ("ST", "B"), ("SK", "A"), ("SK", "B"))
@@ -121,8 +126,6 @@ def loop_instances(netlist):
 
 def operating_point(listing, prefix="n.xloop."):
     """Return ids and gm of each loop device from an ngspice 'show' listing, by instance and device."""
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-    import gilbert_headroom
     try:
         devices = gilbert_headroom.parse(listing)
     except gilbert_headroom.HeadroomError as problem:

@@ -18,6 +18,10 @@ from pathlib import Path
 from vanquad import design, kit
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT / "benches") not in sys.path:
+    sys.path.insert(0, str(ROOT / "benches"))
+import gilbert_headroom  # noqa: E402
+
 DESIGN = ROOT / "design" / "iq_downconverter.toml"
 LIMITS = ROOT / "signoff" / "iq_downconverter.limits.toml"
 BENCH = ROOT / "benches" / "bleeder_loop.sp"
@@ -80,7 +84,7 @@ def landed():
         trial[f"{role}_w"] = loop[role]["w"]
         trial[f"{role}_l"] = loop[role]["l"]
     trial["sense_instances"] = loop["sense"]["instances"]
-    trial["cap"] = loop["cap_w"]
+    trial["cap"] = round(math.sqrt(loop["cap_w"] * loop["cap_l"]), 3)
     trial["zero_ohm"] = loop["zero"]["resistance"] * loop["zero"]["units"]
     trial["ib_ua"] = float(re.search(r"^\.param ib = (\S+)u$", BENCH.read_text(), re.M).group(1))
     return trial
@@ -89,7 +93,10 @@ def landed():
 def loop_params(trial, base):
     """Return the bleeder_loop table of a trial, each role's fingers kept within the kit's 10 um."""
     loop = copy.deepcopy(base)
-    loop["cap_w"] = loop["cap_l"] = trial["cap"]
+    # Keep the design's aspect ratio, with the area of a square of side cap
+    aspect = math.sqrt(base["cap_l"] / base["cap_w"])
+    loop["cap_w"] = round(trial["cap"] / aspect, 3)
+    loop["cap_l"] = round(trial["cap"] * aspect, 3)
     loop["zero"].update(units=1, resistance=trial["zero_ohm"])
     for role in ROLES:
         instances = trial["sense_instances"] if role == "sense" else loop[role]["instances"]
@@ -195,8 +202,6 @@ def figures(log, listing, code=0):
 
 def headroom(text):
     """Return the least Vds - 2 ID / gm in mV over the loop's working devices and the device that sets it."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import gilbert_headroom
     try:
         devices = gilbert_headroom.parse(text)
     except gilbert_headroom.HeadroomError as problem:

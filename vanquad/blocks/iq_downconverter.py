@@ -20,15 +20,15 @@ PMOS = {"model": "sg13_lv_pmos"}
 CELL_X = 155000         # each cell's axis from the block's, which puts 3.6 um between the tails
 POLY_Y = 41800          # polyphase centre, which puts the LO lanes clear of the IF load and loop capacitors
 RF_COUPLER_Y = -60500   # RF coupler, turned over below the tails with its outputs on top
-LO_COUPLER_Y = 128000
+LO_COUPLER_Y = 133000
 SINK = (-75000, -89000)
-LEFT, RIGHT, BOTTOM, TOP = -320000, 320000, -106000, 266000
+LEFT, RIGHT, BOTTOM, TOP = -320000, 320000, -106000, 271000
 
 # Bias row above the cells, frame origins
 PLACES = {
-    "MD": (-115000, 132000), "IBS": (-115000, 147000), "LOF": (-83000, 162000),
-    "LOREP": (58000, 132000), "LOR": (92000, 136000), "RFREP": (114000, 132000),
-    "RFF": (140000, 132000), "RFR": (166000, 135000), "VR": (205000, 138000),
+    "MD": (-115000, 137000), "IBS": (-115000, 152000), "LOF": (-83000, 167000),
+    "LOREP": (58000, 137000), "LOR": (92000, 141000), "RFREP": (114000, 137000),
+    "RFF": (140000, 137000), "RFR": (166000, 140000), "VR": (205000, 143000),
 }
 
 # Exposed ends of each tail mirror's VSS plane, in the cell's frame, between the Metal4 TAIL
@@ -51,13 +51,13 @@ PIN = 1000
 LANE_SPACE = 4000       # between TopMetal2 lanes, a pad and the space beside it
 
 # Heights of the long runs
-VREF_Y = 120500
-LOCM_Y = 122000
-RT_Y = 124500
-IF_Y = {"IFP": 119000, "IFN": 123500}
-PD_Y = 139500
-IBQ_Y = 256000
-RFCM_Y = 205000
+VREF_Y = 125500
+LOCM_Y = 127000
+RT_Y = 129500
+IF_Y = {"IFP": 124000, "IFN": 128500}
+PD_Y = 144500
+IBQ_Y = 261000
+RFCM_Y = 210000
 RFCM_LOW = -53000
 TG_Y = -103000
 IBIAS_Y = -45000

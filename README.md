@@ -253,7 +253,7 @@ The I cell takes the polyphase's OUT1 and OUT3 and the Q cell OUT4 and OUT2, so 
 
 ![iq_downconverter](doc/pictures/iq_downconverter.png)
 
-`iq_downconverter`, 640 um by 372 um, with the I cell on the left and the Q cell on the right, the polyphase between them, the RF coupler and the sink below the tails and the LO coupler with the bias rows above.
+`iq_downconverter`, 640 um by 377 um, with the I cell on the left and the Q cell on the right, the polyphase between them, the RF coupler and the sink below the tails and the LO coupler with the bias rows above.
 
 On its reduced RC extraction, over six mismatch samples at each of tt, ss_cold and ff_hot (`signoff sim signoff/iq_downconverter.toml iq` on commit 64a454e, `runs/iq.md`), the block gives the figures below. The rows that miss stay in `signoff/pending` with their reasons.
 

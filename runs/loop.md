@@ -15,9 +15,11 @@ Two nmos sense pairs compare the IF outputs with VREF into a pmos mirror, whose 
 | steer | XST | sg13_lv_pmos | 32 um / 1 um | 4 | 18 to 26 uA from VDD into BIAS, gates on X |
 | replica | XRP | sg13_lv_pmos | 0.6 um / 0.25 um | 4 | diode on BIAS, 33 to 44 uA |
 | zero | XRZ | rppd | 2 um by 7.445 um | 1 | 1 kohm from X to Z |
-| compensation | XCC | cap_cmim | 44 um by 44 um | | about 2.9 pF from Z to VSS |
+| compensation | XCC | cap_cmim | 40 um by 48.4 um | | about 2.9 pF from Z to VSS |
 
 The currents are from the schematic bench at the three corners. The loop draws about 60 uA from VDD through the sink, against 80 to 87 uA through the old nmos steer. The Gilbert cell draws 2.33 to 2.35 mA on its reduced extraction without IB.
+
+The capacitor was first drawn 44 um by 44 um, and the figures of the extracted cells and of the block below come from that layout (commit 64a454e). At that size the Q cell's LOQN lane took 1.4 fF from the capacitor's top plate, and the four LO nets spread by 2.5 %, past the 2 % of the matched LO pairs. It is now drawn 40 um wide, as before the search, and 48.4 um tall, the same area within 0.03 fF of perimeter capacitance, which brings the LO nets back to 32.11 to 32.70 fF, 1.86 % apart (`signoff extract` of the block, with its capacitors summed by net in a scratch script, at the commit that adds this paragraph). The bias rows above the cells moved up by 5 um more, over the taller loop.
 
 ### Why the steer is pmos
 
@@ -35,9 +37,9 @@ The pmos steer and the sense devices run in weak inversion, so their gm per curr
 | ss_cold | 1.592 mV | 0.084 mV | 0.694 mV | 1.739 mV | 1.50 mV | 1.68 mV |
 | ff_hot | 1.592 mV | 0.126 mV | 0.748 mV | 1.764 mV | 1.50 mV | 1.65 mV |
 
-The estimate lies within 18 % of the six-sample sigma (seeds 1 to 6, as signoff draws them) and within 7 % of the forty-sample sigma. The worst of the 120 samples was -4.97 mV, and the least phase margin 56.5 degrees. The six-sample figures are the first trial of `runs/loop_search.csv` and the forty-sample ones come from `runs/loop_chosen.csv`, both schematic runs of `make loop-search` at the commit that adds this report. `tests/test_loop_offset.py` repeats the comparison at tt with six samples and checks each term against a hand value.
+The estimate lies within 18 % of the six-sample sigma (seeds 1 to 6, as signoff draws them) and within 7 % of the forty-sample sigma. The worst of the 120 samples was -4.97 mV, and the least phase margin 56.5 degrees. The six-sample figures are the first trial of `runs/loop_search.csv` and the forty-sample ones come from `runs/loop_chosen.csv`, both schematic runs of `make loop-search` at commit 3fa5434. `tests/test_loop_offset.py` repeats the comparison at tt with six samples and checks each term against a hand value.
 
-On the extracted cells (`signoff sim signoff/iq_downconverter.toml bleeder_loop`, Magic's RC extraction of each cell, at the commit that adds this report, whose layout is that of commit 64a454e) the bleeder_loop_offset row gives 1.55, 1.62 and 1.53 mV at tt, ss_cold and ff_hot, and the common-mode error lies between -3.0 and +1.7 mV on all 18 samples.
+On the extracted cells (`signoff sim signoff/iq_downconverter.toml bleeder_loop`, Magic's RC extraction of each cell, with the bench of commit 3fa5434 on the layout of commit 64a454e) the bleeder_loop_offset row gives 1.55, 1.62 and 1.53 mV at tt, ss_cold and ff_hot, and the common-mode error lies between -3.0 and +1.7 mV on all 18 samples.
 
 ## Phase margin, regulation and headroom
 
@@ -60,7 +62,9 @@ Over six samples at each corner the least phase margin was 60.1, 60.3 and 58.5 d
 
 `python -m vanquad.loop_search` builds each trial's loop with the project's generators, runs the bleeder_loop bench with the kit's corner and mismatch libraries in batch ngspice, one thread per run, and judges every trial by its least normalised margin over the common-mode error (20 mV), the phase margin (45 degrees), the loop's headroom (50 mV), the unity-gain frequency (25 MHz, to keep the iq bench's window settled), the offset sigma (3 mV) and the 10 % bleeder cases at ss_cold and ff_hot. The trials are drawn from a fixed table of sizes with a fixed seed, and the design's own loop comes first. `make loop-search` runs 24 trials with 6 samples (seed 2026) into `runs/loop_search.csv` and the design's loop with 40 samples into `runs/loop_chosen.csv`.
 
-The chosen sizes came out of three steps. A first draw of 80 trials over a wider table (seed 2, stopped after 33 trials) showed that the pmos steer needs the replica at a quarter of a bleeder finger's density and a sink near 60 uA, and that without the zero resistor no trial kept 45 degrees at ss_cold. A grid of 12 trials around its best trial then set the sense devices at 6 um or 8 um by 1 um, the load at 8 um by 1 um and the capacitor at 44 um. The 6 um sense was kept, because it loads each IF output with 19 fF instead of about 25 fF and keeps more phase margin, for 0.2 mV more offset. The committed draw of 24 trials confirms it: only the design's own loop meets every limit, with a least normalised margin of 0.22, set by the phase margin at ff_hot with the bleeders 10 % wide (54.85 degrees). Ten of the other 23 trials lose their operating point in one run or more, which the search counts as a failure (all 25 runs of the four whose replica is 0.13 um long with a sink of 16 um or less), and the other thirteen miss one limit or more. Those two exploratory runs were not kept; the committed CSV files are the record.
+`runs/loop_search.csv` and `runs/loop_chosen.csv` were written by `make loop-search` at commit 3fa5434, when the capacitor was a 44 um square. The search now takes `cap` as the side of a square of the same area and keeps the design's aspect ratio, so that its first trial is the design's own loop, and the CSV files were not written again after the capacitor was redrawn 40 um by 48.4 um.
+
+The chosen sizes came out of three steps. A first draw of 80 trials over a wider table (seed 2, stopped after 33 trials) showed that the pmos steer needs the replica at a quarter of a bleeder finger's density and a sink near 60 uA, and that without the zero resistor no trial kept 45 degrees at ss_cold. A grid of 12 trials around its best trial then set the sense devices at 6 um or 8 um by 1 um, the load at 8 um by 1 um and the capacitor at the area of a 44 um square. The search keeps the design's aspect ratio and takes `cap` as the side of a square of the same area. The 6 um sense was kept, because it loads each IF output with 19 fF instead of about 25 fF and keeps more phase margin, for 0.2 mV more offset. The committed draw of 24 trials confirms it: only the design's own loop meets every limit, with a least normalised margin of 0.22, set by the phase margin at ff_hot with the bleeders 10 % wide (54.85 degrees). Ten of the other 23 trials lose their operating point in one run or more, which the search counts as a failure (all 25 runs of the four whose replica is 0.13 um long with a sink of 16 um or less), and the other thirteen miss one limit or more. Those two exploratory runs were not kept; the committed CSV files are the record.
 
 ## On the Gilbert cell and the block
 
