@@ -140,8 +140,11 @@ pending names the issue that will build its evidence.
        ``vanquad:miss:crossing_NAME`` until it is mended. Once mended, it is
        added to the corners of the locked rows, which tightens the
        specification and changes no limit.
-     - Pending, no issue yet. The crossings run is listed as
-       ``vanquad:study:crossings`` in ``signoff/pending``.
+     - Pending. ss at 85 C and ff at 85 C, each with wcs passives, miss
+       the conversion gain and are listed as
+       ``vanquad:miss:crossing_ss_hot`` and
+       ``vanquad:miss:crossing_ff_hot_wcs``. The rest of the crossings
+       run is listed as ``vanquad:study:crossings``.
    * - R8. The conversion-gain hand check leaves out known losses
      - The bare value (2/pi) gm R_L with gm of 10 to 12 mS and 413 ohm gives
        8.4 to 10 dB against 6.1 dB simulated with an ideal LO, a shortfall of

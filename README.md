@@ -327,7 +327,7 @@ The command also drives D1 of diff_pair with an AC source in ngspice, on the ext
 
 ## Sign-off
 
-`signoff/iq_downconverter.toml` lists every cell with `parasitics = "rc"` and includes the locked limits. The tail mirror's bench (`benches/tail_mirror.sp`) prints its current ratio and its least output voltage at each corner as stretch rows. The configuration holds four planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy of the project.
+`signoff/iq_downconverter.toml` lists every cell with `parasitics = "rc"` and includes the locked limits. The tail mirror's bench (`benches/tail_mirror.sp`) prints its current ratio and its least output voltage at each corner as stretch rows. The configuration holds five planted faults, each a patch in `tests/cases/faults/` that signoff applies to a copy of the project.
 
 | Fault | What the patch does | Caught by |
 |---|---|---|
@@ -335,9 +335,10 @@ The command also drives D1 of diff_pair with an AC source in ngspice, on the ext
 | `switch_missized` | sizes M1_1 at half width in the primitive, so that layout and netlist agree | the matched-device rule of `make rules` |
 | `guard_ring_deleted` | erases the p+ ring of the RF pair from the layout | the guard-ring rule of `make rules` |
 | `bleeder_ring_deleted` | erases the n+ tap of the bleeder's ring, so that its n-well has no tie | the kit's latch-up rule LU.a in drc on bleeder |
+| `polyphase_cap_cut` | leaves phase 1's second-stage capacitor of the polyphase out of both the layout and the netlist | the image_rejection row of the specification (`spec:image_rejection`) on the block's reduced extraction |
 
 A design-level mis-size of one switch moves no binding row by more than a good design's margin, which is why `switch_missized` is caught by a rule and not by the specification. The ring faults also fail lvs and drc on their own cells (an untied substrate or well, and LU.b for the pair), and each entry names the check that is meant to catch it.
 
 The figures of the latest run, with the command and commit that made them, are in `runs/primitives.md`.
 
-The down-converter is listed as a `[[cell]]` with an empty layout, so signoff judges its six binding rows on the schematic (the items `ROW/schematic`) and keeps each row open until the layout lands. Stretch rows print the iq bench's settling and the headroom of the bias network and the tail mirrors under the same 18 samples. `signoff/pending` lists the open rows, with what holds each, and everything else that is not built yet. The block's figures are in `runs/iq.md`.
+The down-converter is listed as a `[[cell]]` with its layout, and signoff judges its six binding rows on the reduced RC extraction of `make reduced`, over six mismatch samples at each corner. Stretch rows print the iq bench's settling and the headroom of the bias network and the tail mirrors under the same 18 samples. `signoff/pending` lists the open rows, with what holds each, and everything else that is not built yet. The block's figures are in `runs/iq.md`.
