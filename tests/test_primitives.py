@@ -5,7 +5,7 @@ import pytest
 
 from conftest import read_gds
 from vanquad import kit
-from vanquad.primitives.guard_ring import GuardRing
+from vanquad.primitives.guard_ring import GuardRing, Ring
 from vanquad.primitives.matched import MatchedRow
 from vanquad.primitives.switching_quad import SWITCHES
 
@@ -221,6 +221,39 @@ def test_guard_ring_rejects_unknown_tie():
 
     with pytest.raises(DesignError, match="tie must be ptap or ntap"):
         GuardRing("ring", {"tie": "nokit", "width": 4.0, "height": 3.0})
+
+
+@pytest.mark.parametrize("room, fits", [(0.56, True), (0.555, False)])
+def test_ring_rung(room, fits):
+    """A rung needs a contact's width of Metal1 and 0.2 um on either side of it."""
+    target = kit.new_layout()
+    cell = target.create_cell("rung")
+    ring = Ring("ptap", db.Box(0, 0, kit.um(10.0), kit.um(6.0)))
+    ring.draw(cell)
+    bottom = kit.um(2.0)
+    if not fits:
+        with pytest.raises(ValueError, match="a rung needs 0.56 um"):
+            ring.rung(cell, bottom, bottom + kit.um(room))
+        return
+    ring.rung(cell, bottom, bottom + kit.um(room))
+    activ = db.Region(cell.shapes(target.layer(1, 0))).merged()
+    assert activ.count() == 1
+    assert next(iter(activ.each())).holes() == 2
+    metal = db.Region(cell.shapes(target.layer(8, 0)))
+    rung = metal & db.Region(db.Box(0, bottom, kit.um(10.0), bottom + kit.um(room)))
+    assert rung.bbox() == db.Box(0, bottom + kit.um(0.2), kit.um(10.0), bottom + kit.um(0.36))
+    contacts = db.Region(cell.shapes(target.layer(6, 0)))
+    assert not (contacts & rung).is_empty()
+    assert (contacts - metal).is_empty()
+    assert (activ - db.Region(cell.shapes(target.layer(14, 0)))).is_empty()
+
+
+def test_ring_rung_needs_a_ptap_ring():
+    target = kit.new_layout()
+    cell = target.create_cell("rung")
+    ring = Ring("ntap", db.Box(0, 0, kit.um(10.0), kit.um(6.0)))
+    with pytest.raises(ValueError, match="a rung is drawn in a ptap ring only"):
+        ring.rung(cell, kit.um(2.0), kit.um(3.0))
 
 
 def test_strips_and_gate_stubs_of_equal_length(primitives, built):

@@ -10,6 +10,7 @@ import pytest
 
 from cases.rules import layouts
 from conftest import DESIGN, ROOT, VARIANTS
+from vanquad.primitives.guard_ring import Ring
 from vanquad.rules import RuleError, check, check_cell, check_primitive
 from vanquad.rules.matched import outliers
 from vanquad.rules.netlist import value
@@ -62,6 +63,8 @@ RING_CASES = [
     ("nmos", "ptap", "metal2_open", "wired to no port"),
 ]
 
+UNTIED = {("nmos", "ptap", "none"), ("nmos", "ntap", "well_band")}
+
 
 @pytest.mark.parametrize("device, tap, flaw, expected", RING_CASES,
                          ids=[f"{device}-{tap}-{flaw}" for device, tap, flaw, _ in RING_CASES])
@@ -72,8 +75,10 @@ def test_guard_ring(tmp_path, device, tap, flaw, expected):
     if expected is None:
         assert violations == []
         return
-    assert len(violations) == 1
-    assert violations[0].rule == "guard ring"
+
+    # An nmos outside NWell with no p+ ring has no substrate tie either
+    untied = (device, tap, flaw) in UNTIED
+    assert [violation.rule for violation in violations] == ["guard ring"] + (["latch-up"] if untied else [])
     assert expected in violations[0].message
     assert "M1 at (" in violations[0].message
 
@@ -184,6 +189,62 @@ def test_sub_cell_names(tmp_path):
     violations = show(check_cell(gds, netlist, [["M1", "M2"]], cell="nested"))
     assert len(violations) == 4
     assert all("is missing from the" in violation.message for violation in violations)
+
+
+# Latch-up rule
+
+LATCHUP_CASES = [
+    (20.0, None, None),
+    (20.05, None, "(20.025, 0.500) um"),
+    (5.0, "tap_in_well", "(3.000, 0.500) um"),
+    (5.0, "blocked", "(3.000, 0.500) um"),
+    (5.0, "no_tap", "(3.000, 0.500) um"),
+    (30.0, "activ_in_well", None),
+]
+
+
+@pytest.mark.parametrize("right, flaw, expected", LATCHUP_CASES,
+                         ids=[f"{right}-{flaw}" for right, flaw, _ in LATCHUP_CASES])
+def test_latchup(tmp_path, right, flaw, expected):
+    print(f"n+ Activ reaching {right} um past the tap, flaw {flaw}")
+    gds, netlist = layouts.latchup_case(tmp_path, "latchup", right, flaw=flaw)
+    violations = show(check_cell(gds, netlist, []))
+    if expected is None:
+        assert violations == []
+        return
+    assert len(violations) == 1
+    assert violations[0].rule == "latch-up"
+    assert f"N+Activ at {expected} lies over 20 um from every substrate tie (LU.b)" in violations[0].message
+
+
+def test_latchup_judges_each_part(tmp_path):
+    """The Activ's near end is 1 um from the tap, which the kit deck's reading of LU.b would pass whole."""
+    gds, netlist = layouts.latchup_case(tmp_path, "latchup", 25.0)
+    violations = show(check_cell(gds, netlist, []))
+    assert len(violations) == 1
+    assert "in a part 5.00 um wide and 1.00 um high" in violations[0].message
+
+
+@pytest.mark.parametrize("left, right, place", [
+    (19.0, 21.0, "(20.500, 0.500) um"),
+    (21.0, 19.0, "(-21.500, 0.500) um"),
+])
+def test_latchup_names_the_far_side(tmp_path, left, right, place):
+    gds, netlist = layouts.latchup_case(tmp_path, "latchup", right, left=left)
+    violations = show(check_cell(gds, netlist, []))
+    assert [place in violation.message for violation in violations] == [True]
+
+
+@pytest.mark.parametrize("rung", [True, False])
+def test_tail_mirror_needs_its_rung(primitives, tmp_path, monkeypatch, rung):
+    """Without the tap between its rows, the middle of every cascode lies over 20 um from a tie."""
+    primitive = primitives["tail_mirror"]
+    cascodes = len(primitive.rows()[1].slots)
+    if not rung:
+        monkeypatch.setattr(Ring, "rung", lambda self, cell, bottom, top: None)
+    gds, netlist = primitive.write(tmp_path / "gds", tmp_path / "netlists", "tests")
+    violations = show(check_cell(gds, netlist, primitive.groups(), "tail_mirror"))
+    assert [violation.rule for violation in violations] == ([] if rung else ["latch-up"] * cascodes)
 
 
 # Unreadable inputs

@@ -63,6 +63,7 @@ LAYERS = {
 RULES = {
     "cont_size": 0.16,
     "cont_space": 0.18,
+    "cont_activ_enclosure": 0.07,
     "via_size": 0.19,
     "via_space": 0.22,
     "topvia1_size": 0.42,

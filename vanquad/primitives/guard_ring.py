@@ -9,6 +9,7 @@ from vanquad.primitives.base import Primitive
 
 WIDTH = 0.36
 CLEARANCE = 0.42
+RUNG_SPACE = 0.20     # Metal1 of a rung to the Metal1 that ends above and below it, 20 nm over the kit's M1.b
 
 
 @dataclass
@@ -54,6 +55,33 @@ class Ring:
 
         self.contacts(cell)
         return outer
+
+    def rung(self, cell, bottom, top):
+        """Draw a contacted tap across the ring from its left side to its right, centred between
+        bottom and top, in database units, where nothing but Metal1 ends run up to either edge.
+
+        A rung ties the substrate in the middle of a ring whose top and bottom sides stand too far
+        apart for every part of the Activ inside to lie within 20 um of a tie, as the kit's rule
+        LU.b asks.
+        """
+        if self.tie != "ptap":
+            raise ValueError(f"a rung is drawn in a ptap ring only, not in an {self.tie} ring")
+        size = kit.um(kit.RULES["cont_size"])
+        metal = (top - bottom - 2 * kit.um(RUNG_SPACE)) // 10 * 10
+        if metal < size:
+            raise ValueError(f"a rung needs {(size + 2 * kit.um(RUNG_SPACE)) * kit.DBU:.2f} um between "
+                             f"{bottom * kit.DBU:.3f} um and {top * kit.DBU:.3f} um, which are closer")
+        middle = (bottom + top) // 2 // 5 * 5
+        activ = max(self.width, size + 2 * kit.um(kit.RULES["cont_activ_enclosure"]))
+        inner = self.inner
+        layout.box(cell, "Activ", inner.left, middle - activ // 2, inner.right, middle - activ // 2 + activ)
+        layout.box(cell, "Metal1", inner.left, middle - metal // 2, inner.right, middle - metal // 2 + metal)
+        margin = kit.um(kit.RULES["psd_activ_enclosure"])
+        layout.box(cell, "pSD", inner.left, middle - activ // 2 - margin, inner.right, middle + activ // 2 + margin)
+
+        # Keep the rung's contacts a contact space from the columns in the ring's sides
+        gap = kit.um(kit.RULES["cont_space"]) - (self.width - size) // 2
+        layout.contact_line(cell, inner.left + gap, inner.right - gap, middle)
 
     def contacts(self, cell):
         size = kit.um(kit.RULES["cont_size"])

@@ -9,7 +9,7 @@ from vanquad.primitives.matched import finger_width
 from vanquad.primitives.mosrow import BOTTOM_START, BUS, BUS_PITCH, GAP, MosRow, Slot, geometry
 
 # Database units throughout
-ROW_GAP = 600          # between the facing N2 buses of the two rows
+ROW_GAP = 600          # between the facing buses of the two rows, which holds a substrate rung
 RESISTOR_GAP = 800     # between the cascode's top buses and the resistor's implant
 RISER = 380            # Metal3 risers and straps between the rows
 RISER_PITCH = 800
@@ -191,6 +191,11 @@ class TailMirror(Primitive):
         margin = kit.um(CLEARANCE)
         self.ring = Ring("ptap", content.enlarged(margin, margin))
         self.ring.draw(cell)
+
+        # Tie the substrate in the gap between the rows as well, because the ring's top and bottom
+        # sides leave the middle of a tall cascode row over the 20 um of the kit's rule LU.b
+        gap = (max(bus.box.top for bus in mirror.side("bottom")), min(bus.box.bottom for bus in cascode.side("bottom")))
+        self.ring.rung(cell, *gap)
         for row in (mirror, cascode):
             row.route(cell, self.ring)
 

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from vanquad.rules import guard_ring, matched, netlist
+from vanquad.rules import guard_ring, latchup, matched, netlist
 from vanquad.rules.devices import devices, read_layout
 from vanquad.rules.findings import RuleError, Violation
 
@@ -19,7 +19,7 @@ class Result:
 
 
 def check(gds_path, netlist_path, groups, cell=None):
-    """Run both rules on one cell and return its result; unreadable input raises RuleError."""
+    """Run the three rules on one cell and return its result; unreadable input raises RuleError."""
     if not isinstance(groups, (list, tuple)) or not all(
             isinstance(group, (list, tuple)) and all(isinstance(name, str) for name in group) for group in groups):
         raise RuleError(f"groups must be lists of device names, not {groups!r}")
@@ -28,11 +28,12 @@ def check(gds_path, netlist_path, groups, cell=None):
     found = devices(layout, top)
     violations = guard_ring.check(top.name, layout, top, found)
     violations += matched.check(top.name, found, transistors, groups)
+    violations += latchup.check(top.name, layout, top)
     return Result(top.name, len(found), len(groups), violations)
 
 
 def check_cell(gds_path, netlist_path, groups, cell=None):
-    """Violations of both rules in one cell."""
+    """Violations of the three rules in one cell."""
     return check(gds_path, netlist_path, groups, cell).violations
 
 

@@ -15,7 +15,7 @@ def count(number, noun):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vanquad.rules",
-                                     description="Check the guard-ring and matched-device rules on built cells.")
+                                     description="Check the guard-ring, matched-device and latch-up rules on built cells.")
     parser.add_argument("designs", nargs="+", metavar="design")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--netlists", default="build/netlists")

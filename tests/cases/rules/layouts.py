@@ -156,6 +156,35 @@ def nested_case(folder, name, names=("XA", "XB")):
     return save(target, cell, folder, name), netlist
 
 
+def latchup_case(folder, name, right, left=None, flaw=None):
+    """A 1 um p+ tap with n+ Activ 1 um high beside it, right reaching right um past the tap's right edge
+    and left, where given, reaching left um past its left edge, both from 1 um away.
+
+    flaw is one of tap_in_well (NWell over the tap, which makes it no substrate tie), activ_in_well
+    (NWell over the right Activ, which makes it an n-well tie), blocked (PWell.block over the tap) and
+    no_tap. The netlist holds no device, so that only the latch-up rule has anything to judge.
+    """
+    target = kit.new_layout()
+    cell = target.create_cell(name)
+    tap = db.Box(kit.um(-1.0), 0, 0, kit.um(1.0))
+    if flaw != "no_tap":
+        for layer in ("Activ", "pSD"):
+            layout.box(cell, layer, tap.left, tap.bottom, tap.right, tap.top)
+    activ = db.Box(kit.um(1.0), 0, kit.um(right), kit.um(1.0))
+    layout.box(cell, "Activ", activ.left, activ.bottom, activ.right, activ.top)
+    if left is not None:
+        layout.box(cell, "Activ", kit.um(-1.0 - left), 0, kit.um(-2.0), kit.um(1.0))
+    margin = kit.um(1.0)
+    if flaw == "tap_in_well":
+        cell.shapes(kit.layer(target, "NWell")).insert(tap.enlarged(margin, margin))
+    if flaw == "activ_in_well":
+        cell.shapes(kit.layer(target, "NWell")).insert(activ.enlarged(margin, margin))
+    if flaw == "blocked":
+        cell.shapes(target.layer(46, 21)).insert(tap.enlarged(margin, margin))
+    netlist = spice(folder, name, {})
+    return save(target, cell, folder, name), netlist
+
+
 def without_ring(gds, folder):
     """Copy a built cell with every ring shape removed from its top cell: tap, implant, contacts and Metal1."""
     target = db.Layout()

@@ -34,7 +34,7 @@ After you change a generator or a design file, run `make netlists` and commit `n
 | `diff_pair` | two sides A and B, each at least four repeated instances | D1 D2 G1 G2 S, and VSS (nmos) or VDD (pmos) | ABBA order in one row, shorted dummies at both ends |
 | `switching_quad` | four switches M1 to M4 with crossed drains | OUTP OUTN LOP LON SA SB, and VSS or VDD | M1 M2 M3 M4 M4 M3 M2 M1 order, repeated, shorted dummies at both ends |
 | `bleeder` | two pmos current sources A and B on one gate, each at least four repeated instances | OUTA OUTB BIAS VDD | ABBA order in one row in an n-well with an n+ ring, shorted dummies at both ends |
-| `tail_mirror` | self-biased low-voltage cascode mirror in nmos, reference side included, with an rppd bias resistor | IREF B OUT VSS | mirror row and cascode row, each a common-centroid palindrome with dummies, in one p+ ring |
+| `tail_mirror` | self-biased low-voltage cascode mirror in nmos, reference side included, with an rppd bias resistor | IREF B OUT VSS | mirror row and cascode row, each a common-centroid palindrome with dummies, in one p+ ring with a contacted p+ rung between the rows |
 | `if_load` | two rppd loads, each of repeated units in series, and a cap_cmim from each output to VSS | OUTP OUTN VDD VSS | units in ABBA and BAAB order in one row with dummies on VSS at both ends, capacitors mirrored on either side, p+ ring |
 | `polyphase` | N RC-CR stages of rppd and cap_cmim, the resistor of phase k from input k to output k and the capacitor from input k+1 to output k | IN1 to IN4, OUT1 to OUT4, VSS | a pinwheel, each phase the previous one turned 90 degrees about the centre, so that the four phases see equal wiring, in a p+ ring |
 | `coupler` | a cap_cmim from each input to its output, and an rppd resistor of repeated units in series from each output to CM | INP INN OUTP OUTN CM VSS | the P half on the left and its mirror image on the right, with the capacitors outside the resistor row, the outputs at the row's outer ends and CM in its middle, dummies at both ends, p+ ring |
@@ -96,7 +96,7 @@ Each matched primitive carries its own guard ring, a p+ ring in the substrate ar
 
 ![tail_mirror](doc/pictures/tail_mirror.png)
 
-`tail_mirror`, 46 output units of four 8 um fingers and two reference units of one, with the cascode row above the mirror row and the rppd bias resistor at the top right.
+`tail_mirror`, 46 output units of four 8 um fingers and two reference units of one, with the cascode row above the mirror row and the rppd bias resistor at the top right. The ring's top and bottom sides stand 48 um apart, so a contacted p+ rung across the ring between the rows keeps every part of the 24 um cascodes within the 20 um of a substrate tie that the kit's rule LU.b allows.
 
 The pictures are made by `make pictures` (`python -m vanquad.picture`) from the built GDS, with the kit's layer colours.
 
@@ -303,12 +303,13 @@ With the polyphase's connection OUT2 lags OUT1, so the I quad takes LOP from OUT
 
 ## Layout rules
 
-`make rules` (`python -m vanquad.rules`) checks two rules of the project's own on every cell that `make views` built, prints one line for each violation and exits non-zero on any violation or any input it cannot read.
+`make rules` (`python -m vanquad.rules`) checks three rules of the project's own on every cell that `make views` built, prints one line for each violation and exits non-zero on any violation or any input it cannot read.
 
 | Rule | What it requires |
 |---|---|
 | guard ring | every MOS device (gate poly over Activ) lies inside a closed ring of the right tap type, p+ in the substrate around nmos and n+ in the n-well around pmos, and the ring is wired to a port |
 | matched devices | the devices of each matched group that the primitive declares (the pair's two sides, the quad's four switches, the bleeder's two sides, the tail mirror's mirror units and cascode units, each row's reference units apart from its output units where their gates differ) have equal W, L and ng, in the netlist and in the layout alike |
+| latch-up | every part of the N+Activ outside NWell lies within 20 um of a p+ substrate tie, the kit's rule LU.b, with N+Activ, PWell and the tie derived and the 20 um reached as the kit's KLayout deck does; the deck passes a whole Activ polygon once any part of it is in reach, so its drc passes a cell that this rule fails |
 
 Every device instance in the GDS carries its netlist name as the instance property 1, so the matched-device rule measures each instance in the layout by name. A violation line names the cell, the rule and the devices, for example `switching_quad: matched: group 1, layout: M1_1 has W = 3 um but M2_1 has W = 6 um`.
 
